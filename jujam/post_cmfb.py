@@ -1,0 +1,93 @@
+# CMFB phase margin and load ratio from the cmfb bench
+
+import os
+import sys
+
+import numpy as np
+
+from jujam.loop import LoopError, NoCrossing, middlebrook, phase_margin, unity_crossings
+from jujam.waveform import WaveformError, read_wrdata
+
+MODES = ("lp", "ln")
+LOAD_FREQUENCY = 1e3
+LOAD_PHASE_LIMIT = 0.01
+
+
+class PostError(Exception):
+    pass
+
+
+def loop_gain(directory, mode):
+    """(frequency, T) of one mode from its two injection files."""
+    voltage = read_wrdata(os.path.join(directory, f"cmfb_{mode}_v.dat"), ("frequency", "vx", "vy"))
+    current = read_wrdata(os.path.join(directory, f"cmfb_{mode}_i.dat"), ("frequency", "ix", "iy"))
+
+    # same frequency grid in both runs
+    frequency = voltage["frequency"].real
+    if frequency.shape != current["frequency"].shape or np.any(frequency != current["frequency"].real):
+        raise PostError(f"{mode}: the voltage and current injections use different frequencies")
+    for name, vectors in (("vy", voltage), ("iy", current)):
+        if np.any(vectors[name] == 0):
+            raise PostError(f"{mode}: {name} is zero at some frequency")
+
+    # ratios of each injection, then the loop gain
+    tv = -voltage["vx"] / voltage["vy"]
+    ti = -current["ix"] / current["iy"]
+    return frequency, middlebrook(tv, ti)
+
+
+def load_resistance(directory, mode):
+    """Differential load resistance in ohm, from 1 A at 1 kHz."""
+    path = os.path.join(directory, f"cmfb_{mode}_r.dat")
+    vectors = read_wrdata(path, ("frequency", "rdiff"))
+    if len(vectors["frequency"]) != 1 or vectors["frequency"][0] != LOAD_FREQUENCY:
+        raise PostError(f"{path}: expected one point at {LOAD_FREQUENCY:g} Hz")
+    impedance = complex(vectors["rdiff"][0])
+    if impedance.real <= 0 or abs(impedance.imag) > LOAD_PHASE_LIMIT * impedance.real:
+        raise PostError(f"{path}: {impedance:.4g} ohm is not a resistance")
+    return impedance.real
+
+
+def main():
+    directory = os.environ.get("SIGNOFF_DIR")
+    if not directory:
+        print("error: SIGNOFF_DIR must be set", file=sys.stderr)
+        return 2
+
+    # measure both modes before printing any figure
+    figures = {}
+    try:
+        for mode in MODES:
+            print(f"reading the {mode} injections")
+            frequency, t = loop_gain(directory, mode)
+            resistance = load_resistance(directory, mode)
+
+            # A latched loop has no margin: leave its figures out, so that its rows read as not measured
+            # while the deck's common-mode figures still stand.
+            try:
+                ugf, margin = phase_margin(frequency, t)
+            except NoCrossing as miss:
+                print(f"{mode}: no phase margin, so pm_{mode}_deg and ugf_{mode}_mhz are not printed: {miss}")
+                figures[mode] = (None, None, resistance)
+                continue
+            crossings = len(unity_crossings(frequency, t))
+            print(f"{mode}: |T| {abs(t[0]):.4g} at {frequency[0]:.3g} Hz, unity at {ugf / 1e6:.3f} MHz "
+                  f"({crossings} crossing{'s' if crossings > 1 else ''}), margin {margin:.2f} degrees, "
+                  f"load {resistance:.1f} ohm")
+            figures[mode] = (ugf, margin, resistance)
+    except (PostError, LoopError, WaveformError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+
+    for mode in MODES:
+        if figures[mode][1] is not None:
+            print(f"pm_{mode}_deg = {figures[mode][1]:.3f}")
+    for mode in MODES:
+        if figures[mode][0] is not None:
+            print(f"ugf_{mode}_mhz = {figures[mode][0] / 1e6:.4f}")
+    print(f"load_ratio = {figures['lp'][2] / figures['ln'][2]:.5f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

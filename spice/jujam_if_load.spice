@@ -1,0 +1,61 @@
+* JUJAM IF load and CMFB
+.subckt jujam_if_load outp outn cmfb pg nbias mode vdd vss
+
+* load R_L, centre tap CT
+* Every load resistor is the same 3 kohm unit, so the LP/LN ratio holds at the res corners.
+xload_p1 outp load_p vss sky130_fd_pr__res_high_po_0p69 l=5.25      $ R_L/4 unit, 0.69 um for matching
+xload_p2 load_p ct vss sky130_fd_pr__res_high_po_0p69 l=5.25
+xload_n2 ct load_n vss sky130_fd_pr__res_high_po_0p69 l=5.25
+xload_n1 load_n outn vss sky130_fd_pr__res_high_po_0p69 l=5.25
+
+* low-noise branch R_L/2
+xbranch_p outp branch_p vss sky130_fd_pr__res_high_po_0p69 l=5.25   $ R_L/4 unit
+xbranch_n branch_n outn vss sky130_fd_pr__res_high_po_0p69 l=5.25
+* The switch sits in an isolated p-well, body on its OUTP-side terminal, so it sees no body effect at the common mode.
+xswitch branch_n mode branch_p branch_p sky130_fd_pr__nfet_01v8_lvt w=60 l=0.35 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32   $ R_on 0.36 kohm at ss_cold; L 0.35 has a lower Vth than 0.15
+
+* base current sources
+xsource_p outp pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=68 l=1 nf=8 ad=9.86 as=12.325 pd=70.32 ps=87.9   $ 103 uA at Vov 0.22 V at tt; L 1 for rds and a light PG
+xsource_n outn pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=68 l=1 nf=8 ad=9.86 as=12.325 pd=70.32 ps=87.9
+
+* segment current sources, 2x
+xsegment_p1 outp pg rail vdd sky130_fd_pr__pfet_01v8_lvt w=68 l=1 nf=8 ad=9.86 as=12.325 pd=70.32 ps=87.9   $ unit of the base
+xsegment_p2 outp pg rail vdd sky130_fd_pr__pfet_01v8_lvt w=68 l=1 nf=8 ad=9.86 as=12.325 pd=70.32 ps=87.9
+xsegment_n1 outn pg rail vdd sky130_fd_pr__pfet_01v8_lvt w=68 l=1 nf=8 ad=9.86 as=12.325 pd=70.32 ps=87.9
+xsegment_n2 outn pg rail vdd sky130_fd_pr__pfet_01v8_lvt w=68 l=1 nf=8 ad=9.86 as=12.325 pd=70.32 ps=87.9
+
+* segment rail switch
+xrail rail mode_b vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=0.15 nf=12 ad=17.4 as=20.3 pd=123.48 ps=144.06   $ 45 ohm at tt, 17 mV at 390 uA
+
+* mode inverter
+xmode_n mode_b mode vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ static, minimum
+xmode_p mode_b mode vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58      $ static, minimum
+
+* CMFB amplifier
+* CT drives the mirror's diode side, so PG rises with the common mode.
+* The input pair sits in an isolated p-well tied to the tail, which gains about 15 mV of tail headroom at ss_cold.
+xsense mirror ct tail tail sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16   $ weak inversion at 4.5 uA; small, to keep CT light
+xreference cmfb vcm tail tail sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xmirror_in mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ Vsg near the sources' Vsg, so a small offset
+xmirror_out cmfb mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtail tail nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ copy of the NBIAS diode, 10 uA
+
+* VCM reference, 0.5 VDD
+xdivider_h vdd vcm vss sky130_fd_pr__res_high_po_0p35 l=150   $ 150 kohm, 4.5 uA at 1.35 V
+xdivider_l vcm vss vss sky130_fd_pr__res_high_po_0p35 l=150
+* Without decoupling, the tail moves VCM through the reference device's Cgs and the loop loses about 18 degrees of margin.
+xdecouple_l vcm vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16      $ 0.5 pF, one to each rail to keep 0.5 VDD
+xdecouple_h vdd vcm sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+
+* Miller capacitor and its nulling resistor
+* R_L/4 alone leaves the zero above 100 MHz. Two more units between CT and the capacitor bring it near 30 MHz, which adds more than 10 degrees of margin.
+xnulling_1 ct nulling vss sky130_fd_pr__res_high_po_0p69 l=5.25   $ R_L/4 unit
+xnulling_2 nulling miller vss sky130_fd_pr__res_high_po_0p69 l=5.25
+xmiller miller pg sky130_fd_pr__cap_mim_m3_1 w=17 l=17             $ 0.59 pF: UGF 27 MHz at tt
+
+* wire estimates
+cw_outp outp vss 15f
+cw_outn outn vss 15f
+cw_pg pg vss 15f
+cw_ct ct vss 5f
+.ends
