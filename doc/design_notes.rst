@@ -1,7 +1,9 @@
 Design notes
 ============
 
-These notes keep each design failure met while building JUJAM, with its cause and fix. Figures are from the schematic unless a note says otherwise.
+These notes keep each design failure met while building JUJAM, with its cause and fix. Figures are from the schematic. A scratch run is plain ngspice outside signoff, and a bench run is ``signoff sim signoff/jujam.toml BENCH --corner CORNER``.
+
+Note that signoff runs ngspice with ``ngbehavior=hsa``, and plain ngspice does not. The MOSFET currents differ between the two by up to 15 %, so a scratch run needs ``set ngbehavior=hsa`` in its ``.spiceinit`` before its figures can be compared with a bench run.
 
 Slow final LO gates
 -------------------
@@ -11,9 +13,34 @@ The first core had NOR2 gates with 8 um series PMOS driving the 42 um gate of a 
 Unit current above ten times IREF
 ---------------------------------
 
-The bias replica is one 2 um finger of a ten-finger unit, so each unit should carry 100 uA. It carries 118 uA at tt, because the single finger has no shared diffusion and runs at a higher Vds than the units. This is inside the 100 to 130 uA budget, so the ratio was kept. At that point gm is 1.46 mS, rds is 44 kohm and R_sw,on is 77 ohm, so g1 R_sw,on is 0.11 (operating point at tt, scratch run).
+The bias replica is one 2 um finger of a ten-finger unit, so each unit should carry 100 uA. A scratch run without ``ngbehavior=hsa`` gave 118 uA at tt, and the bench runs give 103 uA, inside the 100 to 130 uA budget. In the scratch run gm was 1.46 mS, rds 44 kohm and R_sw,on 77 ohm, so g1 R_sw,on was 0.11. With the IF load in place, rds of a unit and of its PMOS source are 63 and 78 kohm at tt, together 35 kohm or 5.8 R_L/2, which meets the output-resistance budget.
 
 Source-node edge at ss_cold
 ---------------------------
 
-At ss, 1.25 V, 0 C the source node rises in 126 ps and falls in 98 ps, against the 100 ps budget. The slow side is the PMOS of the source switch, whose gate is pulled down by the NOR2's NMOS. The cost is about 0.15 dB of sinc loss, so the first cut keeps the sizes. It is open.
+In a scratch run at ss, 1.25 V, 0 C the source node rose in 126 ps and fell in 98 ps, against the 100 ps budget. The slow side is the PMOS of the source switch, whose gate is pulled down by the NOR2's NMOS. The noise bench at ss_cold, which reads each edge's end levels a quarter LO period from its middle so that the overshoot above VDD does not count, gives tau_sw of 94 ps. The sizes were kept.
+
+CMFB phase margin with R_L/4 as the nulling resistor
+----------------------------------------------------
+
+With the Miller capacitor on the centre tap through R_L/4 alone, the best margin found was 61 degrees at 19.6 MHz at tt, because the zero sat above 100 MHz. Two more 3 kohm units in series with the capacitor bring the zero near 30 MHz, and the margin is 74 degrees at 27 MHz (cmfb bench, tt). They carry no DC current and put no load on the differential outputs.
+
+CMFB reference disturbed through the input pair
+-----------------------------------------------
+
+Without decoupling, the tail moved the VCM divider through the reference device's Cgs, and the loop lost about 18 degrees of margin. Each half of the 150 kohm divider now has 0.5 pF MIM to its rail, which keeps the node at 0.5 VDD.
+
+Low-noise load switch at L = 0.15 um
+------------------------------------
+
+An nfet_01v8_lvt switch at L = 0.15 um has a threshold of 0.65 V at ss_cold, which leaves it nearly off with the common mode at 0.625 V. At L = 0.35 um the threshold is lower, and a 60 um switch has R_on of 361 ohm at ss_cold and 159 ohm at tt. Its body sits on its OUTP-side terminal in an isolated p-well. Note that this junction forward-biases in low-power mode only if OUTN falls about 0.5 V below OUTP.
+
+Planted CMFB fault voided the run
+---------------------------------
+
+With the CMFB inputs swapped, the loop latches with both outputs near a rail, and its loop gain never reaches one. The post script first failed the whole run there, so signoff dropped the deck's common-mode figures as well and read vcm_lp as not measured. The post now leaves out the margin figures of a loop gain that has no unity crossing, and still fails on a missing or garbled file. The margin rows then read as not measured, and vcm_lp is missed with its value (0.118 V at tt).
+
+Noise analysis in ngspice-45
+----------------------------
+
+Two bench failures were met in the noise bench. ``.noise`` does not run while a ``save`` list is set, so the deck clears it with ``delete all`` first. ``set noise_detail`` has no effect, and device contributions appear only when ``noise`` is given its last argument (points per summary). Those contributions are in V/sqrt(Hz), and the post script squares them.
