@@ -1,9 +1,7 @@
 # Loop gain, phase margin and the cmfb post
 
 import math
-import os
 import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
@@ -12,9 +10,9 @@ from scipy.optimize import brentq
 
 from jujam.loop import LoopError, loop_phase_deg, middlebrook, phase_margin, unity_crossings
 from jujam.waveform import read_wrdata
+from tests.post_runner import run_post_script
 
 CASES = Path(__file__).parent / "cases"
-ROOT = Path(__file__).parent.parent
 
 
 def two_pole(frequency, gain=1000.0, first=1e5, second=40e6):
@@ -176,15 +174,7 @@ def write_mode(directory, mode, t, resistance, ratio=2.0):
 
 
 def run_post(directory):
-    environment = dict(os.environ, SIGNOFF_DIR=str(directory))
-    result = subprocess.run([sys.executable, "-m", "jujam.post_cmfb"], cwd=ROOT, env=environment,
-                            capture_output=True, text=True)
-    figures = {}
-    for line in result.stdout.splitlines():
-        name, equals, value = line.partition(" = ")
-        if equals:
-            figures[name] = float(value)
-    return result.returncode, figures, result.stderr
+    return run_post_script("jujam.post_cmfb", directory)
 
 
 @pytest.fixture

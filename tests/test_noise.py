@@ -1,9 +1,6 @@
 # Noise figure estimate
 
 import math
-import os
-import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
@@ -13,6 +10,7 @@ from jujam.noise import (BOLTZMANN, NoiseError, conversion_factor, device_densit
                          edge_times, group_densities, noise_figure, noise_folding, noise_gain,
                          referred_to_source, source_temperature, switching_time)
 from jujam.waveform import read_plot
+from tests.post_runner import run_post_script
 
 CASES = Path(__file__).parent / "cases"
 NOISE_PLOT = "Noise Spectral Density Curves"
@@ -152,7 +150,6 @@ def test_noise_figure_rejects_nonsense():
 
 # Noise post script
 
-ROOT = Path(__file__).parent.parent
 CORE = "xdut.xopen.xcore."
 CORNER_KELVIN = 343.15
 
@@ -233,15 +230,7 @@ LN = dict(edges={"sa": (40e-12, 60e-12), "sb": (40e-12, 60e-12), "sas": (60e-12,
 
 
 def run_noise_post(directory, temperature="70"):
-    environment = dict(os.environ, SIGNOFF_DIR=str(directory), SIGNOFF_VDD="1.35", SIGNOFF_TEMP=temperature)
-    result = subprocess.run([sys.executable, "-m", "jujam.post_noise"], cwd=ROOT, env=environment,
-                            capture_output=True, text=True)
-    figures = {}
-    for line in result.stdout.splitlines():
-        name, equals, value = line.partition(" = ")
-        if equals:
-            figures[name] = float(value)
-    return result.returncode, figures, result.stderr
+    return run_post_script("jujam.post_noise", directory, SIGNOFF_VDD="1.35", SIGNOFF_TEMP=temperature)
 
 
 def test_post_noise_figures_at_343_kelvin(tmp_path):

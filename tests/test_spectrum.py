@@ -1,17 +1,14 @@
 # Gain, power and settling measurements, and the conversion post script
 
 import math
-import os
-import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
 from jujam.spectrum import MeasurementError, drift, gain_db, mean, phasor, supply_power
+from tests.post_runner import run_post_script
 
-ROOT = Path(__file__).parent.parent
 HEADER = "time v(outp) v(outn) v(rfp) v(rfn) i(vdd)"
 
 
@@ -77,15 +74,7 @@ def write_conversion(path, output=0.03, source=0.01, start=300e-9, stop=600e-9,
 
 
 def run_post(directory, vdd="1.35"):
-    environment = dict(os.environ, SIGNOFF_DIR=str(directory), SIGNOFF_VDD=vdd)
-    result = subprocess.run([sys.executable, "-m", "jujam.post_conversion"], cwd=ROOT,
-                            env=environment, capture_output=True, text=True)
-    figures = {}
-    for line in result.stdout.splitlines():
-        name, equals, value = line.partition(" = ")
-        if equals:
-            figures[name] = float(value)
-    return result.returncode, figures, result.stderr
+    return run_post_script("jujam.post_conversion", directory, SIGNOFF_VDD=vdd)
 
 
 def test_post_conversion_figures(tmp_path):
