@@ -1,7 +1,6 @@
 # Gain, power and settling measurements, and the conversion post script
 
 import math
-from pathlib import Path
 
 import numpy as np
 import pytest
