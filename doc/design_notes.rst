@@ -23,17 +23,17 @@ In a scratch run at ss, 1.25 V, 0 C the source node rose in 126 ps and fell in 9
 CMFB phase margin with R_L/4 as the nulling resistor
 ----------------------------------------------------
 
-With the Miller capacitor on the centre tap through R_L/4 alone, the best margin found was 61 degrees at 19.6 MHz at tt, because the zero sat above 100 MHz. Two more 3 kohm units in series with the capacitor bring the zero near 30 MHz, and the margin is 74 degrees at 27 MHz (cmfb bench, tt). They carry no DC current and put no load on the differential outputs.
+With the Miller capacitor on the centre tap through R_L/4 alone, the best margin found in scratch runs was 61 degrees at 19.6 MHz at tt, because the zero sat above 100 MHz. Two more 3 kohm units in series with the capacitor bring the zero near 30 MHz, and the margin is 74 degrees at 27 MHz (cmfb bench, tt). They carry no DC current and put no load on the differential outputs.
 
 CMFB reference disturbed through the input pair
 -----------------------------------------------
 
-Without decoupling, the tail moved the VCM divider through the reference device's Cgs, and the loop lost about 18 degrees of margin. Each half of the 150 kohm divider now has 0.5 pF MIM to its rail, which keeps the node at 0.5 VDD.
+Without decoupling, the tail moved the VCM divider through the reference device's Cgs, and the loop lost about 18 degrees of margin in scratch runs. Each half of the 150 kohm divider now has 0.5 pF MIM to its rail, which keeps the node at 0.5 VDD.
 
 Low-noise load switch at L = 0.15 um
 ------------------------------------
 
-An nfet_01v8_lvt switch at L = 0.15 um has a threshold of 0.65 V at ss_cold, which leaves it nearly off with the common mode at 0.625 V. At L = 0.35 um the threshold is lower, and a 60 um switch has R_on of 361 ohm at ss_cold and 159 ohm at tt. Its body sits on its OUTP-side terminal in an isolated p-well. Note that this junction forward-biases in low-power mode only if OUTN falls about 0.5 V below OUTP.
+An nfet_01v8_lvt switch at L = 0.15 um has a threshold of 0.65 V at ss_cold, which leaves it nearly off with the common mode at 0.625 V. At L = 0.35 um the threshold is lower, and a 60 um switch has R_on of 361 ohm at ss_cold and 159 ohm at tt (scratch runs). Its body sits on its OUTP-side terminal in an isolated p-well. Note that this junction forward-biases in low-power mode only if OUTN falls about 0.5 V below OUTP.
 
 Planted CMFB fault voided the run
 ---------------------------------
