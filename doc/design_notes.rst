@@ -13,7 +13,7 @@ The first core had NOR2 gates with 8 um series PMOS driving the 42 um gate of a 
 Unit current above ten times IREF
 ---------------------------------
 
-The bias replica is one 2 um finger of a ten-finger unit, so each unit should carry 100 uA. A scratch run without ``ngbehavior=hsa`` gave 118 uA at tt, and the bench runs give 103 uA, inside the 100 to 130 uA budget. In the scratch run gm was 1.46 mS, rds 44 kohm and R_sw,on 77 ohm, so g1 R_sw,on was 0.11. With the IF load in place, rds of a unit and of its PMOS source are 63 and 78 kohm at tt, together 35 kohm or 5.8 R_L/2, which meets the output-resistance budget.
+The bias replica is one 2 um finger of a ten-finger unit, so each unit should carry 100 uA. A scratch run without ``ngbehavior=hsa`` gave 118 uA at tt, and the bench runs give 103 uA, inside the 100 to 130 uA budget. In the scratch run gm was 1.46 mS, rds 44 kohm and R_sw,on 77 ohm, so g1 R_sw,on was 0.11. With the IF load in place, rds of a unit and of its PMOS source are 63 and 78 kohm at tt, together 35 kohm or 5.8 R_L/2, which meets the output-resistance budget (operating point of the cmfb bench's tt deck, rerun with a print of gds).
 
 Source-node edge at ss_cold
 ---------------------------
