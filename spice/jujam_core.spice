@@ -5,26 +5,47 @@
 xmode_n mode_b mode vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ static, minimum
 xmode_p mode_b mode vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ static, minimum
 
-* base final LO gates
-* Tie the enable input to VSS so that the base and segment paths see the same gate delay.
-xna_n1 na da vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16             $ fall of NA into 42 um of switch gate
-xna_n2 na vss vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16            $ enable, always off
-xna_p1 na_m vss vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74         $ enable, always on
-xna_p2 na da na_m vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74           $ 2x the NMOS again for the series pair
-xnb_n1 nb db vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-xnb_n2 nb vss vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-xnb_p1 nb_m vss vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-xnb_p2 nb db nb_m vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+* base gates, pair A
+* The enable input is tied off, so that the base and segment paths see the same gate delay.
+xga_n1 ga da vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58      $ small, so that DA stays light
+xga_n2 ga vss vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58     $ enable, always off
+xga_p1 ga_m vss vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58       $ enable, always on
+xga_p2 ga da ga_m vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58         $ 4x the NMOS for the series pair
+xfa_n fa ga vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58           $ fanout about 3
+xfa_p fa ga vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xna_n na fa vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 nf=2 ad=0.5075 as=1.015 pd=4.08 ps=8.16      $ fanout 4 into the switch
+xna_p na fa vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=0.15 nf=4 ad=1.015 as=1.5225 pd=8.16 ps=12.24
 
-* segment final LO gates
-xnas_n1 nas da vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74          $ twice the base, for twice the switch
-xnas_n2 nas mode_b vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74      $ holds NAS low in low-power mode
-xnas_p1 nas_m mode_b vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
-xnas_p2 nas da nas_m vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
-xnbs_n1 nbs db vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
-xnbs_n2 nbs mode_b vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
-xnbs_p1 nbs_m mode_b vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
-xnbs_p2 nbs db nbs_m vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
+* base gates, pair B
+xgb_n1 gb db vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xgb_n2 gb vss vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xgb_p1 gb_m vss vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xgb_p2 gb db gb_m vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xfb_n fb gb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfb_p fb gb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnb_n nb fb vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 nf=2 ad=0.5075 as=1.015 pd=4.08 ps=8.16
+xnb_p nb fb vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=0.15 nf=4 ad=1.015 as=1.5225 pd=8.16 ps=12.24
+
+* segment gates, pair A
+* MODE_B holds GAS low in low-power mode, and its PMOS sits on the VDD side, so no node after DA toggles.
+xgas_n1 gas da vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58        $ twice the base path throughout
+xgas_n2 gas mode_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xgas_p1 gas_m mode_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xgas_p2 gas da gas_m vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xfas_n fas gas vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xfas_p fas gas vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xnas_n nas fas vss vss sky130_fd_pr__nfet_01v8 w=7 l=0.15 nf=4 ad=1.015 as=1.5225 pd=8.16 ps=12.24
+xnas_p nas fas vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=0.15 nf=8 ad=2.03 as=2.5375 pd=16.32 ps=20.4
+
+* segment gates, pair B
+xgbs_n1 gbs db vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xgbs_n2 gbs mode_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xgbs_p1 gbs_m mode_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xgbs_p2 gbs db gbs_m vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xfbs_n fbs gbs vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xfbs_p fbs gbs vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xnbs_n nbs fbs vss vss sky130_fd_pr__nfet_01v8 w=7 l=0.15 nf=4 ad=1.015 as=1.5225 pd=8.16 ps=12.24
+xnbs_p nbs fbs vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=0.15 nf=8 ad=2.03 as=2.5375 pd=16.32 ps=20.4
 
 * base source switches
 xsa_n sa na vss vss sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=7 ad=2.32 as=2.32 pd=18.32 ps=18.32          $ R_on about 75 ohm at tt, 15 mV at 200 uA
@@ -37,7 +58,6 @@ xsas_n sas nas vss vss sky130_fd_pr__nfet_01v8 w=28 l=0.15 nf=14 ad=4.06 as=4.64
 xsas_p sas nas vdd vdd sky130_fd_pr__pfet_01v8 w=56 l=0.15 nf=28 ad=8.12 as=8.7 pd=64.12 ps=68.7       $ W_P = 2 W_N
 xsbs_n sbs nbs vss vss sky130_fd_pr__nfet_01v8 w=28 l=0.15 nf=14 ad=4.06 as=4.64 pd=32.06 ps=36.64
 xsbs_p sbs nbs vdd vdd sky130_fd_pr__pfet_01v8 w=56 l=0.15 nf=28 ad=8.12 as=8.7 pd=64.12 ps=68.7
-
 * base transconductors, pair A
 * Each unit is 10 fingers of 2 um, so that the bias replica can be one finger.
 xa1 outn gp sa vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=10 ad=2.9 as=3.48 pd=22.9 ps=27.48   $ 100 uA, g3 near zero; L 0.5 for rds
