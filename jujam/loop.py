@@ -90,3 +90,51 @@ def phase_margin(frequency, t):
     if not crossings:
         raise NoCrossing(f"|T| never falls to one up to {frequency[-1]:.3g} Hz")
     return crossings[0][0], min(180 + phase for _, phase in crossings)
+
+
+def phase_crossings(frequency, t):
+    """(frequency, |T| in dB) of each point where T is real and negative.
+
+    These are the crossings of the unwrapped phase through -180, -540 and
+    so on, interpolated like unity_crossings. A loop whose phase starts at
+    or below -180 degrees (positive feedback at DC) counts its lowest
+    frequency as a crossing.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    t = np.asarray(t, dtype=complex)
+    unity_crossings(frequency, t)
+    magnitude_db = 20 * np.log10(np.abs(t))
+    phase = loop_phase_deg(t)
+    log_frequency = np.log10(frequency)
+    crossings = []
+    if phase[0] <= -180:
+        crossings.append((frequency[0], magnitude_db[0]))
+    # count turns past -180 degrees
+    turns = np.floor((phase + 180) / 360)
+    for k in range(len(t) - 1):
+        if turns[k] != turns[k + 1]:
+            level = 360 * max(turns[k], turns[k + 1]) - 180
+            share = (phase[k] - level) / (phase[k] - phase[k + 1])
+            crossing = 10 ** (log_frequency[k] + share * (log_frequency[k + 1] - log_frequency[k]))
+            crossings.append((crossing, magnitude_db[k] + share * (magnitude_db[k + 1] - magnitude_db[k])))
+    return crossings
+
+
+def gain_margin(frequency, t):
+    """(frequency in Hz or None, gain margin in dB) of T.
+
+    The margin is how far |T| lies below one where the phase crosses -180
+    degrees, the least over all such crossings. A loop whose phase never
+    reaches -180 degrees in the range has no finite margin there: it gets
+    the frequency None and the margin at the highest frequency, -20 log |T|,
+    which is a lower bound as long as |T| keeps falling. Like phase_margin,
+    it needs |T| above one at the lowest frequency and a crossing of one.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    t = np.asarray(t, dtype=complex)
+    phase_margin(frequency, t)
+    crossings = phase_crossings(frequency, t)
+    if not crossings:
+        return None, -20 * np.log10(abs(t[-1]))
+    crossing, magnitude = max(crossings, key=lambda pair: pair[1])
+    return crossing, -magnitude

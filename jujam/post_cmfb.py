@@ -1,11 +1,11 @@
-# CMFB phase margin and load ratio from the cmfb bench
+# CMFB phase and gain margins and load ratio from the cmfb bench
 
 import os
 import sys
 
 import numpy as np
 
-from jujam.loop import LoopError, NoCrossing, middlebrook, phase_margin, unity_crossings
+from jujam.loop import LoopError, NoCrossing, gain_margin, middlebrook, phase_margin, unity_crossings
 from jujam.waveform import WaveformError, read_wrdata
 
 MODES = ("lp", "ln")
@@ -67,14 +67,22 @@ def main():
             try:
                 ugf, margin = phase_margin(frequency, t)
             except NoCrossing as miss:
-                print(f"{mode}: no phase margin, so pm_{mode}_deg and ugf_{mode}_mhz are not printed: {miss}")
-                figures[mode] = (None, None, resistance)
+                print(f"{mode}: no margins, so pm_{mode}_deg, gm_{mode}_db and ugf_{mode}_mhz are not printed: {miss}")
+                figures[mode] = (None, None, None, resistance)
                 continue
             crossings = len(unity_crossings(frequency, t))
             print(f"{mode}: |T| {abs(t[0]):.4g} at {frequency[0]:.3g} Hz, unity at {ugf / 1e6:.3f} MHz "
                   f"({crossings} crossing{'s' if crossings > 1 else ''}), margin {margin:.2f} degrees, "
                   f"load {resistance:.1f} ohm")
-            figures[mode] = (ugf, margin, resistance)
+
+            # A phase that never reaches -180 degrees gets the attenuation at the top of the sweep, a lower bound.
+            phase_crossing, decibels = gain_margin(frequency, t)
+            if phase_crossing is None:
+                print(f"{mode}: the phase stays above -180 degrees up to {frequency[-1]:.3g} Hz, "
+                      f"so the gain margin is at least {decibels:.2f} dB, the attenuation there")
+            else:
+                print(f"{mode}: phase -180 degrees at {phase_crossing / 1e6:.3f} MHz, gain margin {decibels:.2f} dB")
+            figures[mode] = (ugf, margin, decibels, resistance)
     except (PostError, LoopError, WaveformError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
@@ -83,9 +91,12 @@ def main():
         if figures[mode][1] is not None:
             print(f"pm_{mode}_deg = {figures[mode][1]:.3f}")
     for mode in MODES:
+        if figures[mode][2] is not None:
+            print(f"gm_{mode}_db = {figures[mode][2]:.3f}")
+    for mode in MODES:
         if figures[mode][0] is not None:
             print(f"ugf_{mode}_mhz = {figures[mode][0] / 1e6:.4f}")
-    print(f"load_ratio = {figures['lp'][2] / figures['ln'][2]:.5f}")
+    print(f"load_ratio = {figures['lp'][3] / figures['ln'][3]:.5f}")
     return 0
 
 

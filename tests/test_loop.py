@@ -1,4 +1,4 @@
-# Loop gain, phase margin and the cmfb post
+# Loop gain, phase and gain margins and the cmfb post
 
 import math
 import subprocess
@@ -8,7 +8,8 @@ import numpy as np
 import pytest
 from scipy.optimize import brentq
 
-from jujam.loop import LoopError, loop_phase_deg, middlebrook, phase_margin, unity_crossings
+from jujam.loop import (LoopError, NoCrossing, gain_margin, loop_phase_deg, middlebrook, phase_crossings, phase_margin,
+                        unity_crossings)
 from jujam.waveform import read_wrdata
 from tests.post_runner import run_post_script
 
@@ -29,6 +30,12 @@ def two_pole_answer(gain=1000.0, first=1e5, second=40e6):
     ugf = math.sqrt(x)
     margin = 180 - math.degrees(math.atan(ugf / first) + math.atan(ugf / second))
     return ugf, margin
+
+
+def three_pole(frequency, gain=2.0, pole=10e6):
+    """Three equal poles: the phase is -180 degrees at sqrt(3) times the pole, where |T| is gain/8."""
+    s = 2j * np.pi * np.asarray(frequency)
+    return gain / (1 + s / (2 * np.pi * pole)) ** 3
 
 
 def injections(t, ratio):
@@ -134,6 +141,75 @@ def test_known_circuit_from_ngspice(tmp_path):
     assert ugf == pytest.approx(expected_ugf, rel=0.01)
     assert margin == pytest.approx(expected_margin, abs=0.3)
 
+    # two poles never reach -180 degrees, so the gain margin is the attenuation at 10 GHz
+    crossing, attenuation = gain_margin(frequency, t)
+    assert crossing is None
+    assert attenuation == pytest.approx(-20 * math.log10(abs(loop(10e9))), abs=0.01)
+
+
+def test_gain_margin_of_three_equal_poles():
+    print("reading the gain margin of three equal poles, 12.04 dB by hand")
+    frequency = np.logspace(4, 10, 121)
+    crossing, margin = gain_margin(frequency, three_pole(frequency))
+    assert crossing == pytest.approx(math.sqrt(3) * 10e6, rel=0.01)
+    assert margin == pytest.approx(20 * math.log10(4), abs=0.05)
+
+
+def test_gain_margin_tracks_a_gain_of_two():
+    print("doubling the loop gain takes 6.02 dB off the gain margin")
+    frequency = np.logspace(4, 10, 121)
+    _, margin = gain_margin(frequency, three_pole(frequency, gain=4.0))
+    assert margin == pytest.approx(20 * math.log10(2), abs=0.05)
+
+
+def test_gain_margin_without_a_phase_crossing():
+    print("a two-pole loop never reaches -180 degrees, so its margin is the attenuation at the top")
+    frequency = np.logspace(3, 10, 141)
+    crossing, margin = gain_margin(frequency, two_pole(frequency))
+    assert crossing is None
+    # 1000/((1e10/1e5)(1e10/40e6)) is 4e-5, so 87.96 dB
+    assert margin == pytest.approx(-20 * math.log10(4e-5), abs=0.01)
+
+
+def test_gain_margin_of_positive_feedback_is_negative():
+    print("a loop with gain 2 and phase -180 degrees at DC has a gain margin of -6.02 dB")
+    frequency = np.logspace(4, 10, 121)
+    crossing, margin = gain_margin(frequency, -three_pole(frequency))
+    assert crossing == frequency[0]
+    assert margin == pytest.approx(-20 * math.log10(2), abs=0.01)
+
+
+@pytest.mark.parametrize("magnitudes, worst, at", [
+    ([10, -50, -20, -10], 15.0, 10 ** 8.5),     # worst crossing last
+    ([10, -30, -40, -50], 10.0, 10 ** 6.5),     # worst crossing first
+])
+def test_gain_margin_is_the_worst_phase_crossing(magnitudes, worst, at):
+    print(f"three phase crossings, |T| {magnitudes} dB")
+    frequency = np.array([1e6, 1e7, 1e8, 1e9])
+    t = 10 ** (np.array(magnitudes) / 20) * np.exp(1j * np.radians([-170, -190, -170, -190]))
+    crossings = phase_crossings(frequency, t)
+    assert [f for f, _ in crossings] == pytest.approx([10 ** 6.5, 10 ** 7.5, 10 ** 8.5])
+    crossing, margin = gain_margin(frequency, t)
+    assert crossing == pytest.approx(at)
+    assert margin == pytest.approx(worst)
+
+
+def test_gain_margin_past_a_second_turn():
+    print("a phase that passes -180 and -540 degrees counts both crossings")
+    frequency = np.array([1e6, 1e7, 1e8, 1e9, 1e10])
+    t = 10 ** (np.array([10, -30, -20, -4, -8]) / 20) * np.exp(1j * np.radians([-100, -260, -400, -500, -580]))
+    crossings = phase_crossings(frequency, t)
+    assert [f for f, _ in crossings] == pytest.approx([10 ** 6.5, 10 ** 9.5])
+    assert [m for _, m in crossings] == pytest.approx([-10.0, -6.0])
+    assert gain_margin(frequency, t) == pytest.approx((10 ** 9.5, 6.0))
+
+
+def test_gain_margin_needs_a_unity_crossing():
+    print("a loop that never reaches unity gain has no gain margin")
+    frequency = np.logspace(4, 10, 121)
+    with pytest.raises(NoCrossing):
+        gain_margin(frequency, three_pole(frequency, gain=0.5))
+
 
 @pytest.mark.parametrize("frequency, t, message", [
     ([1e3, 1e4, 1e5], [0.5, 0.2, 0.1], "lowest frequency"),
@@ -195,6 +271,20 @@ def test_post_prints_both_modes(bench_run):
     assert figures["ugf_lp_mhz"] == pytest.approx(ugf_lp / 1e6, rel=0.01)
     assert figures["ugf_ln_mhz"] == pytest.approx(ugf_ln / 1e6, rel=0.01)
     assert figures["load_ratio"] == pytest.approx(3.0, rel=1e-6)
+    # neither loop reaches -180 degrees, so each prints its attenuation at 10 GHz
+    assert figures["gm_lp_db"] == pytest.approx(-20 * math.log10(abs(two_pole(1e10, gain=1000.0))), abs=0.01)
+    assert figures["gm_ln_db"] == pytest.approx(-20 * math.log10(abs(two_pole(1e10, gain=2000.0))), abs=0.01)
+
+
+@pytest.mark.parametrize("gains", [(2.0, 4.0), (4.0, 2.0)])
+def test_post_prints_gain_margins(bench_run, gains):
+    print(f"running the post on three-pole loops of gain {gains[0]:g} (lp) and {gains[1]:g} (ln)")
+    write_mode(bench_run, "lp", lambda f: three_pole(f, gain=gains[0]), 12000.0)
+    write_mode(bench_run, "ln", lambda f: three_pole(f, gain=gains[1]), 4000.0)
+    code, figures, _ = run_post(bench_run)
+    assert code == 0
+    assert figures["gm_lp_db"] == pytest.approx(20 * math.log10(8 / gains[0]), abs=0.05)
+    assert figures["gm_ln_db"] == pytest.approx(20 * math.log10(8 / gains[1]), abs=0.05)
 
 
 @pytest.mark.parametrize("damage", ["missing", "garbled", "reactive load", "other grid"])
@@ -226,6 +316,7 @@ def test_post_leaves_out_a_latched_loop(bench_run, dead):
     live = "ln" if dead == "lp" else "lp"
     assert code == 0
     assert f"pm_{dead}_deg" not in figures and f"ugf_{dead}_mhz" not in figures
+    assert f"gm_{dead}_db" not in figures and f"gm_{live}_db" in figures
     ugf, margin = two_pole_answer(gain=1000.0 if live == "lp" else 2000.0)
     assert figures[f"pm_{live}_deg"] == pytest.approx(margin, abs=0.3)
     assert figures["load_ratio"] == pytest.approx(3.0, rel=1e-6)
