@@ -25,6 +25,15 @@ CMFB phase margin with R_L/4 as the nulling resistor
 
 With the Miller capacitor on the centre tap through R_L/4 alone, the best margin found in scratch runs was 61 degrees at 19.6 MHz at tt, because the zero sat above 100 MHz. Two more 3 kohm units in series with the capacitor bring the zero near 30 MHz, and the margin is 74 degrees at 27 MHz (cmfb bench, tt). They carry no DC current and put no load on the differential outputs.
 
+CMFB gain margin with the zero at the crossing
+----------------------------------------------
+
+With 0.59 pF of Miller capacitance behind three 3 kohm units, the zero sat near the 27 MHz crossing and |T| stayed nearly flat through unity. The phase reached -180 degrees at 70 to 100 MHz, where |T| was only 8.4 to 11.1 dB below one at the locked corners (``signoff sim signoff/jujam.toml cmfb --corner CORNER`` at each corner, with the earlier IF load). At ff, 1.45 V, 0 C with res and cap high, 30 samples gave a phase margin as low as 47.0 degrees and a gain margin as low as 6.4 dB in low-power mode, both at sample 27, with the crossing anywhere from 22.7 to 48.5 MHz (``signoff sim records/crossings.toml cmfb --corner ff_cold_high --samples 30`` with the earlier IF load).
+
+The frequency where the phase reaches -180 degrees is set by the capacitance at PG and the outputs and by the resistance between CT and the capacitor, and |T| there scales with the amplifier's gm and that resistance. The two extra units were removed, so R_L/4 alone nulls the capacitor and the zero sits near 50 MHz by hand. The CMFB tail was halved to W = 1 um (4.1 uA at tt), which halves the gm of the input pair in weak inversion and gains 6 dB of gain margin, and the capacitor grew to 1.17 pF. The crossing is now near 6 MHz, a decade below the -180 degree point, and the tail has 30 mV more headroom at ss_cold (0.154 V against 0.124 V in low-power mode, from the same bench). Over the locked corners and the crossings, each with 30 samples, the phase margin is at least 76.8 degrees and the gain margin at least 14.8 dB (``doc/records/cmfb.rst``).
+
+The loop change leaves the differential path alone. At ss_hot the conversion gain is 9.94 dB in low-power mode and 10.47 dB in low-noise mode, with a step of 0.53 dB, against 9.94 dB, 10.48 dB and 0.54 dB with the earlier IF load (``signoff sim signoff/jujam.toml conversion --corner ss_hot``).
+
 CMFB reference disturbed through the input pair
 -----------------------------------------------
 

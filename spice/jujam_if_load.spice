@@ -34,11 +34,11 @@ xmode_p mode_b mode vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0
 * CMFB amplifier
 * CT drives the mirror's diode side, so PG rises with the common mode.
 * The input pair sits in an isolated p-well tied to the tail, which gains about 15 mV of tail headroom at ss_cold.
-xsense mirror ct tail tail sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16   $ weak inversion at 4.5 uA; small, to keep CT light
+xsense mirror ct tail tail sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16   $ weak inversion at 2 uA; small, to keep CT light
 xreference cmfb vcm tail tail sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 xmirror_in mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ Vsg near the sources' Vsg, so a small offset
 xmirror_out cmfb mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtail tail nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ copy of the NBIAS diode, 10 uA
+xtail tail nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ half the NBIAS diode, 4.1 uA at tt: half the OTA gm, for gain margin
 
 * VCM reference, 0.5 VDD
 xdivider_h vdd vcm vss sky130_fd_pr__res_high_po_0p35 l=150   $ 150 kohm, 4.5 uA at 1.35 V
@@ -47,11 +47,10 @@ xdivider_l vcm vss vss sky130_fd_pr__res_high_po_0p35 l=150
 xdecouple_l vcm vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16      $ 0.5 pF, one to each rail to keep 0.5 VDD
 xdecouple_h vdd vcm sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
-* Miller capacitor and its nulling resistor
-* R_L/4 alone leaves the zero above 100 MHz. Two more units between CT and the capacitor bring it near 30 MHz, which adds more than 10 degrees of margin.
-xnulling_1 ct nulling vss sky130_fd_pr__res_high_po_0p69 l=5.25   $ R_L/4 unit
-xnulling_2 nulling miller vss sky130_fd_pr__res_high_po_0p69 l=5.25
-xmiller miller pg sky130_fd_pr__cap_mim_m3_1 w=17 l=17             $ 0.59 pF: UGF 27 MHz at tt
+* Miller capacitor, nulled by R_L/4
+* The load halves in parallel are the nulling resistor, which puts the zero near 50 MHz, well above the crossing.
+* A larger resistor pulls the zero down to the crossing, where |T| goes flat and the gain margin falls below 10 dB.
+xmiller ct pg sky130_fd_pr__cap_mim_m3_1 w=24 l=24   $ 1.17 pF: UGF about 6 MHz at tt, a decade below the -180 degree point
 
 * wire estimates
 cw_outp outp vss 15f
