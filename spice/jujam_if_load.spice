@@ -15,14 +15,14 @@ xbranch_n branch_n outn vss sky130_fd_pr__res_high_po_0p69 l=5.25
 xswitch branch_n mode branch_p branch_p sky130_fd_pr__nfet_01v8_lvt w=60 l=0.35 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32   $ R_on 0.36 kohm at ss_cold; L 0.35 has a lower Vth than 0.15
 
 * base current sources
-xsource_p outp pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=68 l=1 nf=8 ad=9.86 as=12.325 pd=70.32 ps=87.9   $ 103 uA at Vov 0.22 V at tt; L 1 for rds and a light PG
-xsource_n outn pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=68 l=1 nf=8 ad=9.86 as=12.325 pd=70.32 ps=87.9
+xsource_p outp pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=102 l=1.5 nf=12 ad=14.79 as=17.25 pd=105.5 ps=123.1   $ 120 uA; L 1.5 for rds, W/L kept low in Vov for IIP3
+xsource_n outn pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=102 l=1.5 nf=12 ad=14.79 as=17.25 pd=105.5 ps=123.1
 
 * segment current sources, 2x
-xsegment_p1 outp pg rail vdd sky130_fd_pr__pfet_01v8_lvt w=68 l=1 nf=8 ad=9.86 as=12.325 pd=70.32 ps=87.9   $ unit of the base
-xsegment_p2 outp pg rail vdd sky130_fd_pr__pfet_01v8_lvt w=68 l=1 nf=8 ad=9.86 as=12.325 pd=70.32 ps=87.9
-xsegment_n1 outn pg rail vdd sky130_fd_pr__pfet_01v8_lvt w=68 l=1 nf=8 ad=9.86 as=12.325 pd=70.32 ps=87.9
-xsegment_n2 outn pg rail vdd sky130_fd_pr__pfet_01v8_lvt w=68 l=1 nf=8 ad=9.86 as=12.325 pd=70.32 ps=87.9
+xsegment_p1 outp pg rail vdd sky130_fd_pr__pfet_01v8_lvt w=102 l=1.5 nf=12 ad=14.79 as=17.25 pd=105.5 ps=123.1   $ unit of the base
+xsegment_p2 outp pg rail vdd sky130_fd_pr__pfet_01v8_lvt w=102 l=1.5 nf=12 ad=14.79 as=17.25 pd=105.5 ps=123.1
+xsegment_n1 outn pg rail vdd sky130_fd_pr__pfet_01v8_lvt w=102 l=1.5 nf=12 ad=14.79 as=17.25 pd=105.5 ps=123.1
+xsegment_n2 outn pg rail vdd sky130_fd_pr__pfet_01v8_lvt w=102 l=1.5 nf=12 ad=14.79 as=17.25 pd=105.5 ps=123.1
 
 * segment rail switch
 xrail rail mode_b vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=0.15 nf=12 ad=17.4 as=20.3 pd=123.48 ps=144.06   $ 45 ohm at tt, 17 mV at 390 uA
