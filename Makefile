@@ -5,7 +5,7 @@ SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCH ?= conversion
 CORNER ?= tt
 
-.PHONY: all sim unit test
+.PHONY: all sim unit test two-tone crossings
 
 # run the conversion bench at tt
 all:
@@ -14,6 +14,16 @@ all:
 # run one bench at one corner
 sim:
 	signoff sim signoff/jujam.toml $(BENCH) --corner $(CORNER)
+
+# run the two-tone at the locked corners, outside CI
+two-tone:
+	signoff sim records/crossings.toml two_tone --corner tt,ss_cold,ss_hot,ff_hot -j 4
+
+# run the benches at the crossings, outside CI
+CROSSINGS := ff_cold_high,ff_cold_low,ff_low_hot,ss_high_supply,ss_high_passives,tt_low_supply,tt_high_supply
+crossings:
+	signoff sim records/crossings.toml cmfb --corner $(CROSSINGS) -j 4 --samples 30 --out build/records/crossings_cmfb
+	signoff sim records/crossings.toml conversion noise startup --corner $(CROSSINGS) -j 4 --samples 0 --out build/records/crossings_rest
 
 # run the measurement tests
 unit:
