@@ -79,17 +79,4 @@ xbs2 outp gp sbs vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=10 ad=2.9 as=3.48
 xbs3 outn gn sbs vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=10 ad=2.9 as=3.48 pd=22.9 ps=27.48
 xbs4 outn gn sbs vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=10 ad=2.9 as=3.48 pd=22.9 ps=27.48
 
-* wire estimates
-cw_na na vss 6f
-cw_nb nb vss 6f
-cw_nas nas vss 10f
-cw_nbs nbs vss 10f
-cw_sa sa vss 12f            $ source strap to the array centre
-cw_sb sb vss 12f
-cw_sas sas vss 20f
-cw_sbs sbs vss 20f
-cw_outp outp vss 15f
-cw_outn outn vss 15f
-cw_gp gp vss 15f
-cw_gn gn vss 15f
 .ends
