@@ -44,3 +44,8 @@ Noise analysis in ngspice-45
 ----------------------------
 
 Two bench failures were met in the noise bench. ``.noise`` does not run while a ``save`` list is set, so the deck clears it with ``delete all`` first. ``set noise_detail`` has no effect, and device contributions appear only when ``noise`` is given its last argument (points per summary). Those contributions are in V/sqrt(Hz), and the post script squares them.
+
+Wire-load capacitors left in the drawn core's schematic
+-------------------------------------------------------
+
+The first LVS of the drawn core (``signoff run signoff/jujam_core.toml --only lvs``) failed before any matching, with "the schematic holds ideal elements, which can't be drawn: cw_na, cw_nb, ...". The twelve ``cw_*`` wire estimates in ``spice/jujam_core.spice`` have no layout counterpart. They were deleted, since the extraction now gives the wiring (525 fF in all, from the pex check of the same configuration), and LVS then matched 54 devices and 9 ports.

@@ -24,6 +24,13 @@ SEGMENT_PATH = {
     "switch_n": (28, 14), "switch_p": (56, 28),
 }
 
+# Channel buses from row 1 to row 2, and the output and input buses of each row
+# from its diffusion outward. Only the static segment buses lie next to a
+# source bus of the other pair in low-power mode.
+CHANNEL_ORDER = ["sa", "sas", "sbs", "sb"]
+BUS_ORDER = ["outp", "outn", "gp", "gn"]
+MIRRORED_BUS_ORDER = ["outn", "outp", "gn", "gp"]
+
 # Output
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 OUTPUT = os.path.join(ROOT, "build", "gds", "jujam_core.gds")
@@ -50,7 +57,7 @@ LABEL = {MET1: (68, 5), MET2: (69, 5), MET3: (70, 5)}
 PIN = {MET1: (68, 16), MET2: (69, 16), MET3: (70, 16)}
 
 # Rules and pitches, in nm (5 nm grid)
-SD = 360                 # source or drain contact region between gates
+SD = 290                 # source or drain contact region between gates, as in the kit's area formula
 POLY_END = 150           # poly past diffusion, away from the strap
 STRAP_GAP = 300          # diffusion to gate strap
 STRAP_H = 330            # poly strap, encloses its licon by 80
@@ -64,8 +71,9 @@ VIA_END = 85             # met1 and met2 past a via at a wire end
 VIA2_SIZE = 200
 TRACK_WIDTH = 300        # met2 logic track
 TRACK_PITCH = 500
-BUS_WIDTH = 600          # met2 bus that carries the transconductor current
+BUS_WIDTH = 600          # met2 bus to the outputs and inputs
 BUS_PITCH = 900
+SOURCE_BUS_WIDTH = 400   # narrow, since its wiring slows the source-node edge
 TRACK_CLEAR = 300        # gate strap to the edge of the first track
 RAIL_WIDTH = 600         # met1 over a tap strip
 TAP_HEIGHT = 500
@@ -192,7 +200,7 @@ def draw_device(canvas, frame, device):
         box(POLY, x, finger_low, x + device.l, finger_high)
     box(POLY, 0, strap - STRAP_H // 2, width, strap + STRAP_H // 2)
     box(NPC, -100, strap - 185, width + 100, strap + 185)
-    box(LI, 0, strap - 115, width, strap + 115)
+    box(LI, -40, strap - 115, width + 40, strap + 115)
 
     # source and drain strips
     licons = max(1, (w - 2 * CONTACT_END + LICON_PITCH - CONTACT) // LICON_PITCH)
@@ -405,7 +413,11 @@ def group_width(devices):
 
 
 def logic_devices(pair, segment, sizes, with_mode):
-    """NOR2, two inverters and, in one block, the mode inverter: (NMOS, PMOS)."""
+    """NOR2, two inverters and, in one block, the mode inverter: (NMOS, PMOS).
+
+    The drivers sit next to the gap between the groups, where the column to
+    the switch gate runs, so that the driver output stays short.
+    """
     suffix = pair + ("s" if segment else "")
     g, f, n, m = "g" + suffix, "f" + suffix, "n" + suffix, "g" + suffix + "_m"
     d = "d" + pair
@@ -419,15 +431,15 @@ def logic_devices(pair, segment, sizes, with_mode):
         mos(n + "_n", "n", "driver_n", d=n, g=f, s="vss", d_side=-1, s_side=1, g_side=-1),
     ]
     pmos = [
-        mos(g + "_p1", "p", "nor_p", d=m, g=enable, s="vdd", d_side=-1, s_side=1, g_side=1),
-        mos(g + "_p2", "p", "nor_p", d=g, g=d, s=m, d_side=-1, s_side=-1, g_side=1),
-        mos(f + "_p", "p", "first_p", d=f, g=g, s="vdd", d_side=-1, s_side=1, g_side=-1),
         mos(n + "_p", "p", "driver_p", d=n, g=f, s="vdd", d_side=-1, s_side=1, g_side=-1),
+        mos(f + "_p", "p", "first_p", d=f, g=g, s="vdd", d_side=-1, s_side=1, g_side=-1),
+        mos(g + "_p2", "p", "nor_p", d=g, g=d, s=m, d_side=-1, s_side=-1, g_side=1),
+        mos(g + "_p1", "p", "nor_p", d=m, g=enable, s="vdd", d_side=-1, s_side=1, g_side=1),
     ]
     if with_mode:
         w, fingers = MODE_INVERTER["n"]
-        nmos.append(Device("mode_n", "n", w, LOGIC_L, fingers, d="mode_b", g="mode", s="vss",
-                           d_side=1, s_side=1, g_side=-1))
+        nmos.insert(0, Device("mode_n", "n", w, LOGIC_L, fingers, d="mode_b", g="mode", s="vss",
+                              d_side=1, s_side=1, g_side=-1))
         w, fingers = MODE_INVERTER["p"]
         pmos.append(Device("mode_p", "p", w, LOGIC_L, fingers, d="mode_b", g="mode", s="vdd",
                            d_side=1, s_side=1, g_side=-1))
@@ -444,22 +456,27 @@ def switch_devices(pair, segment, sizes):
     return nmos, pmos
 
 
-def half_extent(pair, segment, with_mode):
-    """(first PMOS x, last PMOS x) of one half, NMOS from the array side and PMOS beyond."""
-    sizes = SEGMENT_PATH if segment else BASE_PATH
-    switch_n, switch_p = switch_devices(pair, segment, sizes)
-    logic_n, logic_p = logic_devices(pair, segment, sizes, with_mode)
-    p_start = max(switch_n.width, group_width(logic_n)) + GROUP_GAP
-    return p_start, p_start + max(switch_p.width, group_width(logic_p))
+def block_extent(pair, with_mode):
+    """(first PMOS x, last PMOS x) of a block: NMOS from the array side, the column gap, PMOS beyond."""
+    n_width, p_width = 0, 0
+    for segment in (False, True):
+        sizes = SEGMENT_PATH if segment else BASE_PATH
+        switch_n, switch_p = switch_devices(pair, segment, sizes)
+        logic_n, logic_p = logic_devices(pair, segment, sizes, with_mode and segment)
+        n_width = max(n_width, switch_n.width, group_width(logic_n))
+        p_width = max(p_width, switch_p.width, group_width(logic_p))
+    p_start = n_width + GROUP_GAP
+    return p_start, p_start + p_width
 
 
-def build_half(core, pair, segment, channel, v, ox, sx, with_mode, x_end):
+def build_half(core, pair, segment, channel, v, ox, sx, with_mode, p_start, x_end):
     """Source switch on its channel bus and the LO gates beyond its rail; v = +1 above the channel, -1 below."""
     sizes = SEGMENT_PATH if segment else BASE_PATH
     switch_n, switch_p = switch_devices(pair, segment, sizes)
     logic_n, logic_p = logic_devices(pair, segment, sizes, with_mode)
     suffix = pair + ("s" if segment else "")
-    p_start, p_end = half_extent(pair, segment, with_mode)
+    p_end = p_start + max(switch_p.width, group_width(logic_p))
+    x = lambda local: ox + sx * local
 
     # switch row: drains on the channel bus, sources and gate away from it
     oy = channel.y + v * (channel.width // 2 + CHANNEL_CLEAR)
@@ -468,7 +485,6 @@ def build_half(core, pair, segment, channel, v, ox, sx, with_mode, x_end):
     y_rail = switch_row.y(switch_row.plus_u(0) + RAIL_GAP)
 
     # shared rails: p-tap under the NMOS, n-tap under the PMOS
-    x = lambda local: ox + sx * local
     vss = rail(core, "vss", y_rail, x(-1400), x(p_start - 600), x(-1000), x(p_start - 600), "p")
     vdd = rail(core, "vdd", y_rail, x(p_start - 100), x(x_end + COLUMN_PITCH + 600),
                x(p_start - 100), x(p_end), "n")
@@ -486,37 +502,35 @@ def build_half(core, pair, segment, channel, v, ox, sx, with_mode, x_end):
     logic_row.route(plus + [vss, vdd], minus)
     edge = logic_row.y(logic_row.minus_u(len(minus_nets) - 1) - TRACK_PITCH)
 
+    # driver output to the switch gate, in the gap between the groups
+    core.column("n" + suffix, x(p_start - GROUP_GAP + 600), [minus[2], gate_track])
+
     # n-well over both PMOS groups and the n-tap
     ys = list(switch_row.diffusion_y("p")) + list(logic_row.diffusion_y("p"))
     core.canvas.rect(NWELL, x(p_start - 300), min(ys) - NWELL_ENCLOSURE, x(p_end + 300), max(ys) + NWELL_ENCLOSURE)
-    return {"edge": edge, "p_end": p_end, "vss": vss, "vdd": vdd, "gate": gate_track,
-            "plus": {t.net: t for t in plus}, "minus": {t.net: t for t in minus}}
+    return {"edge": edge, "vss": vss, "vdd": vdd, "plus": {t.net: t for t in plus}}
 
 
-def build_block(core, pair, channels, ox, sx, with_mode):
-    """Both halves of one side: base switch above the channel, segment switch below."""
-    x_end = max(half_extent(pair, False, False)[1], half_extent(pair, True, with_mode)[1])
-    upper = build_half(core, pair, False, channels["s" + pair], 1, ox, sx, False, x_end)
-    lower = build_half(core, pair, True, channels["s" + pair + "s"], -1, ox, sx, with_mode, x_end)
-    return {"upper": upper, "lower": lower, "ox": ox, "sx": sx,
-            "x_end": x_end, "top": upper["edge"], "bottom": lower["edge"]}
+def build_block(core, pair, channels, ox, sx, sy, with_mode):
+    """Both halves of one side: base switch on the sy side of the channel, segment switch on the other."""
+    p_start, x_end = block_extent(pair, with_mode)
+    base = build_half(core, pair, False, channels["s" + pair], sy, ox, sx, False, p_start, x_end)
+    segment = build_half(core, pair, True, channels["s" + pair + "s"], -sy, ox, sx, with_mode, p_start, x_end)
+    edges = (base["edge"], segment["edge"])
+    return {"base": base, "segment": segment, "ox": ox, "sx": sx, "p_start": p_start, "x_end": x_end,
+            "top": max(edges), "bottom": min(edges)}
 
 
-def connect_block(core, block, pair, top_vss, bottom_vss, vdd_line, mode_b_line, with_mode):
-    """Met3 columns: supplies, LO input, driver outputs and MODE_B."""
+def connect_block(core, block, pair, top_vss, bottom_vss, vdd_line, mode_b_line):
+    """Met3 columns: supplies, LO input and MODE_B."""
     x = lambda local: block["ox"] + block["sx"] * local
-    upper, lower = block["upper"], block["lower"]
-    core.column("vss", x(-800), [top_vss, bottom_vss, upper["vss"], lower["vss"]])
+    base, segment = block["base"], block["segment"]
+    core.column("vss", x(-800), [top_vss, bottom_vss, base["vss"], segment["vss"]])
+    core.column("d" + pair, x(block["p_start"] - GROUP_GAP + 600 + COLUMN_PITCH),
+                [base["plus"]["d" + pair], segment["plus"]["d" + pair]], pin="d" + pair)
     first = block["x_end"] + 800
-    core.column("vdd", x(first), [vdd_line, upper["vdd"], lower["vdd"]])
-    core.column("d" + pair, x(first + COLUMN_PITCH), [upper["plus"]["d" + pair], lower["plus"]["d" + pair]],
-                pin="d" + pair)
-    core.column("n" + pair, x(first + 2 * COLUMN_PITCH), [upper["minus"]["n" + pair], upper["gate"]])
-    core.column("n" + pair + "s", x(first + 2 * COLUMN_PITCH), [lower["minus"]["n" + pair + "s"], lower["gate"]])
-    core.column("mode_b", x(first + 3 * COLUMN_PITCH), [lower["plus"]["mode_b"], mode_b_line])
-    if with_mode:
-        track = lower["minus"]["mode"]
-        core.pin(MET2, "mode", (min(track.xs) + max(track.xs)) // 2, track.y, TRACK_WIDTH)
+    core.column("vdd", x(first), [vdd_line, base["vdd"], segment["vdd"]])
+    core.column("mode_b", x(first + COLUMN_PITCH), [segment["plus"]["mode_b"], mode_b_line])
 
 
 def array_items():
@@ -587,27 +601,24 @@ def build_array(core, x0, channel_top, channel_bottom):
 def main():
     core = Core()
     c = core.canvas
-    half_fingers = UNIT["nf"] // 2
 
     # channel buses between the two array rows
-    channel_names = ["sa", "sb", "sas", "sbs"]
-    channels = {name: core.track(name, -k * BUS_PITCH, BUS_WIDTH) for k, name in enumerate(channel_names)}
+    channels = {name: core.track(name, -k * BUS_PITCH, SOURCE_BUS_WIDTH) for k, name in enumerate(CHANNEL_ORDER)}
 
-    # transconductor array
-    rows, cells, array_width, dummy = build_array(core, 0, channels["sa"], channels["sbs"])
-    bus_names = ["outp", "outn", "gp", "gn"]
+    # transconductor array, and its buses in mirrored order on the two rows
+    rows, cells, array_width, dummy = build_array(core, 0, channels[CHANNEL_ORDER[0]], channels[CHANNEL_ORDER[-1]])
     buses = []
-    for row in rows:
+    for row, order in zip(rows, (BUS_ORDER, MIRRORED_BUS_ORDER)):
         buses.append({name: core.track(name, row.y(row.plus_u(k, BUS_WIDTH, BUS_PITCH)), BUS_WIDTH)
-                      for k, name in enumerate(bus_names)})
+                      for k, name in enumerate(order)})
 
-    # side blocks: pair A on the left (mirrored), pair B on the right
-    left = build_block(core, "a", channels, -STRAP_LENGTH, -1, True)
-    right = build_block(core, "b", channels, array_width + STRAP_LENGTH, 1, False)
+    # side blocks: pair A on the left, pair B on the right, point-symmetric about the array
+    left = build_block(core, "a", channels, -STRAP_LENGTH, -1, 1, True)
+    right = build_block(core, "b", channels, array_width + STRAP_LENGTH, 1, -1, False)
 
     # global rails and lines
-    x_left = -STRAP_LENGTH - left["x_end"] - 5 * COLUMN_PITCH
-    x_right = array_width + STRAP_LENGTH + right["x_end"] + 5 * COLUMN_PITCH
+    x_left = -STRAP_LENGTH - left["x_end"] - 3 * COLUMN_PITCH
+    x_right = array_width + STRAP_LENGTH + right["x_end"] + 3 * COLUMN_PITCH
     array_top = max(b.y for b in buses[0].values())
     array_bottom = min(b.y for b in buses[1].values())
     y_top = max(left["top"], right["top"], array_top + BUS_PITCH) + RAIL_WIDTH
@@ -615,7 +626,7 @@ def main():
     top_vss = rail(core, "vss", y_top, x_left, x_right, x_left + 300, x_right - 300, "p")
     bottom_vss = rail(core, "vss", y_bottom, x_left, x_right, x_left + 300, x_right - 300, "p")
     vdd_line = core.track("vdd", y_top + BUS_PITCH, BUS_WIDTH, x1=x_left, x2=x_right)
-    mode_b_line = core.track("mode_b", y_bottom - BUS_PITCH, TRACK_WIDTH)
+    mode_b_line = core.track("mode_b", y_top + 2 * BUS_PITCH, TRACK_WIDTH)
 
     # array rows: sources to the channel, drains and gates to the buses, dummies to the rails
     rows[0].route(list(buses[0].values()) + [top_vss], list(channels.values()), cells)
@@ -624,17 +635,19 @@ def main():
     # bus columns over the dummies at both ends
     dummy_strips = [x for x, _ in dummy.strips()]
     for end_x in (rows[0].placements[0][0], rows[0].placements[-1][0]):
-        for k, name in enumerate(bus_names):
+        for k, name in enumerate(BUS_ORDER):
             core.column(name, end_x + dummy_strips[k], [buses[0][name], buses[1][name]])
 
-    connect_block(core, left, "a", top_vss, bottom_vss, vdd_line, mode_b_line, True)
-    connect_block(core, right, "b", top_vss, bottom_vss, vdd_line, mode_b_line, False)
+    connect_block(core, left, "a", top_vss, bottom_vss, vdd_line, mode_b_line)
+    connect_block(core, right, "b", top_vss, bottom_vss, vdd_line, mode_b_line)
     core.draw_tracks()
+    mode = [t for t in core.tracks if t.net == "mode"][0]
+    core.pin(MET2, "mode", (mode.x1 + mode.x2) // 2, mode.y, TRACK_WIDTH)
 
     # ports and probed nets
     core.pin(MET2, "vdd", (x_left + x_right) // 2, vdd_line.y, BUS_WIDTH)
     core.pin(MET1, "vss", (x_left + x_right) // 2, y_top, RAIL_WIDTH)
-    for name in bus_names:
+    for name in BUS_ORDER:
         track = buses[0][name]
         core.pin(MET2, name, array_width // 2, track.y, BUS_WIDTH)
     for name, x in (("sa", -STRAP_LENGTH // 2), ("sas", -STRAP_LENGTH // 2),
