@@ -386,11 +386,6 @@ class Row:
                 self.core.stub(frame.x(strip_x), frame.y(device.strap_u()), device.nets["g"], sides[side],
                                self.sy * side)
 
-    def extent(self, kind):
-        """(first x, last x) of the group of one kind, in the row's own x."""
-        xs = [(x, x + device.width) for x, device in self.placements if device.kind == kind]
-        return min(a for a, _ in xs), max(b for _, b in xs)
-
     def diffusion_y(self, kind):
         ys = []
         for _, device in self.placements:
@@ -416,7 +411,9 @@ def logic_devices(pair, segment, sizes, with_mode):
     """NOR2, two inverters and, in one block, the mode inverter: (NMOS, PMOS).
 
     The drivers sit next to the gap between the groups, where the column to
-    the switch gate runs, so that the driver output stays short.
+    the switch gate runs, so that the driver output stays short. The middle
+    net f leaves by the rail side, so that its stubs run beside supply stubs
+    and not beside the inverters' other terminals.
     """
     suffix = pair + ("s" if segment else "")
     g, f, n, m = "g" + suffix, "f" + suffix, "n" + suffix, "g" + suffix + "_m"
@@ -427,12 +424,12 @@ def logic_devices(pair, segment, sizes, with_mode):
     nmos = [
         mos(g + "_n1", "n", "nor_n", d=g, g=d, s="vss", d_side=-1, s_side=1, g_side=1),
         mos(g + "_n2", "n", "nor_n", d=g, g=enable, s="vss", d_side=-1, s_side=1, g_side=1),
-        mos(f + "_n", "n", "first_n", d=f, g=g, s="vss", d_side=-1, s_side=1, g_side=-1),
-        mos(n + "_n", "n", "driver_n", d=n, g=f, s="vss", d_side=-1, s_side=1, g_side=-1),
+        mos(f + "_n", "n", "first_n", d=f, g=g, s="vss", d_side=1, s_side=1, g_side=-1),
+        mos(n + "_n", "n", "driver_n", d=n, g=f, s="vss", d_side=-1, s_side=1, g_side=1),
     ]
     pmos = [
-        mos(n + "_p", "p", "driver_p", d=n, g=f, s="vdd", d_side=-1, s_side=1, g_side=-1),
-        mos(f + "_p", "p", "first_p", d=f, g=g, s="vdd", d_side=-1, s_side=1, g_side=-1),
+        mos(n + "_p", "p", "driver_p", d=n, g=f, s="vdd", d_side=-1, s_side=1, g_side=1),
+        mos(f + "_p", "p", "first_p", d=f, g=g, s="vdd", d_side=1, s_side=1, g_side=-1),
         mos(g + "_p2", "p", "nor_p", d=g, g=d, s=m, d_side=-1, s_side=-1, g_side=1),
         mos(g + "_p1", "p", "nor_p", d=m, g=enable, s="vdd", d_side=-1, s_side=1, g_side=1),
     ]
@@ -491,19 +488,21 @@ def build_half(core, pair, segment, channel, v, ox, sx, with_mode, p_start, x_en
     switch_row.route([gate_track, vss, vdd], [channel])
 
     # logic row, facing the rail
-    plus_nets = ["d" + pair] + (["mode_b"] if segment else ["vss"])
+    plus_nets = ["f" + suffix, "d" + pair] + (["mode_b"] if segment else ["vss"])
     placements = place(logic_n, 0) + place(logic_p, p_start)
     probe = Row(core, placements, ox, sx, 0, 1)
     u_rail = probe.plus_u(len(plus_nets) - 1) + RAIL_GAP
     logic_row = Row(core, placements, ox, sx, y_rail + v * u_rail, -v)
     plus = [core.track(net, logic_row.y(logic_row.plus_u(k))) for k, net in enumerate(plus_nets)]
-    minus_nets = ["g" + suffix, "f" + suffix, "n" + suffix, "g" + suffix + "_m"] + (["mode"] if with_mode else [])
-    minus = [core.track(net, logic_row.y(logic_row.minus_u(k))) for k, net in enumerate(minus_nets)]
-    logic_row.route(plus + [vss, vdd], minus)
+    # Keep each inverter's input track away from its output track: the
+    # coupling between them acts as Miller capacitance on the weak early stages.
+    minus_nets = ["g" + suffix, "n" + suffix, "g" + suffix + "_m"] + (["mode"] if with_mode else [])
+    minus = {net: core.track(net, logic_row.y(logic_row.minus_u(k))) for k, net in enumerate(minus_nets)}
+    logic_row.route(plus + [vss, vdd], list(minus.values()))
     edge = logic_row.y(logic_row.minus_u(len(minus_nets) - 1) - TRACK_PITCH)
 
     # driver output to the switch gate, in the gap between the groups
-    core.column("n" + suffix, x(p_start - GROUP_GAP + 600), [minus[2], gate_track])
+    core.column("n" + suffix, x(p_start - GROUP_GAP + 600), [minus["n" + suffix], gate_track])
 
     # n-well over both PMOS groups and the n-tap
     ys = list(switch_row.diffusion_y("p")) + list(logic_row.diffusion_y("p"))
@@ -556,6 +555,8 @@ def build_array(core, x0, channel_top, channel_bottom):
     half_fingers = UNIT["nf"] // 2
     if UNIT["nf"] % 2:
         raise ValueError("the unit needs an even finger count to split into two halves")
+    if DUMMY_FINGERS + 1 < len(BUS_ORDER):
+        raise ValueError("each bus column needs a dummy strip")
     unit_w = UNIT["w"] / 2
     half = Device("half", "n", unit_w, UNIT["l"], half_fingers, d="d", g="g", s="s",
                   d_side=1, s_side=-1, g_side=1, lvt=True)
@@ -583,10 +584,9 @@ def build_array(core, x0, channel_top, channel_bottom):
             if item[0] == "dummy":
                 device = dummy
             else:
-                name, drain, gate, source = item
-                device = Device(name, "n", unit_w, UNIT["l"], half_fingers, d=drain, g=gate, s=source,
+                _, drain, gate, source = item
+                device = Device("half", "n", unit_w, UNIT["l"], half_fingers, d=drain, g=gate, s=source,
                                 d_side=1, s_side=-1, g_side=1, lvt=True)
-                device.name = "half"
             result.append(((start + shift) * pitch, device))
         return result
 
