@@ -48,4 +48,14 @@ Two bench failures were met in the noise bench. ``.noise`` does not run while a 
 Wire-load capacitors left in the drawn core's schematic
 -------------------------------------------------------
 
-The first LVS of the drawn core (``signoff run signoff/jujam_core.toml --only lvs``) failed before any matching, with "the schematic holds ideal elements, which can't be drawn: cw_na, cw_nb, ...". The twelve ``cw_*`` wire estimates in ``spice/jujam_core.spice`` have no layout counterpart. They were deleted, since the extraction now gives the wiring (525 fF in all, from the pex check of the same configuration), and LVS then matched 54 devices and 9 ports.
+The first LVS of the drawn core (``signoff run signoff/jujam_core.toml --only lvs``) failed before any matching, with "the schematic holds ideal elements, which can't be drawn: cw_na, cw_nb, ...". The twelve ``cw_*`` wire estimates in ``spice/jujam_core.spice`` have no layout counterpart. They were deleted, since the extraction now gives the wiring (502 fF in all on the present layout, from the pex check of the same configuration), and LVS then matched 54 devices and 9 ports.
+
+Source-node edge slowed by the drawn wiring
+-------------------------------------------
+
+The noise bench at tt gives tau_sw of 50 ps on the schematic, which no longer holds wire estimates, and 78 ps on the first drawn core (``signoff sim signoff/jujam.toml noise --corner tt``, with and without ``--schematic``). With the extracted capacitors moved off the nets one group at a time (scratch extractions run through the same bench), those on SA, SB, SAS and SBS alone add 18 ps, and those on the switch gates NA to NBS alone add 11 ps. Each source node carries about 28 fF of wiring, spread over VSS, VDD, the other source buses, the outputs and the inputs, because its bus runs from the switch to the array centre. Narrower source buses, contact regions of 0.29 um as in the kit's area formula, and the driver-to-switch column moved into the gap between the NMOS and PMOS groups brought tau_sw only to 74 ps. The 60 ps budget at tt now needs stronger switches or drivers, and the sizes were kept.
+
+LO path stopped at ss_cold by the drawn wiring
+----------------------------------------------
+
+On the first drawn core, gain_lp read -35.9 dB at ss_cold (``signoff run signoff/jujam_core.toml``), while tt gave 11.7 dB. On the present layout the same run gives -31.5 dB at ss_cold, and ``signoff sim signoff/jujam.toml conversion --corner ss_cold`` gives gain_lp of -31.5 dB and gain_ln of -11.5 dB. A scratch run of the same deck with the source nodes and LO nets saved showed DA and GA switching, FA rising to only 0.40 V in each half period, and NA and SA standing still. The base path's NOR2 and first inverter have no margin at ss, 1.25 V, 0 C: on the schematic, 4 fF added on GA and FA, with 4 fF from FA to NA, stops the path in the same way (scratch run). The drawn core puts about 4 fF on GA and 5 fF on FA. Part of it was Miller coupling, because each inverter's input and output tracks lay side by side (1.6 fF from FA to GA and 2.0 fF from FA to NA). The tracks were reordered and FA now leaves by the rail side, which cut those couplings to 0.3 and 0.4 fF, but the path still stops at ss_cold. With the base NOR2 and first inverter doubled to the segment's sizes (NMOS 1 um, PMOS 4 um in two fingers; first inverter 2 and 4 um) in the schematic and the layout script, the extracted core switches fully at ss_cold in low-power mode (scratch run). In low-noise mode that is not enough: DA then peaks at 1.20 V and SAS stays low. With the LO buffer's inverter doubled as well (3 and 6 um), SA, SB and SAS all switch fully at ss_cold in low-noise mode (scratch run, 20 ns). These are size changes to the schematics, and they are not made here.

@@ -8,7 +8,7 @@ import klayout.db as db
 # Device sizes, as in spice/jujam_core.spice: (total W in um, fingers).
 # Pair B uses the same sizes as pair A. A resize is a change to one entry.
 UNIT = {"w": 20.0, "l": 0.5, "nf": 10}    # nfet_01v8_lvt transconductor unit
-DUMMY_FINGERS = 3                         # one dummy at each row end, one column strap a strip
+DUMMY_FINGERS = 3                         # dummy at each row end; each bus column lands on one of its strips
 LOGIC_L = 0.15                            # every LO-path and mode device
 MODE_INVERTER = {"n": (0.5, 1), "p": (1, 1)}
 BASE_PATH = {
@@ -87,7 +87,6 @@ IMPLANT_ENCLOSURE = 130
 LVTN_ENCLOSURE = 180
 CHANNEL_CLEAR = 400      # bus edge to the diffusion that it serves
 STRAP_LENGTH = 2400      # array edge to the first switch, the same for all four source straps
-EDGE = 500
 
 
 def nm(um):
@@ -222,7 +221,7 @@ def draw_device(canvas, frame, device):
         box(MET1, x - M1_WIDTH // 2, m1_low, x + M1_WIDTH // 2, m1_high)
         strips.append((x, terminal, (m1_low + m1_high) // 2))
 
-    # gate contacts on the strap
+    # gate contacts at every free strip, to keep the strap's poly short
     for x in device.gate_xs():
         box(LICON, x - 85, strap - 85, x + 85, strap + 85)
         box(MCON, x - 85, strap - 85, x + 85, strap + 85)
@@ -525,6 +524,7 @@ def connect_block(core, block, pair, top_vss, bottom_vss, vdd_line, mode_b_line)
     x = lambda local: block["ox"] + block["sx"] * local
     base, segment = block["base"], block["segment"]
     core.column("vss", x(-800), [top_vss, bottom_vss, base["vss"], segment["vss"]])
+    # LO input beside the driver columns, over the first PMOS
     core.column("d" + pair, x(block["p_start"] - GROUP_GAP + 600 + COLUMN_PITCH),
                 [base["plus"]["d" + pair], segment["plus"]["d" + pair]], pin="d" + pair)
     first = block["x_end"] + 800
