@@ -8,7 +8,7 @@ import klayout.db as db
 # Device sizes, as in spice/jujam_core.spice: (total W in um, fingers).
 # Pair B uses the same sizes as pair A. A resize is a change to one entry.
 UNIT = {"w": 20.0, "l": 0.5, "nf": 10}    # nfet_01v8_lvt transconductor unit
-DUMMY_FINGERS = 3                         # dummy at each row end; each bus column lands on one of its strips
+DUMMY_FINGERS = 3                         # dummy at each row end, at least; the bus columns land on its strips
 LOGIC_L = 0.15                            # every LO-path and mode device
 MODE_INVERTER = {"n": (0.5, 1), "p": (1, 1)}
 BASE_PATH = {
@@ -555,12 +555,15 @@ def build_array(core, x0, channel_top, channel_bottom):
     half_fingers = UNIT["nf"] // 2
     if UNIT["nf"] % 2:
         raise ValueError("the unit needs an even finger count to split into two halves")
-    if DUMMY_FINGERS + 1 < len(BUS_ORDER):
-        raise ValueError("each bus column needs a dummy strip")
     unit_w = UNIT["w"] / 2
     half = Device("half", "n", unit_w, UNIT["l"], half_fingers, d="d", g="g", s="s",
                   d_side=1, s_side=-1, g_side=1, lvt=True)
-    dummy = Device("dummy", "n", UNIT["w"] / UNIT["nf"] * DUMMY_FINGERS, UNIT["l"], DUMMY_FINGERS,
+
+    # Widen the dummy when its strips are closer than the met3 column pitch.
+    pitch = half.pitch
+    step = -(-(COLUMN_WIDTH + 300) // pitch)
+    dummy_fingers = max(DUMMY_FINGERS, (len(BUS_ORDER) - 1) * step)
+    dummy = Device("dummy", "n", UNIT["w"] / UNIT["nf"] * dummy_fingers, UNIT["l"], dummy_fingers,
                    d="vss", g="vss", s="vss", d_side=1, s_side=1, g_side=1, lvt=True, tie=True)
 
     # cells drawn once
@@ -571,12 +574,11 @@ def build_array(core, x0, channel_top, channel_bottom):
         cells[device.name] = (cell, strips)
 
     # slots: one strip pitch each, one empty slot between items
-    pitch = half.pitch
     items = [("dummy",)] + array_items() + [("dummy",)]
     slots, slot = [], 0
     for item in items:
         slots.append(slot)
-        slot += (DUMMY_FINGERS if item[0] == "dummy" else half_fingers) + 2
+        slot += (dummy_fingers if item[0] == "dummy" else half_fingers) + 2
 
     def placements(sequence, shift):
         result = []
@@ -595,7 +597,7 @@ def build_array(core, x0, channel_top, channel_bottom):
         oy = channel.y + sign * (channel.width // 2 + CHANNEL_CLEAR)
         rows.append(Row(core, placements(sequence, shift), x0, 1, oy, sign))
     width = (slot - 1) * pitch + SD
-    return rows, cells, width, dummy
+    return rows, cells, width, [x for x, _ in dummy.strips()][::step]
 
 
 def main():
@@ -606,7 +608,7 @@ def main():
     channels = {name: core.track(name, -k * BUS_PITCH, SOURCE_BUS_WIDTH) for k, name in enumerate(CHANNEL_ORDER)}
 
     # transconductor array, and its buses in mirrored order on the two rows
-    rows, cells, array_width, dummy = build_array(core, 0, channels[CHANNEL_ORDER[0]], channels[CHANNEL_ORDER[-1]])
+    rows, cells, array_width, column_xs = build_array(core, 0, channels[CHANNEL_ORDER[0]], channels[CHANNEL_ORDER[-1]])
     buses = []
     for row, order in zip(rows, (BUS_ORDER, MIRRORED_BUS_ORDER)):
         buses.append({name: core.track(name, row.y(row.plus_u(k, BUS_WIDTH, BUS_PITCH)), BUS_WIDTH)
@@ -633,10 +635,9 @@ def main():
     rows[1].route(list(buses[1].values()) + [bottom_vss], list(channels.values()), cells)
 
     # bus columns over the dummies at both ends
-    dummy_strips = [x for x, _ in dummy.strips()]
     for end_x in (rows[0].placements[0][0], rows[0].placements[-1][0]):
         for k, name in enumerate(BUS_ORDER):
-            core.column(name, end_x + dummy_strips[k], [buses[0][name], buses[1][name]])
+            core.column(name, end_x + column_xs[k], [buses[0][name], buses[1][name]])
 
     connect_block(core, left, "a", top_vss, bottom_vss, vdd_line, mode_b_line)
     connect_block(core, right, "b", top_vss, bottom_vss, vdd_line, mode_b_line)
