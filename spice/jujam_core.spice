@@ -79,17 +79,4 @@ xbs2 outp gp sbs vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 nf=12 ad=1.74 as=2.0
 xbs3 outn gn sbs vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 nf=12 ad=1.74 as=2.03 pd=15.48 ps=18.06
 xbs4 outn gn sbs vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 nf=12 ad=1.74 as=2.03 pd=15.48 ps=18.06
 
-* wire estimates
-cw_na na vss 6f
-cw_nb nb vss 6f
-cw_nas nas vss 10f
-cw_nbs nbs vss 10f
-cw_sa sa vss 12f            $ source strap to the array centre
-cw_sb sb vss 12f
-cw_sas sas vss 20f
-cw_sbs sbs vss 20f
-cw_outp outp vss 15f
-cw_outn outn vss 15f
-cw_gp gp vss 15f
-cw_gn gn vss 15f
 .ends
