@@ -62,9 +62,29 @@ The first LVS of the drawn core (``signoff run signoff/jujam_core.toml --only lv
 Source-node edge slowed by the drawn wiring
 -------------------------------------------
 
-The noise bench at tt gives tau_sw of 50 ps on the schematic, which no longer holds wire estimates, and 78 ps on the first drawn core (``signoff sim signoff/jujam.toml noise --corner tt``, with and without ``--schematic``). With the extracted capacitors moved off the nets one group at a time (scratch extractions run through the same bench), those on SA, SB, SAS and SBS alone add 18 ps, and those on the switch gates NA to NBS alone add 11 ps. Each source node carries about 28 fF of wiring, spread over VSS, VDD, the other source buses, the outputs and the inputs, because its bus runs from the switch to the array centre. Narrower source buses, contact regions of 0.29 um as in the kit's area formula, and the driver-to-switch column moved into the gap between the NMOS and PMOS groups brought tau_sw only to 74 ps. The 60 ps budget at tt now needs stronger switches or drivers, and the sizes were kept.
+The noise bench at tt gives tau_sw of 50 ps on the schematic, which no longer holds wire estimates, and 78 ps on the first drawn core (``signoff sim signoff/jujam.toml noise --corner tt``, with and without ``--schematic``). With the extracted capacitors moved off the nets one group at a time (scratch extractions run through the same bench), those on SA, SB, SAS and SBS alone add 18 ps, and those on the switch gates NA to NBS alone add 11 ps. Each source node carries about 28 fF of wiring, spread over VSS, VDD, the other source buses, the outputs and the inputs, because its bus runs from the switch to the array centre. Narrower source buses, contact regions of 0.29 um as in the kit's area formula, and the driver-to-switch column moved into the gap between the NMOS and PMOS groups brought tau_sw only to 74 ps. These runs were on the core before the IIP3 attempts, with 14 um switches. With the present 20 um switches and 5/10 um last drivers, the extracted core gives tau_sw of 62 ps at tt and 103 ps at ss_cold (``signoff sim signoff/jujam.toml noise --corner tt,ss_cold,ss_hot,ff_hot``), just over the 60 and 100 ps budgets. The budgets are the plan's, not rows, and the gain and NF rows are read on the extracted core, so the sizes were kept.
 
 LO path stopped at ss_cold by the drawn wiring
 ----------------------------------------------
 
-On the first drawn core, gain_lp read -35.9 dB at ss_cold (``signoff run signoff/jujam_core.toml``), while tt gave 11.7 dB. On the present layout the same run gives -31.5 dB at ss_cold, and ``signoff sim signoff/jujam.toml conversion --corner ss_cold`` gives gain_lp of -31.5 dB and gain_ln of -11.5 dB. A scratch run of the same deck with the source nodes and LO nets saved showed DA and GA switching, FA rising to only 0.40 V in each half period, and NA and SA standing still. The base path's NOR2 and first inverter have no margin at ss, 1.25 V, 0 C: on the schematic, 4 fF added on GA and FA, with 4 fF from FA to NA, stops the path in the same way (scratch run). The drawn core puts about 4 fF on GA and 5 fF on FA. Part of it was Miller coupling, because each inverter's input and output tracks lay side by side (1.6 fF from FA to GA and 2.0 fF from FA to NA). The tracks were reordered and FA now leaves by the rail side, which cut those couplings to 0.3 and 0.4 fF, but the path still stops at ss_cold. With the base NOR2 and first inverter doubled to the segment's sizes (NMOS 1 um, PMOS 4 um in two fingers; first inverter 2 and 4 um) in the schematic and the layout script, the extracted core switches fully at ss_cold in low-power mode (scratch run). In low-noise mode that is not enough: DA then peaks at 1.20 V and SAS stays low. With the LO buffer's inverter doubled as well (3 and 6 um), SA, SB and SAS all switch fully at ss_cold in low-noise mode (scratch run, 20 ns). These are size changes to the schematics, and they are not made here.
+On the first drawn core, gain_lp read -35.9 dB at ss_cold (``signoff run signoff/jujam_core.toml``), while tt gave 11.7 dB. On the present layout the same run gives -31.5 dB at ss_cold, and ``signoff sim signoff/jujam.toml conversion --corner ss_cold`` gives gain_lp of -31.5 dB and gain_ln of -11.5 dB. A scratch run of the same deck with the source nodes and LO nets saved showed DA and GA switching, FA rising to only 0.40 V in each half period, and NA and SA standing still. The base path's NOR2 and first inverter have no margin at ss, 1.25 V, 0 C: on the schematic, 4 fF added on GA and FA, with 4 fF from FA to NA, stops the path in the same way (scratch run). The drawn core puts about 4 fF on GA and 5 fF on FA. Part of it was Miller coupling, because each inverter's input and output tracks lay side by side (1.6 fF from FA to GA and 2.0 fF from FA to NA). The tracks were reordered and FA now leaves by the rail side, which cut those couplings to 0.3 and 0.4 fF, but the path still stops at ss_cold. With the base NOR2 and first inverter doubled to the segment's sizes (NMOS 1 um, PMOS 4 um in two fingers; first inverter 2 and 4 um) in the schematic and the layout script, the extracted core switches fully at ss_cold in low-power mode (scratch run). In low-noise mode that is not enough: DA then peaks at 1.20 V and SAS stays low. With the LO buffer's inverter doubled as well (3 and 6 um), SA, SB and SAS all switch fully at ss_cold in low-noise mode (scratch run, 20 ns). The base NOR2 and first inverter now have twice their first sizes (NMOS 1 um, PMOS 4 um; 2 and 4 um), the segment's path keeps twice the base's, and the LO buffer's inverter is 3 and 6 um. On the extracted core gain_lp is then 10.82 dB at ss_cold (``signoff sim signoff/jujam.toml conversion --corner ss_cold``).
+
+Two-tone IIP3 set by the output swing
+-------------------------------------
+
+The first core with the gated LO path gave a two-tone IIP3 of -6.2 dBm in low-power mode at ss_cold, against the project's -5 dBm, while a quasi-static reading of eq. 14 gave about -3.4 dBm. Scratch runs showed that the LO rate and the source-node edges don't set the gap, and that about 1.6 dB of it comes from the IF swing on the units' drains. Units of 12 fingers of 1 um at 120 uA, 20 um switches and PMOS sources of 102/1.5 um give -4.31 dBm there (``doc/records/two_tone.rst``), at about 1.1 dB of gain.
+
+PMOS sources at higher overdrive lost IIP3
+------------------------------------------
+
+PMOS sources of 45/1.5 um, meant to cut their noise, lowered the NF estimate from ``.noise`` by 0.46 dB in low-power mode at ss_hot, but the two-tone IIP3 fell from -4.42 to -5.36 dBm at ss_cold (run a3 of ``doc/records/two_tone.rst``). At the higher overdrive the sources come near the edge of saturation at the peaks of the IF swing. The sources went back to a low overdrive, at 102/1.5 um.
+
+Extracted conversion past its time limit
+----------------------------------------
+
+The first run of the conversion bench on the extracted core at four corners at once stopped at its limit of 10 minutes at every corner (``signoff sim signoff/jujam.toml conversion --corner ss_cold,tt,ss_hot,ff_hot -j 4``), because the core's finger-by-finger netlist runs about five times slower than the schematic. The bench now has ``minutes = 30``, and the same command took 10 min 35 s of wall time with eight simulations on eight cores.
+
+NF of the extracted core at its limit
+-------------------------------------
+
+On the extracted core the NF estimate from ``.noise`` read 19.94 dB in low-power mode at ss_hot, against the limit of 20 dB (``signoff sim signoff/jujam.toml noise --corner ss_hot``), and gain_lp read 8.22 dB there. About a third of the noise came from the PMOS current sources. With about 1 kohm of res_high_po in each source's lead, near 1/gm, the same run read 19.27 dB, but the two-tone IIP3 at ss_cold fell to -5.04 dBm (run a5 of ``doc/records/two_tone.rst``), because the 0.12 V drop takes headroom from the sources. Each source now has about 0.5 kohm there: the NF estimate is 19.40 dB at ss_hot on the extracted core (``signoff sim signoff/jujam.toml noise --corner ss_hot``) and the two-tone IIP3 is -4.55 dBm at ss_cold (run a6).

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of JUJAM was reviewed before design work by reviewers who had no part in it, and again after a second reading of the plan and the specification. Each case below was worked by hand from the plan. The table gives the failing case, its severity, the fix now in the design, and the run or test that covers it. A case marked pending has no covering run yet, and stands in ``signoff/pending``.
+The plan of JUJAM was reviewed before design work by reviewers who had no part in it, and again after a second reading of the plan and the specification. The first cut was then reviewed from its netlists and runs (R11 to R13), its changed plan by hand (R14 to R18), and the plan as changed for the LO path, the IIP3 and the CMFB loop by one fresh reviewer given only the specification and that plan (R19 to R25). Each case below was worked by hand from the plan. The table gives the failing case, its severity, the fix now in the design, and the run or test that covers it. A case marked pending has no covering run yet, and stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -67,3 +67,78 @@ The plan of JUJAM was reviewed before design work by reviewers who had no part i
      - could hide a miss of nf_ln, nf_lp
      - The source term uses T0 = 290 K at every corner, and N_in is referred to a 290 K source, while the circuit stays at the corner temperature.
      - noise bench; ``tests/test_noise.py`` has a known case at 343 K
+   * - R11
+     - On the cmfb bench at ff, 1.45 V, 0 C with res and cap high, 30 mismatch samples gave a phase margin down to 47 degrees and a gain margin near 6.4 dB, with the crossing anywhere from 23 to 49 MHz. The nulling zero sat near the crossing, so \|T\| was nearly flat through unity.
+     - blocks pm_lp at a crossing; margin on pm_lp
+     - R_L/4 alone nulls a 1.17 pF Miller capacitor from CT to PG, and the CMFB tail is halved to about 4 uA. The crossing is near 6 MHz, a decade below the -180 degree point.
+     - project rows gain_margin_lp and gain_margin_ln at every corner; ``doc/records/cmfb.rst`` and ``doc/records/crossings.rst`` (worst 72.6 degrees and 14.6 dB over the crossings, 30 samples each)
+   * - R12
+     - Low-power mode took 1.18 mW at tt, 0.86 mW of it in the LO path, because the idle segment's NOR2 inputs made 40 of the 60 um of gate on DA and DB, toggling at 900 MHz.
+     - margin on power_lp; the 0.8 mW budget
+     - Each source switch has its own path: a small NOR2, two inverters and the switch inverter. The segment's NOR2 is held low by MODE_B with its PMOS on the VDD side, so no node after DA and DB toggles in the segment's path. The LO buffer is one inverter.
+     - power_lp and power_ln at tt, and the stretch row power_lp_stretch (0.8 mW). With the same sizes as the first cut the schematic read 0.85 mW.
+   * - R13
+     - The two-tone IIP3 had no margin at ss_cold: -6.2 dBm in low-power mode against the specification's -6 dBm for the model.
+     - blocks IIP3 on transistors
+     - Units of 12 fingers of 1 um at 120 uA (more overdrive at nearly the same gm), 20 um base switches, and PMOS sources of 102/1.5 um. The worst two-tone IIP3 is -4.31 dBm (LP, ss_cold).
+     - ``make two-tone``; ``doc/records/two_tone.rst`` (three recorded attempts). The model's rows stay pending with the model.
+   * - R14
+     - The gap between the two-tone and eq. 14 was not known, so sizing by eq. 14 alone could miss.
+     - blocks R13's target
+     - Found in scratch runs: the LO rate and the edge rate don't set it; about 1.6 dB of it is the output swing acting through the units' drains, which eq. 14 leaves out, and R_sw,on has an optimum. Every lever that keeps the output swing trades about 1.1 to 1.3 dB of IIP3 for each dB of gain.
+     - ``doc/records/two_tone.rst``, section What sets the IIP3
+   * - R15
+     - A model step that reads device currents fails on the extracted core, a model fault in the core never reaches a bench once the core is extracted, and a layout fault without a build leaves the clean GDS.
+     - blocks the model bench and two faults
+     - The layout fault's build reruns the layout script. The model and its fault come with the model.
+     - ``signoff/jujam_core.toml`` fault ``tests/faults/unit_drains_swapped.patch``, caught by lvs. The model part is pending.
+   * - R16
+     - The 0.8 mW budget and the IIP3 margin pull against each other.
+     - margin on power_lp, power_ln
+     - Low-power mode is budgeted near 1.0 mW, with 0.8 mW as a printed stretch row. Every IIP3 attempt read power_lp and power_ln.
+     - power_lp and power_ln at tt; power_lp_stretch; ``doc/records/two_tone.rst``
+   * - R17
+     - The extracted core runs several times slower than the schematic, so a conversion deck could pass its time limit and CI could pass 150 CPU-minutes.
+     - CI time; a time-out fails rows
+     - One extracted conversion run at tt was timed first (XXTIME). The core's configuration runs an LP-only deck, and the conversion bench has ``minutes = 30``.
+     - the CI log's time for each configuration; README
+   * - R18
+     - A loop-margin mismatch row at tt alone passes the unmended loop.
+     - could hide a miss of R11
+     - pm_lp_mismatch and pm_ln_mismatch run 30 samples at ff_hot moved to 0 C, where the phase margin is lowest.
+     - those rows; ``doc/records/crossings.rst``
+   * - R19
+     - With the wider units gone, gain_lp at ss_hot is about 0.3 dB above 8 dB by hand, and the extracted core may lose more.
+     - margin on gain_lp
+     - Kept: a larger R_L adds gain but costs IIP3 at ss_cold at the same rate as the other levers (R14). The schematic reads 8.86 dB at ss_hot.
+     - gain_lp on the extracted core at every corner (XXGAIN)
+   * - R20
+     - Every unit's current follows one replica finger of 0.5 um^2, so its mismatch (about 7 % sigma by hand) moves the whole gain, which only the cmfb bench samples.
+     - margin on gain_lp
+     - Checked before any change: 30 fixed-seed samples of the low-power conversion at ss_hot.
+     - ``signoff sim records/crossings.toml conversion_lp --corner ss_hot --samples 30`` on the schematic: XXMM
+   * - R21
+     - The plan's power lines still had the first cut's switch and core figures, and the schematic may miss junction and wiring capacitance.
+     - margin on power_ln
+     - The extracted core gives the wiring; power_lp and power_ln are read on it.
+     - power_lp and power_ln at tt on the extracted core (XXPOWER)
+   * - R22
+     - The base units can't share one centroid as four 12-finger blocks, and the long source buses add resistance that a capacitance-only extraction doesn't show, which could cost about 1 dB of IIP3.
+     - margin on IIP3; the layout
+     - Each unit is drawn as two half-units in a two-row array whose second row is the first reversed, so all twelve units share the array centre. The bus resistance is not simulated: the extraction is capacitance only.
+     - listed: no resistive extraction of the source buses has been run
+   * - R23
+     - The CMFB break at CMFB-PG leaves a local loop through the PMOS gates closed, which by hand has a complex pole pair near 90 MHz with a damping factor near 0.5.
+     - margin, seen by no row
+     - Checked: a 5 uA common-mode current step into each output in low-noise mode peaks at 11 mV after 4 ns and settles with no undershoot at ss, 1.35 V, res and cap high, and at ff, 1.45 V, 0 C, res and cap high (scratch transients on the cmfb bench deck).
+     - the scratch step transients described here; no row
+   * - R24
+     - The source-node edge stands in for tau_sw and overstates it, which makes the NF estimate read 0.1 to 0.3 dB low rather than high.
+     - minor, margin on nf_lp
+     - Kept as the plan's recipe, with the bench printing the tau_sw it used. The margin of nf_lp at ss_hot is read with this in mind.
+     - noise bench; listed: alpha from the pair current is not measured
+   * - R25
+     - The segment NOR2's inner node floats in low-power mode and is kicked by the LO through the DA gate's overlap, and an LO stopped with both phases low turns every pair off.
+     - minor
+     - The inner node is never driven, so it draws no supply charge. The datasheet says to stop the LO with LOP and LON complementary, as the start-up bench does.
+     - start-up bench (LOP high, LON low)

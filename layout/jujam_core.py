@@ -7,21 +7,21 @@ import klayout.db as db
 
 # Device sizes, as in spice/jujam_core.spice: (total W in um, fingers).
 # Pair B uses the same sizes as pair A. A resize is a change to one entry.
-UNIT = {"w": 20.0, "l": 0.5, "nf": 10}    # nfet_01v8_lvt transconductor unit
+UNIT = {"w": 12.0, "l": 0.5, "nf": 12}    # nfet_01v8_lvt transconductor unit
 DUMMY_FINGERS = 3                         # dummy at each row end, at least; the bus columns land on its strips
 LOGIC_L = 0.15                            # every LO-path and mode device
 MODE_INVERTER = {"n": (0.5, 1), "p": (1, 1)}
 BASE_PATH = {
-    "nor_n": (0.5, 1), "nor_p": (2, 1),       # NOR2: each of the two parallel NMOS and two series PMOS
-    "first_n": (1, 1), "first_p": (2, 1),
-    "driver_n": (3.5, 2), "driver_p": (7, 4),
-    "switch_n": (14, 7), "switch_p": (28, 14),
+    "nor_n": (1, 1), "nor_p": (4, 2),         # NOR2: each of the two parallel NMOS and two series PMOS
+    "first_n": (2, 1), "first_p": (4, 2),
+    "driver_n": (5, 2), "driver_p": (10, 4),
+    "switch_n": (20, 10), "switch_p": (40, 20),
 }
 SEGMENT_PATH = {
-    "nor_n": (1, 1), "nor_p": (4, 2),
-    "first_n": (2, 1), "first_p": (4, 2),
-    "driver_n": (7, 4), "driver_p": (14, 8),
-    "switch_n": (28, 14), "switch_p": (56, 28),
+    "nor_n": (2, 1), "nor_p": (8, 4),
+    "first_n": (4, 2), "first_p": (8, 4),
+    "driver_n": (10, 4), "driver_p": (20, 8),
+    "switch_n": (40, 20), "switch_p": (80, 40),
 }
 
 # Channel buses from row 1 to row 2, and the output and input buses of each row

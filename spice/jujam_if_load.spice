@@ -15,14 +15,22 @@ xbranch_n branch_n outn vss sky130_fd_pr__res_high_po_0p69 l=5.25
 xswitch branch_n mode branch_p branch_p sky130_fd_pr__nfet_01v8_lvt w=60 l=0.35 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32   $ R_on 0.36 kohm at ss_cold; L 0.35 has a lower Vth than 0.15
 
 * base current sources
-xsource_p outp pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=102 l=1.5 nf=12 ad=14.79 as=17.25 pd=105.5 ps=123.1   $ 120 uA; L 1.5 for rds, W/L kept low in Vov for IIP3
-xsource_n outn pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=102 l=1.5 nf=12 ad=14.79 as=17.25 pd=105.5 ps=123.1
+xsource_p outp pg degenerate_p vdd sky130_fd_pr__pfet_01v8_lvt w=102 l=1.5 nf=12 ad=14.79 as=17.25 pd=105.5 ps=123.1   $ 120 uA; L 1.5 for rds, W/L kept low in Vov for IIP3
+xsource_n outn pg degenerate_n vdd sky130_fd_pr__pfet_01v8_lvt w=102 l=1.5 nf=12 ad=14.79 as=17.25 pd=105.5 ps=123.1
+* Degeneration of about gm^-1 cuts the sources' noise current.
+xdegenerate_p vdd degenerate_p vdd sky130_fd_pr__res_high_po_0p69 l=0.8   $ about 0.5 kohm; 1 kohm cost 0.5 dB of IIP3 at ss_cold
+xdegenerate_n vdd degenerate_n vdd sky130_fd_pr__res_high_po_0p69 l=0.8
 
 * segment current sources, 2x
-xsegment_p1 outp pg rail vdd sky130_fd_pr__pfet_01v8_lvt w=102 l=1.5 nf=12 ad=14.79 as=17.25 pd=105.5 ps=123.1   $ unit of the base
-xsegment_p2 outp pg rail vdd sky130_fd_pr__pfet_01v8_lvt w=102 l=1.5 nf=12 ad=14.79 as=17.25 pd=105.5 ps=123.1
-xsegment_n1 outn pg rail vdd sky130_fd_pr__pfet_01v8_lvt w=102 l=1.5 nf=12 ad=14.79 as=17.25 pd=105.5 ps=123.1
-xsegment_n2 outn pg rail vdd sky130_fd_pr__pfet_01v8_lvt w=102 l=1.5 nf=12 ad=14.79 as=17.25 pd=105.5 ps=123.1
+xsegment_p1 outp pg segment_p1 vdd sky130_fd_pr__pfet_01v8_lvt w=102 l=1.5 nf=12 ad=14.79 as=17.25 pd=105.5 ps=123.1   $ unit of the base
+xsegment_p2 outp pg segment_p2 vdd sky130_fd_pr__pfet_01v8_lvt w=102 l=1.5 nf=12 ad=14.79 as=17.25 pd=105.5 ps=123.1
+xsegment_n1 outn pg segment_n1 vdd sky130_fd_pr__pfet_01v8_lvt w=102 l=1.5 nf=12 ad=14.79 as=17.25 pd=105.5 ps=123.1
+xsegment_n2 outn pg segment_n2 vdd sky130_fd_pr__pfet_01v8_lvt w=102 l=1.5 nf=12 ad=14.79 as=17.25 pd=105.5 ps=123.1
+
+xdegenerate_p1 rail segment_p1 vdd sky130_fd_pr__res_high_po_0p69 l=0.8   $ as the base
+xdegenerate_p2 rail segment_p2 vdd sky130_fd_pr__res_high_po_0p69 l=0.8
+xdegenerate_n1 rail segment_n1 vdd sky130_fd_pr__res_high_po_0p69 l=0.8
+xdegenerate_n2 rail segment_n2 vdd sky130_fd_pr__res_high_po_0p69 l=0.8
 
 * segment rail switch
 xrail rail mode_b vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=0.15 nf=12 ad=17.4 as=20.3 pd=123.48 ps=144.06   $ 45 ohm at tt, 17 mV at 390 uA
