@@ -17,7 +17,7 @@ xswitch branch_n mode branch_p branch_p sky130_fd_pr__nfet_01v8_lvt w=60 l=0.35 
 * base current sources
 xsource_p outp pg degenerate_p vdd sky130_fd_pr__pfet_01v8_lvt w=102 l=1.5 nf=12 ad=14.79 as=17.25 pd=105.5 ps=123.1   $ 120 uA; L 1.5 for rds, W/L kept low in Vov for IIP3
 xsource_n outn pg degenerate_n vdd sky130_fd_pr__pfet_01v8_lvt w=102 l=1.5 nf=12 ad=14.79 as=17.25 pd=105.5 ps=123.1
-* Degeneration of about gm^-1 cuts the sources' noise current.
+* Degeneration in each source lead cuts the sources' noise current.
 xdegenerate_p vdd degenerate_p vdd sky130_fd_pr__res_high_po_0p69 l=0.8   $ about 0.5 kohm; 1 kohm cost 0.5 dB of IIP3 at ss_cold
 xdegenerate_n vdd degenerate_n vdd sky130_fd_pr__res_high_po_0p69 l=0.8
 
