@@ -100,7 +100,7 @@ The plan of JUJAM was reviewed before design work by reviewers who had no part i
    * - R17
      - The extracted core runs several times slower than the schematic, so a conversion deck could pass its time limit and CI could pass 150 CPU-minutes.
      - CI time; a time-out fails rows
-     - One extracted conversion run at tt was timed first (XXTIME). The core's configuration runs an LP-only deck, and the conversion bench has ``minutes = 30``.
+     - One extracted conversion run at tt was timed first (8 min 19 s wall at tt with the first drawn core, ``time signoff sim signoff/jujam.toml conversion --corner tt``, against 1 min 40 s on the schematic). The core's configuration runs an LP-only deck, and the conversion bench has ``minutes = 30``.
      - the CI log's time for each configuration; README
    * - R18
      - A loop-margin mismatch row at tt alone passes the unmended loop.
@@ -111,17 +111,17 @@ The plan of JUJAM was reviewed before design work by reviewers who had no part i
      - With the wider units gone, gain_lp at ss_hot is about 0.3 dB above 8 dB by hand, and the extracted core may lose more.
      - margin on gain_lp
      - Kept: a larger R_L adds gain but costs IIP3 at ss_cold at the same rate as the other levers (R14). The schematic reads 8.86 dB at ss_hot.
-     - gain_lp on the extracted core at every corner (XXGAIN)
+     - gain_lp on the extracted core at every corner (8.31 dB at ss_hot in CI's ``signoff run signoff/jujam.toml`` and ``signoff/jujam_core.toml``)
    * - R20
      - Every unit's current follows one replica finger of 0.5 um^2, so its mismatch (about 7 % sigma by hand) moves the whole gain, which only the cmfb bench samples.
      - margin on gain_lp
      - Checked before any change: 30 fixed-seed samples of the low-power conversion at ss_hot.
-     - ``signoff sim records/crossings.toml conversion_lp --corner ss_hot --samples 30`` on the schematic: XXMM
+     - ``signoff sim records/crossings.toml conversion_lp --corner ss_hot --samples 30`` on the schematic: 8.41 to 9.08 dB, sigma 0.17 dB, on the design before the PMOS degeneration
    * - R21
      - The plan's power lines still had the first cut's switch and core figures, and the schematic may miss junction and wiring capacitance.
      - margin on power_ln
      - The extracted core gives the wiring; power_lp and power_ln are read on it.
-     - power_lp and power_ln at tt on the extracted core (XXPOWER)
+     - power_lp and power_ln at tt on the extracted core (1.24 mW and 3.26 mW in CI's ``signoff run signoff/jujam.toml``, against 0.97 mW and 2.63 mW on the schematic)
    * - R22
      - The base units can't share one centroid as four 12-finger blocks, and the long source buses add resistance that a capacitance-only extraction doesn't show, which could cost about 1 dB of IIP3.
      - margin on IIP3; the layout

@@ -122,5 +122,15 @@ Attempts
      - -2.78 / -4.31 / -3.19 / -1.29
      - -1.66 / -3.03 / -2.32 / -1.15
      - 0.986, 2.735
+   * - a5
+     - a4 with the last drivers' inputs doubled for the drawn wiring (base NOR2 1/4 um, first inverter 2/4 um, LO buffer 3/6 um), and about 1 kohm of degeneration in each PMOS source, for noise
+     - -2.95 / -5.04 / -3.92 / -2.00
+     - -2.92 / -3.65 / -3.25 / -0.92
+     - 1.238, 3.258 on the extracted core
+   * - a6
+     - a5 with about 0.5 kohm of degeneration; ss_cold only
+     - ss_cold -4.55
+     - ss_cold -3.10
+     - as a5 (the degeneration carries no extra current)
 
-Run a4 is the design. Its slopes are 3.11 to 3.26 in LP and 3.13 to 3.50 in LN. At -28 dBm a tone its worst IIP3 is -5.15 dBm (LP, ss_cold), because higher orders add there. Attempt 2 lowered the sources' gm for noise and lost about 1 dB of IIP3, because the sources came nearer the edge of saturation at the IF swing. Attempt 1 cost about 1.1 dB of gain: gain_lp is 11.02 dB at tt and 8.86 dB at ss_hot in run a4 (``signoff sim signoff/jujam.toml conversion --corner tt,ss_hot,ss_cold,ff_hot``), and the NF estimate from ``.noise`` is 19.73 dB in LP at ss_hot against the limit of 20 dB.
+Run a6 is the design. Runs a5 and a6 came after the core was drawn: on the extracted core, the NF estimate from ``.noise`` read 19.94 dB in low-power mode at ss_hot against the limit of 20 dB, and degeneration of the PMOS sources brought it to 19.40 dB with 0.5 kohm (``doc/design_notes.rst``). At ss_cold, the corner that sets the IIP3, run a6's slopes are 3.33 in LP and 3.67 in LN, and at -28 dBm a tone its IIP3 is -5.59 dBm in LP, because higher orders add there. Attempt 2 lowered the sources' gm for noise and lost about 1 dB of IIP3, because the sources came nearer the edge of saturation at the IF swing; 1 kohm of degeneration in run a5 did the same through its 0.12 V drop. Attempt 1 cost about 1.1 dB of gain. The gain and NF of the design on the extracted core are in the README.

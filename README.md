@@ -4,7 +4,7 @@ JUJAM is a double-balanced switched-transconductor downconversion mixer on SKY13
 
 Four nfet_01v8_lvt differential pairs share two outputs with crossed drains. The common source of each pair is switched by a CMOS inverter to VSS (pair on) or to VDD (pair off), so the only switches sit at the rails and no gate is driven past the supply. The noise of the switches and the LO path reaches the outputs as common mode, which the differential IF rejects (Klumperink et al., "A CMOS Switched Transconductor Mixer", Section III). In low-noise mode a segment of twice the base transconductor is switched in and the load falls to a third, so the gain holds while the input-referred noise of the transconductors falls.
 
-The design is first-cut transistors. Every block is a SPICE schematic, and the core is not drawn yet.
+The core (`jujam_core`) is drawn with a klayout.db script, passes DRC and LVS, and is simulated extracted in every bench. The LO buffer, the bias block, the IF load and the input network are still SPICE schematics.
 
 ## Block diagram
 
@@ -14,7 +14,7 @@ The design is first-cut transistors. Every block is a SPICE schematic, and the c
                                 v                                   v          v
  RFP --Cc-- GP --> +-----------------------------------+  OUTP  +-------------------+
  RFN --Cc-- GN --> | jujam_core                        |------->| jujam_if_load     |
-           |   |   | NOR2 final LO gates, four source  |  OUTN  | R_L and LN branch,|
+           |   |   | gated LO paths, four source       |  OUTN  | R_L and LN branch,|
            Rb  Rb  | switches, 12 unit transconductors |------->| PMOS sources, 5T  |
            |   |   +-----------------------------------+        | CMFB, VCM divider |
  IREF --[jujam_vb_gen]-- VB                          NBIAS ----->+-------------------+
@@ -22,10 +22,10 @@ The design is first-cut transistors. Every block is a SPICE schematic, and the c
 
 | Block | File | Contents |
 |---|---|---|
-| `jujam_lo_buffer` | `spice/jujam_lo_buffer.spice` | Three inverters, one chain for each LO phase |
-| `jujam_core` | `spice/jujam_core.spice` | NOR2 final LO gates, four source-switch inverters (W_P = 2 W_N), 4 base and 8 segment transconductor units (W = 20 um, L = 0.5 um) |
-| `jujam_vb_gen` | `spice/jujam_vb_gen.spice` | One-finger replica of a unit in series with a 1/20 switch, fed IREF, and a copy of IREF for the CMFB tail |
-| `jujam_if_load` | `spice/jujam_if_load.spice` | res_high_po load of 12 kohm with centre tap, low-noise branch of 6 kohm with an lvt switch, pfet_01v8_lvt sources, five-transistor CMFB amplifier, VCM divider and Miller capacitor |
+| `jujam_lo_buffer` | `spice/jujam_lo_buffer.spice` | One inverter for each LO phase |
+| `jujam_core` | `spice/jujam_core.spice`, layout `layout/jujam_core.py` | Four gated LO paths (a small NOR2, two inverters and a source-switch inverter with W_P = 2 W_N; the segment's NOR2 is held by MODE_B, so nothing of the segment's path toggles in low-power mode), 4 base and 8 segment transconductor units (12 fingers of 1 um, L = 0.5 um, 120 uA) |
+| `jujam_vb_gen` | `spice/jujam_vb_gen.spice` | One-finger replica of a unit in series with a 1/24 switch, fed IREF, so each unit carries 12 x IREF; a copy of IREF for the CMFB tail |
+| `jujam_if_load` | `spice/jujam_if_load.spice` | res_high_po load of 12 kohm with centre tap, low-noise branch of 6 kohm with an lvt switch, pfet_01v8_lvt sources with 0.5 kohm degeneration, five-transistor CMFB amplifier, VCM divider, and a 1.17 pF Miller capacitor from CT to PG nulled by R_L/4 |
 | `jujam_mixer` | `spice/jujam_mixer.spice` | The blocks with the 4 pF coupling capacitors, 20 kohm bias resistors and VB decoupling. `jujam_mixer_open` has the CMFB loop open between CMFB and PG. |
 
 ## Ports
@@ -41,52 +41,81 @@ The design is first-cut transistors. Every block is a SPICE schematic, and the c
 
 ## Results
 
-Every figure below is from the schematic, in run 1: `signoff run signoff/jujam.toml` on 2026-12-24, which ended SIGNOFF OPEN. The corners are tt (1.35 V, 27 C), ss_cold (1.25 V, 0 C, res high, cap low), ss_hot (1.25 V, 70 C, res and cap low) and ff_hot (1.45 V, 70 C, res and cap low). The worst value is the one nearest its limit over the corners that the row names, or over the 30 fixed-seed mismatch samples at tt. Noise figures are estimates from `.noise`, weighted by alpha = 1 - (4/3) tau_sw f_LO.
+The extracted column is run 2: `.ci/run` on a clean clone on 2026-12-24, in which `signoff run signoff/jujam.toml` ended SIGNOFF OPEN and `signoff run signoff/jujam_core.toml` ended SIGNOFF PASS. There the core is simulated from its layout, extracted by Magic with capacitance only, and the other blocks from their SPICE schematics. The schematic column is `signoff sim signoff/jujam.toml conversion noise cmfb startup --corner tt,ss_cold,ss_hot,ff_hot --schematic` on the same design and day, where every block is a schematic; its mismatch figures are left out, because that command ran the samples at all four corners rather than at the rows' own. The corners are tt (1.35 V, 27 C), ss_cold (1.25 V, 0 C, res high, cap low), ss_hot (1.25 V, 70 C, res and cap low) and ff_hot (1.45 V, 70 C, res and cap low). The worst value is the one nearest its limit over the corners that the row names, or over its 30 fixed-seed mismatch samples. Noise figures are estimates from `.noise`, weighted by alpha = 1 - (4/3) tau_sw f_LO.
 
-| Row | Limit | tt | Worst | At | Status |
-|---|---|---|---|---|---|
-| function_tt, conversion gain LP | at least 8 dB | 11.81 dB | 11.81 dB | tt | met |
-| gain_lp, conversion gain LP | at least 8 dB | 11.81 dB | 9.51 dB | ss_hot | met |
-| gain_ln, conversion gain LN | at least 8 dB | 12.08 dB | 9.99 dB | ss_hot | met |
-| gain_step | at most 1 dB | 0.26 dB | 0.56 dB | ss_cold | met |
-| nf_lp, SSB NF estimate from .noise | at most 20 dB | 17.51 dB | 18.61 dB | ss_hot | met |
-| nf_ln, SSB NF estimate from .noise | at most 16 dB | 13.23 dB | 14.29 dB | ss_hot | met |
-| nf_ln_stretch (stretch) | at most 13 dB | 13.23 dB | 14.29 dB | ss_hot | missed, gates nothing |
-| iip3_lp, iip3_ln (model) | at least -6 dBm | | | | not measured, pending |
-| iip3_lp_stretch, iip3_ln_stretch (model) | at least 0 dBm | | | | not measured, gates nothing |
-| model_gain_lp, model_gain_ln | at most 1 dB | | | | not measured, pending |
-| pm_lp, CMFB phase margin | at least 50 deg | 73.9 deg | 64.8 deg | ff_hot | met |
-| pm_ln, CMFB phase margin | at least 50 deg | 90.1 deg | 82.2 deg | ff_hot | met |
-| vcm_lp, IF common mode | 0.5 to 0.8 V | 0.674 V | 0.724 V | ff_hot | met |
-| vcm_ln, IF common mode | 0.5 to 0.8 V | 0.674 V | 0.724 V | ff_hot | met |
-| vcm_lp_mismatch | 0.5 to 0.8 V | | 0.685 V | tt, sample 10 | met |
-| vcm_ln_mismatch | 0.5 to 0.8 V | | 0.685 V | tt, sample 10 | met |
-| startup_lp, common mode after power-up | 0.5 to 0.8 V | 0.674 V | 0.724 V | ff_hot | met |
-| startup_ln, common mode after power-up | 0.5 to 0.8 V | 0.674 V | 0.724 V | ff_hot | met |
-| power_lp | at most 1.6 mW | 1.18 mW | | tt only | met |
-| power_ln | at most 4.0 mW | 2.55 mW | | tt only | met |
-| load_ratio (project row) | 2.7 to 3.3 | 2.96 | 2.91 | ss_hot | met |
-| tail_vds_lp (project row) | at least 0.1 V | 0.207 V | 0.124 V | ss_cold | met |
-| tail_vds_ln (project row) | at least 0.1 V | 0.207 V | 0.123 V | ss_cold | met |
+| Row | Limit | Schematic, tt | Schematic, worst | Extracted core, tt | Extracted core, worst | Status |
+|---|---|---|---|---|---|---|
+| function_tt, conversion gain LP | at least 8 dB | 11.18 dB |  | 10.83 dB |  | met |
+| gain_lp, conversion gain LP | at least 8 dB | 11.18 dB | 8.93 dB, ss_hot | 10.83 dB | 8.31 dB, ss_hot | met |
+| gain_ln, conversion gain LN | at least 8 dB | 11.48 dB | 9.37 dB, ss_hot | 11.27 dB | 8.78 dB, ss_hot | met |
+| gain_step | at most 1 dB | 0.30 dB | 0.53 dB, ss_cold | 0.44 dB | 0.56 dB, ss_cold | met |
+| nf_lp, SSB NF estimate from .noise | at most 20 dB | 17.92 dB | 19.19 dB, ss_hot | 18.02 dB | 19.40 dB, ss_hot | met |
+| nf_ln, SSB NF estimate from .noise | at most 16 dB | 13.53 dB | 14.75 dB, ss_hot | 13.66 dB | 14.98 dB, ss_hot | met |
+| nf_ln_stretch (stretch) | at most 13 dB | 13.53 dB | 14.75 dB, ss_hot | 13.66 dB | 14.98 dB, ss_hot | missed, gates nothing |
+| iip3_lp, iip3_ln (model) | at least -6 dBm |  |  |  |  | not measured, pending |
+| iip3_lp_stretch, iip3_ln_stretch (model) | at least 0 dBm |  |  |  |  | not measured, gates nothing |
+| model_gain_lp, model_gain_ln | at most 1 dB |  |  |  |  | not measured, pending |
+| pm_lp, CMFB phase margin | at least 50 deg | 72.6 deg | 69.3 deg, ff_hot | 72.6 deg | 69.7 deg, ff_hot | met |
+| pm_ln, CMFB phase margin | at least 50 deg | 80.1 deg | 78.3 deg, ff_hot | 80.0 deg | 78.4 deg, ff_hot | met |
+| vcm_lp, IF common mode | 0.5 to 0.8 V | 0.666 V | 0.716 V, ff_hot | 0.666 V | 0.715 V, ff_hot | met |
+| vcm_ln, IF common mode | 0.5 to 0.8 V | 0.665 V | 0.715 V, ff_hot | 0.665 V | 0.715 V, ff_hot | met |
+| vcm_lp_mismatch, 30 samples at tt | 0.5 to 0.8 V |  |  |  | 0.652 to 0.679 V | met |
+| vcm_ln_mismatch, 30 samples at tt | 0.5 to 0.8 V |  |  |  | 0.652 to 0.679 V | met |
+| startup_lp, common mode after power-up | 0.5 to 0.8 V | 0.666 V | 0.716 V, ff_hot | 0.666 V | 0.715 V, ff_hot | met |
+| startup_ln, common mode after power-up | 0.5 to 0.8 V | 0.665 V | 0.715 V, ff_hot | 0.665 V | 0.715 V, ff_hot | met |
+| power_lp, at tt only | at most 1.6 mW | 0.97 mW |  | 1.24 mW |  | met |
+| power_ln, at tt only | at most 4.0 mW | 2.63 mW |  | 3.26 mW |  | met |
+| power_lp_stretch (project, stretch) | at most 0.8 mW | 0.97 mW |  | 1.24 mW |  | missed, gates nothing |
+| load_ratio (project) | 2.7 to 3.3 | 2.96 | 2.91, ss_hot | 2.96 | 2.91, ss_hot | met |
+| tail_vds_lp (project) | at least 0.1 V | 0.236 V | 0.150 V, ss_cold | 0.236 V | 0.150 V, ss_cold | met |
+| tail_vds_ln (project) | at least 0.1 V | 0.236 V | 0.148 V, ss_cold | 0.236 V | 0.149 V, ss_cold | met |
+| gain_margin_lp, CMFB (project) | at least 10 dB | 15.7 dB | 15.4 dB, ff_hot | 15.8 dB | 15.6 dB, ff_hot | met |
+| gain_margin_ln, CMFB (project) | at least 10 dB | 18.3 dB | 18.0 dB, ff_hot | 18.5 dB | 18.4 dB, ff_hot | met |
+| pm_lp_mismatch, 30 samples at ff_hot and 0 C (project) | at least 50 deg |  |  |  | 66.3 deg, sample 17 | met |
+| pm_ln_mismatch, 30 samples at ff_hot and 0 C (project) | at least 50 deg |  |  |  | 76.6 deg, sample 17 | met |
+| gain_lp in signoff/jujam_core.toml (extracted core) | at least 8 dB |  |  | 10.83 dB | 8.31 dB, ss_hot | met |
 
-The planted fault, the CMFB amplifier's sense and reference inputs swapped (`tests/faults/cmfb_inputs_swapped.patch`), was caught by vcm_lp in the same run.
+The planted faults were caught in the same run: the CMFB amplifier's inputs swapped (`tests/faults/cmfb_inputs_swapped.patch`) by vcm_lp, and two segment units' drains swapped in the layout script (`tests/faults/unit_drains_swapped.patch`) by lvs.
 
-What is not built yet stands in `signoff/pending`: the model and its check (the IIP3 and model-gain rows), the drawn and extracted core, the model and layout faults, and the conversion and noise benches at the crossings. Until the core is drawn, the rows are judged on the schematic, and the specification's conversion-gain rows ask for the extracted core.
+The transistors' IIP3 comes from a two-tone run outside CI on the schematic (`make two-tone`, `doc/records/two_tone.rst`): the worst is -4.55 dBm in low-power mode at ss_cold, at -34 dBm a tone, against the project's target of -5 dBm. The gain over mismatch, where the gain is lowest, was read outside CI as well: 8.41 to 9.08 dB over 30 samples at ss_hot on the schematic before the PMOS degeneration (design review R20). Every locked row of the conversion, noise, cmfb and start-up benches is also met at the crossings (`doc/records/crossings.rst`).
+
+What is not built yet stands in `signoff/pending`: the model and its check (the IIP3 and model-gain rows) and the model's fault.
+
+
+## Layout of the core
+
+![Layout of jujam_core](doc/jujam_core_layout.png)
+
+The script `layout/jujam_core.py` draws the core with klayout.db alone: no PCell library and no router. Every size is a constant in the table at its top (`UNIT`, `BASE_PATH`, `SEGMENT_PATH` and more), so a resize is one line there and the matching line in `spice/jujam_core.spice`.
+
+| Item | Value |
+|---|---|
+| Size | 149.20 um x 31.26 um, 4664 um2 (`python3 layout/jujam_core.py`; the figure jujam_core.area_um2 of `signoff run signoff/jujam_core.toml`) |
+| Array | 24 half-units (6 fingers of 1 um each) in two rows; row 2 is row 1 reversed, so all twelve units share the array centre. Dummy fingers at each row end. |
+| Buses | Source buses between the rows, in the order SA, SAS, SBS, SB; OUTP, OUTN, GP and GN outside each row |
+| Side blocks | Pair A's switches and LO paths on the left, pair B's on the right, mirrored through the centre |
+| Checks | DRC clean in KLayout's and Magic's decks, LVS matched (`signoff run signoff/jujam_core.toml`) |
+
+The extraction is capacitance only, so the resistance of the 0.4 um source buses is not simulated (design review R22).
 
 ## Using it
 
 You need these tools on the PATH:
 - `signoff`, the project's sign-off. Its last line is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 - ngspice 45 and the SKY130 kit under `$PDK_ROOT`.
-- Python 3 with numpy, scipy and pytest (`requirements.txt`).
+- Python 3 with numpy, scipy, pytest and klayout (`requirements.txt`).
 
 | Command | What it does |
 |---|---|
-| `make` | Runs the conversion bench at tt and prints the gain and power of both modes |
+| `make` | Draws the core and runs the conversion bench at tt on the extracted core |
+| `make layout` | Writes `build/gds/jujam_core.gds` |
+| `make picture` | Draws `doc/jujam_core_layout.png` |
 | `make sim BENCH=noise CORNER=ss_hot` | Runs one bench at one corner |
-| `make test` | Runs the measurement tests, prints `signoff/pending`, and runs `signoff run` on every configuration in `signoff/` |
+| `make test` | Runs the measurement tests, draws the core, prints `signoff/pending`, and runs `signoff run` on every configuration in `signoff/` |
+| `make two-tone` | Runs the two-tone at the four locked corners on the schematic, outside CI (`doc/records/two_tone.rst`) |
+| `make crossings` | Runs the benches at the crossings on the schematic, outside CI (`doc/records/crossings.rst`) |
 
-CI runs `.ci/run`, which installs the Python packages and calls `make test`. On 8 cores the whole of `signoff run` took about 2 minutes in run 1.
+CI runs `.ci/run`, which installs the Python packages and calls `make test`. In run 2 it took 23 minutes (97 CPU-minutes) of wall time on 8 cores: 884 s for `signoff/jujam.toml` and 471 s for `signoff/jujam_core.toml`. The extracted core runs about five times slower than its schematic, and the conversion bench has `minutes = 30`.
 
 ## Benches
 
@@ -94,7 +123,11 @@ CI runs `.ci/run`, which installs the Python packages and calls `make test`. On 
 |---|---|---|
 | conversion | `benches/conversion.sp`, post `jujam/post_conversion.py` | Gain from two 600 ns transients with real LO edges, read over the last three IF periods after a check that the common mode moves less than 2 mV; power from VDD with IREF |
 | noise | `benches/noise.sp`, post `jujam/post_noise.py` | NF estimate from `.noise` at 10 MHz and 910 MHz with the LO held, tau_sw from the source-node edges, the source term referred to 290 K |
-| cmfb | `benches/cmfb.sp`, post `jujam/post_cmfb.py` | Common mode, tail Vds, load ratio, and the phase margin from Middlebrook's double injection at the CMFB-PG break |
-| startup | `benches/startup.sp` | Common mode 5 us after VDD and IREF ramp from zero, with the LO stopped |
+| cmfb | `benches/cmfb.sp`, post `jujam/post_cmfb.py` | Common mode, tail Vds, load ratio, and the phase and gain margins from Middlebrook's double injection at the CMFB-PG break |
+| startup | `benches/startup.sp` | Common mode 5 us after VDD and IREF ramp from zero, with the LO stopped (LOP high, LON low) |
+| conversion, in `signoff/jujam_core.toml` | `benches/conversion_lp.sp`, post `jujam/post_conversion_lp.py` | The low-power half of the conversion bench, for the core's one row |
+| two_tone, outside CI | `benches/two_tone.sp`, post `jujam/post_two_tone.py` | IIP3 from tones at 905 and 906 MHz at -34 and -28 dBm each, and the IM3 slope |
 
-The design review is in `doc/design_review.rst`, and the failures met on the way are in `doc/design_notes.rst`.
+The design review is in `doc/design_review.rst`, the failures met on the way are in `doc/design_notes.rst`, and the runs outside CI are in `doc/records/` (two-tone, crossings, CMFB loop).
+
+Stop the LO with LOP and LON complementary: with both low, every pair is off and the core carries no current.
