@@ -80,7 +80,7 @@ The plan of JUJAM was reviewed before design work by reviewers who had no part i
    * - R13
      - The two-tone IIP3 had no margin at ss_cold: -6.2 dBm in low-power mode against the specification's -6 dBm for the model.
      - blocks IIP3 on transistors
-     - Units of 12 fingers of 1 um at 120 uA (more overdrive at nearly the same gm), 20 um base switches, and PMOS sources of 102/1.5 um. The worst two-tone IIP3 is -4.31 dBm (LP, ss_cold).
+     - Units of 12 fingers of 1 um at 120 uA (more overdrive at nearly the same gm), 20 um base switches, and PMOS sources of 102/1.5 um. With 0.5 kohm of degeneration added to the PMOS sources for noise, the worst two-tone IIP3 is -4.55 dBm (LP, ss_cold, run a6).
      - ``make two-tone``; ``doc/records/two_tone.rst`` (three recorded attempts). The model's rows stay pending with the model.
    * - R14
      - The gap between the two-tone and eq. 14 was not known, so sizing by eq. 14 alone could miss.
@@ -110,7 +110,7 @@ The plan of JUJAM was reviewed before design work by reviewers who had no part i
    * - R19
      - With the wider units gone, gain_lp at ss_hot is about 0.3 dB above 8 dB by hand, and the extracted core may lose more.
      - margin on gain_lp
-     - Kept: a larger R_L adds gain but costs IIP3 at ss_cold at the same rate as the other levers (R14). The schematic reads 8.86 dB at ss_hot.
+     - Kept: a larger R_L adds gain but costs IIP3 at ss_cold at the same rate as the other levers (R14). The schematic reads 8.93 dB at ss_hot.
      - gain_lp on the extracted core at every corner (8.31 dB at ss_hot in CI's ``signoff run signoff/jujam.toml`` and ``signoff/jujam_core.toml``)
    * - R20
      - Every unit's current follows one replica finger of 0.5 um^2, so its mismatch (about 7 % sigma by hand) moves the whole gain, which only the cmfb bench samples.
