@@ -88,3 +88,8 @@ NF of the extracted core at its limit
 -------------------------------------
 
 On the extracted core the NF estimate from ``.noise`` read 19.94 dB in low-power mode at ss_hot, against the limit of 20 dB (``signoff sim signoff/jujam.toml noise --corner ss_hot``), and gain_lp read 8.22 dB there. About a third of the noise came from the PMOS current sources. With about 1 kohm of res_high_po in each source's lead, near 1/gm, the same run read 19.27 dB, but the two-tone IIP3 at ss_cold fell to -5.04 dBm (run a5 of ``doc/records/two_tone.rst``), because the 0.12 V drop takes headroom from the sources. Each source now has about 0.5 kohm there: the NF estimate is 19.40 dB at ss_hot on the extracted core (``signoff sim signoff/jujam.toml noise --corner ss_hot``) and the two-tone IIP3 is -4.55 dBm at ss_cold (run a6).
+
+Noise bench stopped at ff in the cold
+-------------------------------------
+
+On the final design the noise bench gave no NF at ff, 1.45 V, 0 C with either passive setting (``make crossings``): its post script found the source resistors' noise, referred through the bench's gain, reading 276.0 K against the circuit's 273.1 K, outside its 1 % check. On the design before the LO path was resized for the drawn wiring, the same crossing read 17.59 dB, and ss_cold (also 0 C) passes in CI. The cause is not found yet, so the check was left as it is and the case is listed in ``signoff/pending``.

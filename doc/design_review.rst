@@ -71,7 +71,7 @@ The plan of JUJAM was reviewed before design work by reviewers who had no part i
      - On the cmfb bench at ff, 1.45 V, 0 C with res and cap high, 30 mismatch samples gave a phase margin down to 47 degrees and a gain margin near 6.4 dB, with the crossing anywhere from 23 to 49 MHz. The nulling zero sat near the crossing, so \|T\| was nearly flat through unity.
      - blocks pm_lp at a crossing; margin on pm_lp
      - R_L/4 alone nulls a 1.17 pF Miller capacitor from CT to PG, and the CMFB tail is halved to about 4 uA. The crossing is near 6 MHz, a decade below the -180 degree point.
-     - project rows gain_margin_lp and gain_margin_ln at every corner; ``doc/records/cmfb.rst`` and ``doc/records/crossings.rst`` (worst 72.6 degrees and 14.6 dB over the crossings, 30 samples each)
+     - project rows gain_margin_lp and gain_margin_ln at every corner; ``doc/records/cmfb.rst`` and ``doc/records/crossings.rst`` (worst 64.4 degrees and 12.7 dB over the crossings, 30 samples each)
    * - R12
      - Low-power mode took 1.18 mW at tt, 0.86 mW of it in the LO path, because the idle segment's NOR2 inputs made 40 of the 60 um of gate on DA and DB, toggling at 900 MHz.
      - margin on power_lp; the 0.8 mW budget
@@ -126,7 +126,7 @@ The plan of JUJAM was reviewed before design work by reviewers who had no part i
      - The base units can't share one centroid as four 12-finger blocks, and the long source buses add resistance that a capacitance-only extraction doesn't show, which could cost about 1 dB of IIP3.
      - margin on IIP3; the layout
      - Each unit is drawn as two half-units in a two-row array whose second row is the first reversed, so all twelve units share the array centre. The bus resistance is not simulated: the extraction is capacitance only.
-     - listed: no resistive extraction of the source buses has been run
+     - pending (``review_r22`` in ``signoff/pending``): no resistive extraction has been run. By hand, each 0.4 um met2 source bus is about 27 ohm end to end over the array (0.125 ohm/sq), or about 9 ohm in series for units spread along it, against an R_sw,on near 50 ohm; the ideal-switch runs of the two-tone records suggest about 0.2 dB of IIP3 for that.
    * - R23
      - The CMFB break at CMFB-PG leaves a local loop through the PMOS gates closed, which by hand has a complex pole pair near 90 MHz with a damping factor near 0.5.
      - margin, seen by no row

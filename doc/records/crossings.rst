@@ -1,7 +1,7 @@
 Crossing records
 ================
 
-These runs cover the crossings of the corners, outside CI, on the design of two-tone run a4 (``doc/records/two_tone.rst``). Every figure is from the schematic. The NF figures are estimates from ``.noise``. The crossings are corners of ``records/crossings.toml``, a configuration outside ``signoff/`` that CI never runs. Where a crossing leaves the supply or temperature open, it is 1.35 V or 27 C, and where it leaves the passives open, they are typical.
+These runs cover the crossings of the corners, outside CI, on the final design (two-tone run a6 of ``doc/records/two_tone.rst``, with the LO path sized for the drawn wiring). Every figure is from the schematic: the configuration has no layout key. The NF figures are estimates from ``.noise``. The crossings are corners of ``records/crossings.toml``, a configuration outside ``signoff/`` that CI never runs. Where a crossing leaves the supply or temperature open, it is 1.35 V or 27 C, and where it leaves the passives open, they are typical.
 
 Made by ``make crossings``, which runs:
 
@@ -10,7 +10,7 @@ Made by ``make crossings``, which runs:
    signoff sim records/crossings.toml cmfb --corner CROSSINGS -j 4 --samples 30 --out build/records/crossings_cmfb
    signoff sim records/crossings.toml conversion noise startup --corner CROSSINGS -j 4 --samples 0 --out build/records/crossings_rest
 
-Every locked row of these benches is met at every crossing. No block stopped working, so no case was added as a row.
+Every locked row of these benches that was measured is met at every crossing. At ff, 1.45 V, 0 C (both passive settings) the noise bench gave no NF: its post script stops when the source resistors' noise, referred through the bench's gain, does not read the circuit's temperature within 1 %, and there it read 276.0 K against 273.1 K. The same bench read 17.59 and 17.72 dB there on the design of run a4, and it passes at ss_cold (0 C) in CI. The cause is not found yet, and the case stands in ``signoff/pending`` as ``crossing_noise_ff_cold``.
 
 Conversion, noise and start-up
 ------------------------------
@@ -30,60 +30,60 @@ One run at each crossing, without mismatch: these benches have no mismatch rows.
      - Start-up LP / LN (V)
    * - ff_cold_high
      - ff, 1.45 V, 0 C, res and cap high
-     - 12.64
-     - 12.96
-     - 0.32
-     - 17.59
-     - 13.23
-     - 0.720 / 0.719
+     - 12.88
+     - 13.19
+     - 0.31
+     - not measured
+     - not measured
+     - 0.716 / 0.715
    * - ff_cold_low
      - ff, 1.45 V, 0 C, res and cap low
-     - 10.52
-     - 10.74
-     - 0.21
-     - 17.72
-     - 13.36
-     - 0.720 / 0.719
+     - 10.71
+     - 10.90
+     - 0.19
+     - not measured
+     - not measured
+     - 0.717 / 0.716
    * - ff_low_hot
      - ff, 1.25 V, 70 C, typical passives
-     - 10.66
-     - 11.06
-     - 0.39
-     - 19.38
-     - 14.93
-     - 0.618 / 0.618
+     - 10.78
+     - 11.17
+     - 0.38
+     - 18.88
+     - 14.45
+     - 0.614 / 0.614
    * - ss_high_supply
      - ss, 1.45 V, 27 C, typical passives
-     - 10.81
-     - 11.10
+     - 11.00
+     - 11.30
      - 0.30
-     - 18.62
-     - 14.20
-     - 0.720 / 0.720
+     - 18.01
+     - 13.62
+     - 0.716 / 0.716
    * - ss_high_passives
      - ss, 1.35 V, 27 C, res and cap high
-     - 11.65
-     - 12.08
+     - 11.82
+     - 12.25
      - 0.43
-     - 18.56
-     - 14.13
-     - 0.670 / 0.669
+     - 17.90
+     - 13.51
+     - 0.665 / 0.664
    * - tt_low_supply
      - tt, 1.25 V, 27 C
-     - 10.90
-     - 11.35
-     - 0.45
-     - 18.47
-     - 14.06
-     - 0.619 / 0.619
+     - 11.03
+     - 11.41
+     - 0.39
+     - 17.90
+     - 13.53
+     - 0.615 / 0.615
    * - tt_high_supply
      - tt, 1.45 V, 27 C
-     - 11.10
-     - 11.37
-     - 0.27
-     - 18.48
-     - 14.07
-     - 0.720 / 0.720
+     - 11.27
+     - 11.55
+     - 0.28
+     - 17.92
+     - 13.53
+     - 0.716 / 0.716
 
 CMFB loop over mismatch
 -----------------------
@@ -100,46 +100,46 @@ Thirty fixed-seed mismatch samples at each crossing. Each cell gives the worst v
      - GM LN (dB)
      - Common mode (V)
    * - ff_cold_high
-     - 76.1 (24)
-     - 80.9 (27)
-     - 14.6 (27)
-     - 16.7 (27)
-     - 0.706 to 0.735
+     - 67.2 (9)
+     - 77.7 (9)
+     - 12.7 (9)
+     - 15.2 (9)
+     - 0.701 to 0.726
    * - ff_cold_low
-     - 72.6 (24)
-     - 78.8 (27)
-     - 15.3 (27)
-     - 17.2 (27)
-     - 0.706 to 0.735
+     - 64.4 (9)
+     - 75.8 (9)
+     - 13.5 (9)
+     - 16.0 (9)
+     - 0.702 to 0.727
    * - ff_low_hot
-     - 75.5 (24)
-     - 80.6 (27)
-     - 16.1 (27)
-     - 18.2 (27)
-     - 0.604 to 0.634
+     - 68.8 (9)
+     - 78.2 (9)
+     - 14.3 (9)
+     - 17.0 (9)
+     - 0.600 to 0.625
    * - ss_high_supply
-     - 77.0 (24)
-     - 81.4 (24)
-     - 16.6 (27)
-     - 18.5 (27)
-     - 0.705 to 0.737
+     - 69.7 (9)
+     - 78.8 (9)
+     - 14.5 (9)
+     - 17.0 (9)
+     - 0.700 to 0.728
    * - ss_high_passives
-     - 78.8 (24)
-     - 82.5 (24)
-     - 16.7 (27)
-     - 18.7 (27)
-     - 0.654 to 0.687
+     - 71.8 (9)
+     - 79.9 (9)
+     - 14.5 (9)
+     - 17.1 (9)
+     - 0.649 to 0.678
    * - tt_low_supply
-     - 76.8 (24)
-     - 81.3 (24)
-     - 16.7 (27)
-     - 18.7 (27)
-     - 0.604 to 0.636
+     - 70.2 (9)
+     - 78.8 (9)
+     - 14.7 (9)
+     - 17.3 (9)
+     - 0.600 to 0.627
    * - tt_high_supply
-     - 75.8 (24)
-     - 80.8 (24)
-     - 15.8 (27)
-     - 17.8 (27)
-     - 0.705 to 0.736
+     - 68.1 (9)
+     - 77.9 (9)
+     - 13.9 (9)
+     - 16.4 (9)
+     - 0.701 to 0.728
 
 The lowest phase margin is at ff_cold_low, which is ff_hot moved to 0 C. The rows pm_lp_mismatch and pm_ln_mismatch in ``signoff/jujam.toml`` run their samples there. The lowest gain margin is at ff_cold_high, which no locked corner reaches.

@@ -77,9 +77,9 @@ The extracted column is run 2: `.ci/run` on a clean clone on 2026-12-24, in whic
 
 The planted faults were caught in the same run: the CMFB amplifier's inputs swapped (`tests/faults/cmfb_inputs_swapped.patch`) by vcm_lp, and two segment units' drains swapped in the layout script (`tests/faults/unit_drains_swapped.patch`) by lvs.
 
-The transistors' IIP3 comes from a two-tone run outside CI on the schematic (`make two-tone`, `doc/records/two_tone.rst`): the worst is -4.55 dBm in low-power mode at ss_cold, at -34 dBm a tone, against the project's target of -5 dBm. The gain over mismatch, where the gain is lowest, was read outside CI as well: 8.41 to 9.08 dB over 30 samples at ss_hot on the schematic before the PMOS degeneration (design review R20). Every locked row of the conversion, noise, cmfb and start-up benches is also met at the crossings (`doc/records/crossings.rst`).
+The transistors' IIP3 comes from a two-tone run outside CI on the schematic (`make two-tone`, `doc/records/two_tone.rst`): the worst is -4.55 dBm in low-power mode at ss_cold, at -34 dBm a tone, against the project's target of -5 dBm. The gain over mismatch, where the gain is lowest, was read outside CI as well: 8.41 to 9.08 dB over 30 samples at ss_hot on the schematic before the PMOS degeneration (design review R20). Every locked row of the conversion, cmfb and start-up benches is also met at the crossings, and of the noise bench wherever it measured; at ff, 1.45 V, 0 C the noise bench gave no figure, which stands in `signoff/pending` (`doc/records/crossings.rst`).
 
-What is not built yet stands in `signoff/pending`: the model and its check (the IIP3 and model-gain rows) and the model's fault.
+What is not built yet stands in `signoff/pending`: the model and its check (the IIP3 and model-gain rows) and the model's fault. It also lists the source buses' resistance, which the capacitance-only extraction leaves out (design review R22).
 
 
 ## Layout of the core
