@@ -5,7 +5,7 @@ import os
 import sys
 
 from jujam.spectrum import MeasurementError, drift, gain_db, supply_power
-from jujam.waveform import WaveformError, read_wrdata
+from jujam.waveform import WaveformError, check_sampling, read_wrdata
 
 RF_FREQUENCY = 910e6
 IF_FREQUENCY = 10e6
@@ -26,15 +26,8 @@ def measure(path, vdd):
     vectors = read_wrdata(path, VECTORS)
     time = vectors["time"]
 
-    # window length
-    span = time[-1] - time[0]
-    if abs(span - WINDOW) > WINDOW_TOLERANCE * WINDOW:
-        raise PostError(f"{path}: window is {span * 1e9:.2f} ns, not {WINDOW * 1e9:.0f} ns")
-
-    # step fine enough for the RF tone
-    longest = max(time[1:] - time[:-1])
-    if longest > LONGEST_STEP:
-        raise PostError(f"{path}: time step of {longest * 1e12:.0f} ps is too coarse for {RF_FREQUENCY / 1e6:.0f} MHz")
+    # window and step
+    check_sampling(path, time, WINDOW, LONGEST_STEP, WINDOW_TOLERANCE)
 
     # settling of the output common mode
     common_mode = 0.5 * (vectors["v(outp)"] + vectors["v(outn)"])

@@ -5,7 +5,7 @@ import sys
 
 from jujam.spectrum import MeasurementError
 from jujam.two_tone import iip3_dbm, im3_slope, tones
-from jujam.waveform import WaveformError, read_wrdata
+from jujam.waveform import WaveformError, check_sampling, read_wrdata
 
 RF = (905e6, 906e6)
 LO = 900e6
@@ -27,12 +27,7 @@ def read(path):
     time = vectors["time"]
 
     # window and step
-    span = time[-1] - time[0]
-    if abs(span - WINDOW) > WINDOW_TOLERANCE * WINDOW:
-        raise PostError(f"{path}: window is {span * 1e9:.2f} ns, not {WINDOW * 1e9:.0f} ns")
-    longest = max(time[1:] - time[:-1])
-    if longest > LONGEST_STEP:
-        raise PostError(f"{path}: time step of {longest * 1e12:.0f} ps is too coarse for the RF tones")
+    check_sampling(path, time, WINDOW, LONGEST_STEP, WINDOW_TOLERANCE)
 
     # tones
     source = vectors["v(rfp_source)"] - vectors["v(rfn_source)"]

@@ -168,3 +168,14 @@ def read_plot(path, plot_name, names=()):
     if missing:
         raise WaveformError(f"{path}: no vector {', '.join(missing)}")
     return vectors
+
+
+def check_sampling(path, time, window, longest_step, tolerance=0.01):
+    """Fail unless the scale spans the window and no step is too long."""
+    span = time[-1] - time[0]
+    if abs(span - window) > tolerance * window:
+        raise WaveformError(f"{path}: window is {span * 1e9:.2f} ns, not {window * 1e9:.0f} ns")
+    longest = max(time[1:] - time[:-1])
+    if longest > longest_step:
+        raise WaveformError(f"{path}: time step of {longest * 1e12:.0f} ps is too coarse, "
+                            f"longer than {longest_step * 1e12:.0f} ps")

@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from jujam.waveform import WaveformError, read_plot, read_raw, read_wrdata
+from jujam.waveform import WaveformError, check_sampling, read_plot, read_raw, read_wrdata
 
 CASES = Path(__file__).parent / "cases"
 
@@ -66,3 +66,29 @@ def test_raw_rejects(tmp_path):
         read_raw(binary)
     with pytest.raises(WaveformError, match="missing"):
         read_raw(tmp_path / "absent.raw")
+
+
+def test_sampling_passes_a_full_window():
+    print("checking a 300 ns window in 10 ps steps")
+    time = np.linspace(300e-9, 600e-9, 30001)
+    check_sampling("case", time, 300e-9, 50e-12)
+
+
+@pytest.mark.parametrize("stop, message", [
+    (450e-9, "window is 150.00 ns, not 300 ns"),
+    (900e-9, "window is 600.00 ns, not 300 ns"),
+])
+def test_sampling_rejects_a_wrong_window(stop, message):
+    print(f"expecting a window ending at {stop * 1e9:.0f} ns to fail")
+    time = np.linspace(300e-9, stop, 30001)
+    with pytest.raises(WaveformError, match=message):
+        check_sampling("case", time, 300e-9, 50e-12)
+
+
+@pytest.mark.parametrize("where", [1, 29999])
+def test_sampling_rejects_one_long_step(where):
+    print(f"expecting one 100 ps step after point {where} to fail")
+    time = np.linspace(300e-9, 600e-9, 30001)
+    time[where + 1:] += 90e-12
+    with pytest.raises(WaveformError, match="time step of 100 ps is too coarse, longer than 50 ps"):
+        check_sampling("case", time, 300e-9, 50e-12)
