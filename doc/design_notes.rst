@@ -30,7 +30,7 @@ CMFB gain margin with the zero at the crossing
 
 With 0.59 pF of Miller capacitance behind three 3 kohm units, the zero sat near the 27 MHz crossing and |T| stayed nearly flat through unity. The phase reached -180 degrees at 70 to 100 MHz, where |T| was only 8.4 to 11.1 dB below one at the locked corners (``signoff sim signoff/jujam.toml cmfb --corner CORNER`` at each corner, with the earlier IF load). At ff, 1.45 V, 0 C with res and cap high, 30 samples gave a phase margin as low as 47.0 degrees and a gain margin as low as 6.4 dB in low-power mode, both at sample 27, with the crossing anywhere from 22.7 to 48.5 MHz (``signoff sim records/crossings.toml cmfb --corner ff_cold_high --samples 30`` with the earlier IF load).
 
-The frequency where the phase reaches -180 degrees is set by the capacitance at PG and the outputs and by the resistance between CT and the capacitor, and |T| there scales with the amplifier's gm and that resistance. The two extra units were removed, so R_L/4 alone nulls the capacitor and the zero sits near 50 MHz by hand. The CMFB tail was halved to W = 1 um (4.1 uA at tt), which halves the gm of the input pair in weak inversion and gains 6 dB of gain margin, and the capacitor grew to 1.17 pF. The crossing is now near 6 MHz, a decade below the -180 degree point, and the tail has 30 mV more headroom at ss_cold (0.154 V against 0.124 V in low-power mode, from the same bench). Over the locked corners and the crossings, each with 30 samples, the phase margin is at least 76.8 degrees and the gain margin at least 14.8 dB (``doc/records/cmfb.rst``).
+The frequency where the phase reaches -180 degrees is set by the capacitance at PG and the outputs and by the resistance between CT and the capacitor, and |T| there scales with the amplifier's gm and that resistance. The two extra units were removed, so R_L/4 alone nulls the capacitor and the zero sits near 50 MHz by hand. The CMFB tail was halved to W = 1 um (4.1 uA at tt), which halves the gm of the input pair in weak inversion and gains 6 dB of gain margin, and the capacitor grew to 1.17 pF. The crossing is now near 6 MHz, a decade below the -180 degree point, and the tail has 30 mV more headroom at ss_cold (0.154 V against 0.124 V in low-power mode, from the same bench). Over the locked corners and the crossings, each with 30 samples, the phase margin is at least 76.8 degrees and the gain margin at least 14.8 dB (CMFB loop records).
 
 The loop change leaves the differential path alone. At ss_hot the conversion gain is 9.94 dB in low-power mode and 10.47 dB in low-noise mode, with a step of 0.53 dB, against 9.94 dB, 10.48 dB and 0.54 dB with the earlier IF load (``signoff sim signoff/jujam.toml conversion --corner ss_hot``).
 
@@ -72,12 +72,12 @@ On the first drawn core, gain_lp read -35.9 dB at ss_cold (``signoff run signoff
 Two-tone IIP3 set by the output swing
 -------------------------------------
 
-The first core with the gated LO path gave a two-tone IIP3 of -6.2 dBm in low-power mode at ss_cold, against the project's -5 dBm, while a quasi-static reading of eq. 14 gave about -3.4 dBm. Scratch runs showed that the LO rate and the source-node edges don't set the gap, and that about 1.6 dB of it comes from the IF swing on the units' drains. Units of 12 fingers of 1 um at 120 uA, 20 um switches and PMOS sources of 102/1.5 um give -4.31 dBm there (``doc/records/two_tone.rst``), at about 1.1 dB of gain.
+The first core with the gated LO path gave a two-tone IIP3 of -6.2 dBm in low-power mode at ss_cold, against the project's -5 dBm, while a quasi-static reading of eq. 14 gave about -3.4 dBm. Scratch runs showed that the LO rate and the source-node edges don't set the gap, and that about 1.6 dB of it comes from the IF swing on the units' drains. Units of 12 fingers of 1 um at 120 uA, 20 um switches and PMOS sources of 102/1.5 um give -4.31 dBm there (Two-tone records), at about 1.1 dB of gain.
 
 PMOS sources at higher overdrive lost IIP3
 ------------------------------------------
 
-PMOS sources of 45/1.5 um, meant to cut their noise, lowered the NF estimate from ``.noise`` by 0.46 dB in low-power mode at ss_hot, but the two-tone IIP3 fell from -4.42 to -5.36 dBm at ss_cold (run a3 of ``doc/records/two_tone.rst``). At the higher overdrive the sources come near the edge of saturation at the peaks of the IF swing. The sources went back to a low overdrive, at 102/1.5 um.
+PMOS sources of 45/1.5 um, meant to cut their noise, lowered the NF estimate from ``.noise`` by 0.46 dB in low-power mode at ss_hot, but the two-tone IIP3 fell from -4.42 to -5.36 dBm at ss_cold (run a3 of the Two-tone records). At the higher overdrive the sources come near the edge of saturation at the peaks of the IF swing. The sources went back to a low overdrive, at 102/1.5 um.
 
 Extracted conversion past its time limit
 ----------------------------------------
@@ -87,9 +87,9 @@ The first run of the conversion bench on the extracted core at four corners at o
 NF of the extracted core at its limit
 -------------------------------------
 
-On the extracted core the NF estimate from ``.noise`` read 19.94 dB in low-power mode at ss_hot, against the limit of 20 dB (``signoff sim signoff/jujam.toml noise --corner ss_hot``), and gain_lp read 8.22 dB there. About a third of the noise came from the PMOS current sources. With about 1 kohm of res_high_po in each source's lead, near 1/gm, the same run read 19.27 dB, but the two-tone IIP3 at ss_cold fell to -5.04 dBm (run a5 of ``doc/records/two_tone.rst``), because the 0.12 V drop takes headroom from the sources. Each source now has about 0.5 kohm there: the NF estimate is 19.40 dB at ss_hot on the extracted core (``signoff sim signoff/jujam.toml noise --corner ss_hot``) and the two-tone IIP3 is -4.55 dBm at ss_cold (run a6).
+On the extracted core the NF estimate from ``.noise`` read 19.94 dB in low-power mode at ss_hot, against the limit of 20 dB (``signoff sim signoff/jujam.toml noise --corner ss_hot``), and gain_lp read 8.22 dB there. About a third of the noise came from the PMOS current sources. With about 1 kohm of res_high_po in each source's lead, near 1/gm, the same run read 19.27 dB, but the two-tone IIP3 at ss_cold fell to -5.04 dBm (run a5 of the Two-tone records), because the 0.12 V drop takes headroom from the sources. Each source now has about 0.5 kohm there: the NF estimate is 19.40 dB at ss_hot on the extracted core (``signoff sim signoff/jujam.toml noise --corner ss_hot``) and the two-tone IIP3 is -4.55 dBm at ss_cold (run a6).
 
 Noise bench stopped at ff in the cold
 -------------------------------------
 
-On the final design the noise bench gave no NF at ff, 1.45 V, 0 C with either passive setting (``make crossings``): its post script found the source resistors' noise, referred through the bench's gain, reading 276.0 K against the circuit's 273.1 K, outside its 1 % check. On the design before the LO path was resized for the drawn wiring, the same crossing read 17.59 dB, and ss_cold (also 0 C) passes in CI. The cause is not found yet, so the check was left as it is and the case is listed in ``signoff/pending``.
+On the final design the noise bench gave no NF at ff, 1.45 V, 0 C with either passive setting (``make crossings``): its post script found the source resistors' noise, referred through the bench's gain, reading 276.0 K against the circuit's 273.1 K, outside its 1 % check. The two resistors' noise reached the outputs unequally. The low-noise branch switch of the IF load had its isolated p-well tied to its OUTP-side terminal only, so in low-power mode the off switch's gate capacitance (about 180 fF to MODE) hung on one side. The common-mode gain from each output's source to the outputs, about 5.3 V/V at 10 MHz, then differed by 1 % between the two sides, and 3.6 % of the common mode turned differential (a scratch AC run at ff, 1.45 V, 0 C, res and cap high: 0.19 V/V of common mode to differential, against 6.77 V/V of differential gain). The switch is now two halves in parallel, each in its own p-well with its body on its own source, on opposite sides. The same scratch run reads 4.5e-11 V/V of common mode to differential, and the noise bench reads 16.98 and 17.20 dB in low-power mode at the two passive settings (``signoff sim records/crossings.toml noise --corner ff_cold_high,ff_cold_low``, schematic, estimates from ``.noise``).

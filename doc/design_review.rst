@@ -71,7 +71,7 @@ The plan of JUJAM was reviewed before design work by reviewers who had no part i
      - On the cmfb bench at ff, 1.45 V, 0 C with res and cap high, 30 mismatch samples gave a phase margin down to 47 degrees and a gain margin near 6.4 dB, with the crossing anywhere from 23 to 49 MHz. The nulling zero sat near the crossing, so \|T\| was nearly flat through unity.
      - blocks pm_lp at a crossing; margin on pm_lp
      - R_L/4 alone nulls a 1.17 pF Miller capacitor from CT to PG, and the CMFB tail is halved to about 4 uA. The crossing is near 6 MHz, a decade below the -180 degree point.
-     - project rows gain_margin_lp and gain_margin_ln at every corner; ``doc/records/cmfb.rst`` and ``doc/records/crossings.rst`` (worst 64.4 degrees and 12.7 dB over the crossings, 30 samples each)
+     - project rows gain_margin_lp and gain_margin_ln at every corner; the CMFB loop records and the Crossing records (worst 66.8 degrees and 13.2 dB over the crossings, 30 samples each)
    * - R12
      - Low-power mode took 1.18 mW at tt, 0.86 mW of it in the LO path, because the idle segment's NOR2 inputs made 40 of the 60 um of gate on DA and DB, toggling at 900 MHz.
      - margin on power_lp; the 0.8 mW budget
@@ -80,13 +80,13 @@ The plan of JUJAM was reviewed before design work by reviewers who had no part i
    * - R13
      - The two-tone IIP3 had no margin at ss_cold: -6.2 dBm in low-power mode against the specification's -6 dBm for the model.
      - blocks IIP3 on transistors
-     - Units of 12 fingers of 1 um at 120 uA (more overdrive at nearly the same gm), 20 um base switches, and PMOS sources of 102/1.5 um. With 0.5 kohm of degeneration added to the PMOS sources for noise, the worst two-tone IIP3 is -4.55 dBm (LP, ss_cold, run a6).
-     - ``make two-tone``; ``doc/records/two_tone.rst`` (three recorded attempts). The model's rows stay pending with the model.
+     - Units of 12 fingers of 1 um at 120 uA (more overdrive at nearly the same gm), 20 um base switches, and PMOS sources of 102/1.5 um. With 0.5 kohm of degeneration added to the PMOS sources for noise, the worst two-tone IIP3 is -4.54 dBm (LP, ss_cold, run a7).
+     - ``make two-tone``; the Two-tone records (three recorded attempts). The model's rows stay pending with the model.
    * - R14
      - The gap between the two-tone and eq. 14 was not known, so sizing by eq. 14 alone could miss.
      - blocks R13's target
      - Found in scratch runs: the LO rate and the edge rate don't set it; about 1.6 dB of it is the output swing acting through the units' drains, which eq. 14 leaves out, and R_sw,on has an optimum. Every lever that keeps the output swing trades about 1.1 to 1.3 dB of IIP3 for each dB of gain.
-     - ``doc/records/two_tone.rst``, section What sets the IIP3
+     - Two-tone records, section What sets the IIP3
    * - R15
      - A model step that reads device currents fails on the extracted core, a model fault in the core never reaches a bench once the core is extracted, and a layout fault without a build leaves the clean GDS.
      - blocks the model bench and two faults
@@ -96,7 +96,7 @@ The plan of JUJAM was reviewed before design work by reviewers who had no part i
      - The 0.8 mW budget and the IIP3 margin pull against each other.
      - margin on power_lp, power_ln
      - Low-power mode is budgeted near 1.0 mW, with 0.8 mW as a printed stretch row. Every IIP3 attempt read power_lp and power_ln.
-     - power_lp and power_ln at tt; power_lp_stretch; ``doc/records/two_tone.rst``
+     - power_lp and power_ln at tt; power_lp_stretch; the Two-tone records
    * - R17
      - The extracted core runs several times slower than the schematic, so a conversion deck could pass its time limit and CI could pass 150 CPU-minutes.
      - CI time; a time-out fails rows
@@ -106,7 +106,7 @@ The plan of JUJAM was reviewed before design work by reviewers who had no part i
      - A loop-margin mismatch row at tt alone passes the unmended loop.
      - could hide a miss of R11
      - pm_lp_mismatch and pm_ln_mismatch run 30 samples at ff_hot moved to 0 C, where the phase margin is lowest.
-     - those rows; ``doc/records/crossings.rst``
+     - those rows; the Crossing records
    * - R19
      - With the wider units gone, gain_lp at ss_hot is about 0.3 dB above 8 dB by hand, and the extracted core may lose more.
      - margin on gain_lp

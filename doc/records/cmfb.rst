@@ -5,7 +5,7 @@ The common-mode loop of JUJAM runs from the load's centre tap CT through the fiv
 
 The cmfb bench breaks the loop between CMFB and PG and reads the loop gain T by double injection. The phase margin is 180 degrees plus the phase of T where |T| crosses one. The gain margin is how far |T| lies below 0 dB where the phase of T crosses -180 degrees, the least over all such crossings. If the phase stays above -180 degrees up to the top of the sweep (10 GHz), the bench prints the attenuation there as the gain margin, which is a lower bound. If |T| never crosses one, the bench prints neither margin, so both rows read as not measured and fail.
 
-Every figure below is from the schematic, on the core before the IIP3 attempts of the two-tone records. The crossings on the current design are in ``doc/records/crossings.rst``. A sample is one of the fixed-seed mismatch samples, 1 to 30. UGF is the unity-gain frequency.
+Every figure below is from the schematic, on the core before the IIP3 attempts of the two-tone records. The crossings on the current design are in the Crossing records. A sample is one of the fixed-seed mismatch samples, 1 to 30. UGF is the unity-gain frequency.
 
 Locked corners
 --------------

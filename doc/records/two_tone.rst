@@ -132,5 +132,10 @@ Attempts
      - ss_cold -4.55
      - ss_cold -3.10
      - as a5 (the degeneration carries no extra current)
+   * - a7
+     - a6 with the IF load's low-noise branch switch split into two halves, bodies on opposite sides (Design notes, section Noise bench stopped at ff in the cold); ss_cold only, made by ``signoff sim records/crossings.toml two_tone --corner ss_cold``
+     - ss_cold -4.54
+     - ss_cold -3.10
+     - as a5
 
-Run a6 is the design. Runs a5 and a6 came after the core was drawn: on the extracted core, the NF estimate from ``.noise`` read 19.94 dB in low-power mode at ss_hot against the limit of 20 dB, and degeneration of the PMOS sources brought it to 19.40 dB with 0.5 kohm (``doc/design_notes.rst``). At ss_cold, the corner that sets the IIP3, run a6's slopes are 3.33 in LP and 3.67 in LN, and at -28 dBm a tone its IIP3 is -5.59 dBm in LP, because higher orders add there. Attempt 2 lowered the sources' gm for noise and lost about 1 dB of IIP3, because the sources came nearer the edge of saturation at the IF swing; 1 kohm of degeneration in run a5 did the same through its 0.12 V drop. Attempt 1 cost about 1.1 dB of gain. The gain and NF of the design on the extracted core are in the README.
+Run a7 is the design, and a6 differs from it only in the IF load's branch switch. Runs a5 and a6 came after the core was drawn: on the extracted core, the NF estimate from ``.noise`` read 19.94 dB in low-power mode at ss_hot against the limit of 20 dB, and degeneration of the PMOS sources brought it to 19.40 dB with 0.5 kohm (Design notes). At ss_cold, the corner that sets the IIP3, run a7's slopes are 3.33 in LP and 3.68 in LN, and at -28 dBm a tone its IIP3 is -5.58 dBm in LP, because higher orders add there. Attempt 2 lowered the sources' gm for noise and lost about 1 dB of IIP3, because the sources came nearer the edge of saturation at the IF swing; 1 kohm of degeneration in run a5 did the same through its 0.12 V drop. Attempt 1 cost about 1.1 dB of gain. The gain and NF of the design on the extracted core are in the README.

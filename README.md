@@ -77,7 +77,7 @@ The extracted column is run 2: `.ci/run` on a clean clone on 2026-12-24, in whic
 
 The planted faults were caught in the same run: the CMFB amplifier's inputs swapped (`tests/faults/cmfb_inputs_swapped.patch`) by vcm_lp, and two segment units' drains swapped in the layout script (`tests/faults/unit_drains_swapped.patch`) by lvs.
 
-The transistors' IIP3 comes from a two-tone run outside CI on the schematic (`make two-tone`, `doc/records/two_tone.rst`): the worst is -4.55 dBm in low-power mode at ss_cold, at -34 dBm a tone, against the project's target of -5 dBm. The gain over mismatch, where the gain is lowest, was read outside CI as well: 8.41 to 9.08 dB over 30 samples at ss_hot on the schematic before the PMOS degeneration (design review R20). Every locked row of the conversion, cmfb and start-up benches is also met at the crossings, and of the noise bench wherever it measured; at ff, 1.45 V, 0 C the noise bench gave no figure, which stands in `signoff/pending` (`doc/records/crossings.rst`).
+The transistors' IIP3 comes from a two-tone run outside CI on the schematic (`make two-tone`, Two-tone records): the worst is -4.54 dBm in low-power mode at ss_cold (run a7), at -34 dBm a tone, against the project's target of -5 dBm. The gain over mismatch, where the gain is lowest, was read outside CI as well: 8.41 to 9.08 dB over 30 samples at ss_hot on the schematic before the PMOS degeneration (design review R20). Every locked row of the conversion, cmfb, noise and start-up benches is also met at the crossings, on the schematic (`make crossings`, Crossing records).
 
 What is not built yet stands in `signoff/pending`: the model and its check (the IIP3 and model-gain rows) and the model's fault. It also lists the source buses' resistance, which the capacitance-only extraction leaves out (design review R22).
 
@@ -112,8 +112,8 @@ You need these tools on the PATH:
 | `make picture` | Draws `doc/jujam_core_layout.png` |
 | `make sim BENCH=noise CORNER=ss_hot` | Runs one bench at one corner |
 | `make test` | Runs the measurement tests, draws the core, prints `signoff/pending`, and runs `signoff run` on every configuration in `signoff/` |
-| `make two-tone` | Runs the two-tone at the four locked corners on the schematic, outside CI (`doc/records/two_tone.rst`) |
-| `make crossings` | Runs the benches at the crossings on the schematic, outside CI (`doc/records/crossings.rst`) |
+| `make two-tone` | Runs the two-tone at the four locked corners on the schematic, outside CI (Two-tone records) |
+| `make crossings` | Runs the benches at the crossings on the schematic, outside CI (Crossing records) |
 
 CI runs `.ci/run`, which installs the Python packages and calls `make test`. In run 2 it took 23 minutes (97 CPU-minutes) of wall time on 8 cores: 884 s for `signoff/jujam.toml` and 471 s for `signoff/jujam_core.toml`. The extracted core runs about five times slower than its schematic, and the conversion bench has `minutes = 30`.
 
@@ -128,6 +128,6 @@ CI runs `.ci/run`, which installs the Python packages and calls `make test`. In 
 | conversion, in `signoff/jujam_core.toml` | `benches/conversion_lp.sp`, post `jujam/post_conversion_lp.py` | The low-power half of the conversion bench, for the core's one row |
 | two_tone, outside CI | `benches/two_tone.sp`, post `jujam/post_two_tone.py` | IIP3 from tones at 905 and 906 MHz at -34 and -28 dBm each, and the IM3 slope |
 
-The design review is in `doc/design_review.rst`, the failures met on the way are in `doc/design_notes.rst`, and the runs outside CI are in `doc/records/` (two-tone, crossings, CMFB loop).
+The Design review, the Design notes (the failures met on the way) and the records of the runs outside CI (Two-tone, Crossing and CMFB loop records) are under `doc/`.
 
 Stop the LO with LOP and LON complementary: with both low, every pair is off and the core carries no current.
