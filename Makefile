@@ -5,7 +5,7 @@ SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCH ?= conversion
 CORNER ?= tt
 
-.PHONY: all sim unit layout picture test two-tone crossings
+.PHONY: all sim unit layout picture test two-tone crossings resistance
 
 # run the conversion bench at tt
 all: layout
@@ -32,6 +32,12 @@ CROSSINGS := ff_cold_high,ff_cold_low,ff_low_hot,ss_high_supply,ss_high_passives
 crossings:
 	signoff sim records/crossings.toml cmfb --corner $(CROSSINGS) -j 4 --samples 30 --out build/records/crossings_cmfb
 	signoff sim records/crossings.toml conversion noise startup --corner $(CROSSINGS) -j 4 --samples 0 --out build/records/crossings_rest
+
+# run the core with its wiring resistance, and as CI extracts it, outside CI
+resistance: layout
+	signoff sim records/resistance.toml static_gain --corner ss_hot,ss_cold -j 2 --out build/records/resistance_rc
+	signoff sim records/resistance.toml static_gain -D parasitics=c --corner ss_hot,ss_cold -j 2 --out build/records/resistance_c
+	signoff sim records/resistance.toml conversion --corner ss_hot --out build/records/resistance_conversion
 
 # run the measurement tests
 unit:

@@ -93,3 +93,10 @@ Noise bench stopped at ff in the cold
 -------------------------------------
 
 On the final design the noise bench gave no NF at ff, 1.45 V, 0 C with either passive setting (``make crossings``): its post script found the source resistors' noise, referred through the bench's gain, reading 276.0 K against the circuit's 273.1 K, outside its 1 % check. The two resistors' noise reached the outputs unequally. The low-noise branch switch of the IF load had its isolated p-well tied to its OUTP-side terminal only, so in low-power mode the off switch's gate capacitance (about 180 fF to MODE) hung on one side. The common-mode gain from each output's source to the outputs, about 5.3 V/V at 10 MHz, then differed by 1 % between the two sides, and 3.6 % of the common mode turned differential (a scratch AC run at ff, 1.45 V, 0 C, res and cap high: 0.19 V/V of common mode to differential, against 6.77 V/V of differential gain). The switch is now two halves in parallel, each in its own p-well with its body on its own source, on opposite sides. The same scratch run reads 4.5e-11 V/V of common mode to differential, and the noise bench reads 16.98 and 17.20 dB in low-power mode at the two passive settings (``signoff sim records/crossings.toml noise --corner ff_cold_high,ff_cold_low``, schematic, estimates from ``.noise``).
+
+Contact resistance of the drawn core
+------------------------------------
+
+The core is simulated in CI from a capacitance-only extraction. The first layout, extracted with resistance by signoff (``parasitics = "rc"``), drew 23 uA less supply current in low-power mode at ss_hot, and its static gain with the LO held fell by 0.47 dB in low-power mode and 0.66 dB in low-noise mode (scratch operating-point and AC decks on the conversion bench's ss_hot set-up, with the core's netlist swapped). That operating point put the switch's VSS terminals 5.5 mV above the VSS pin and the units' sources 4 to 10 mV above the ideal source node. Shorting groups of the extracted resistors in scratch copies of the netlist showed where the loss sits. Shorting the VSS net or the four source nets each recovered about half of it. On the widened layout below, shorting only the resistors that join a device terminal brought the static gain within 0.03 dB of the capacitance-only core. Those resistors hold the licon contacts, which Magic's tech file rates at 185 ohm each on n-diffusion, so a 1 um finger edge with two contacts carries about 90 ohm, in series with each unit's source and each switch finger.
+
+The source buses were widened from 0.4 to 1.0 um and the outer VSS rails from 0.6 to 2.0 um, which removes what the wiring itself cost but not the contacts, and adds about 0.03 mW in low-power mode at tt for the buses' capacitance. The static gain with resistance then still reads 0.38 dB (LP) and 0.50 dB (LN) below the capacitance-only core at ss_hot (``make resistance``). To restore the margin of gain_lp at ss_hot (8.28 dB on the capacitance-only core), every load unit went from 5.25 to 5.7 um (3.0 to 3.3 kohm), which adds 0.5 dB of gain in both modes. The two-tone IIP3 at ss_cold in low-power mode fell from -4.54 to -4.92 dBm for it (schematic, two-tone run a8), because the drains swing more.

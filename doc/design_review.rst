@@ -71,7 +71,7 @@ The plan of JUJAM was reviewed before design work by reviewers who had no part i
      - On the cmfb bench at ff, 1.45 V, 0 C with res and cap high, 30 mismatch samples gave a phase margin down to 47 degrees and a gain margin near 6.4 dB, with the crossing anywhere from 23 to 49 MHz. The nulling zero sat near the crossing, so \|T\| was nearly flat through unity.
      - blocks pm_lp at a crossing; margin on pm_lp
      - R_L/4 alone nulls a 1.17 pF Miller capacitor from CT to PG, and the CMFB tail is halved to about 4 uA. The crossing is near 6 MHz, a decade below the -180 degree point.
-     - project rows gain_margin_lp and gain_margin_ln at every corner; the CMFB loop records and the Crossing records (worst 66.8 degrees and 13.2 dB over the crossings, 30 samples each)
+     - project rows gain_margin_lp and gain_margin_ln at every corner; the CMFB loop records and the Crossing records (worst 66.6 degrees and 12.9 dB over the crossings, 30 samples each)
    * - R12
      - Low-power mode took 1.18 mW at tt, 0.86 mW of it in the LO path, because the idle segment's NOR2 inputs made 40 of the 60 um of gate on DA and DB, toggling at 900 MHz.
      - margin on power_lp; the 0.8 mW budget
@@ -80,7 +80,7 @@ The plan of JUJAM was reviewed before design work by reviewers who had no part i
    * - R13
      - The two-tone IIP3 had no margin at ss_cold: -6.2 dBm in low-power mode against the specification's -6 dBm for the model.
      - blocks IIP3 on transistors
-     - Units of 12 fingers of 1 um at 120 uA (more overdrive at nearly the same gm), 20 um base switches, and PMOS sources of 102/1.5 um. With 0.5 kohm of degeneration added to the PMOS sources for noise, the worst two-tone IIP3 is -4.54 dBm (LP, ss_cold, run a7).
+     - Units of 12 fingers of 1 um at 120 uA (more overdrive at nearly the same gm), 20 um base switches, and PMOS sources of 102/1.5 um. With 0.5 kohm of degeneration added to the PMOS sources for noise, the worst two-tone IIP3 is -4.92 dBm (LP, ss_cold, run a8, with the load raised to 3.3 kohm units for the contact resistance of R22).
      - ``make two-tone``; the Two-tone records (three recorded attempts). The model's rows stay pending with the model.
    * - R14
      - The gap between the two-tone and eq. 14 was not known, so sizing by eq. 14 alone could miss.
@@ -125,8 +125,8 @@ The plan of JUJAM was reviewed before design work by reviewers who had no part i
    * - R22
      - The base units can't share one centroid as four 12-finger blocks, and the long source buses add resistance that a capacitance-only extraction doesn't show, which could cost about 1 dB of IIP3.
      - margin on IIP3; the layout
-     - Each unit is drawn as two half-units in a two-row array whose second row is the first reversed, so all twelve units share the array centre. The bus resistance is not simulated: the extraction is capacitance only.
-     - pending (``review_r22`` in ``signoff/pending``): no resistive extraction has been run. By hand, each 0.4 um met2 source bus is about 27 ohm end to end over the array (0.125 ohm/sq), or about 9 ohm in series for units spread along it, against an R_sw,on near 50 ohm; the ideal-switch runs of the two-tone records suggest about 0.2 dB of IIP3 for that.
+     - Each unit is drawn as two half-units in a two-row array whose second row is the first reversed, so all twelve units share the array centre. The first layout, extracted with resistance, lost 0.47 dB (LP) and 0.66 dB (LN) of static gain at ss_hot in scratch AC runs, most of it in the licon contacts at each finger, not in the buses. The source buses went to 1.0 um and the outer VSS rails to 2.0 um, and the load units to 3.3 kohm, which adds 0.5 dB of gain (Design notes, section Contact resistance of the drawn core).
+     - ``make resistance``: the static gain with resistance is 0.38 dB (LP) and 0.50 dB (LN) below the capacitance-only core at ss_hot, and gain_lp on the capacitance-only core is 8.79 dB there (``signoff sim signoff/jujam.toml conversion --corner ss_hot``). Pending (``review_r22``) until the conversion transient with resistance has run.
    * - R23
      - The CMFB break at CMFB-PG leaves a local loop through the PMOS gates closed, which by hand has a complex pole pair near 90 MHz with a damping factor near 0.5.
      - margin, seen by no row

@@ -73,9 +73,11 @@ TRACK_WIDTH = 300        # met2 logic track
 TRACK_PITCH = 500
 BUS_WIDTH = 600          # met2 bus to the outputs and inputs
 BUS_PITCH = 900
-SOURCE_BUS_WIDTH = 400   # narrow, since its wiring slows the source-node edge
+SOURCE_BUS_WIDTH = 1000  # each bus carries up to 480 uA along the array, so its drop stays near 1 mV
+CHANNEL_PITCH = 1400
 TRACK_CLEAR = 300        # gate strap to the edge of the first track
 RAIL_WIDTH = 600         # met1 over a tap strip
+OUTER_RAIL_WIDTH = 2000  # the switches' return to the vss pins, under the 3 um wide-metal spacing rule
 TAP_HEIGHT = 500
 RAIL_GAP = 800           # last track to rail, centre to centre
 COLUMN_WIDTH = 400       # met3 column
@@ -338,8 +340,8 @@ class Core:
             c.rect(MCON, start + k * MCON_PITCH, y - 85, start + k * MCON_PITCH + CONTACT, y + 85)
 
 
-def rail(core, net, y, x1, x2, tap_x1, tap_x2, tap):
-    track = core.track(net, y, RAIL_WIDTH, "rail", min(x1, x2), max(x1, x2), tap)
+def rail(core, net, y, x1, x2, tap_x1, tap_x2, tap, width=RAIL_WIDTH):
+    track = core.track(net, y, width, "rail", min(x1, x2), max(x1, x2), tap)
     track.tap_x1, track.tap_x2 = min(tap_x1, tap_x2), max(tap_x1, tap_x2)
     return track
 
@@ -605,7 +607,7 @@ def main():
     c = core.canvas
 
     # channel buses between the two array rows
-    channels = {name: core.track(name, -k * BUS_PITCH, SOURCE_BUS_WIDTH) for k, name in enumerate(CHANNEL_ORDER)}
+    channels = {name: core.track(name, -k * CHANNEL_PITCH, SOURCE_BUS_WIDTH) for k, name in enumerate(CHANNEL_ORDER)}
 
     # transconductor array, and its buses in mirrored order on the two rows
     rows, cells, array_width, column_xs = build_array(core, 0, channels[CHANNEL_ORDER[0]], channels[CHANNEL_ORDER[-1]])
@@ -623,12 +625,12 @@ def main():
     x_right = array_width + STRAP_LENGTH + right["x_end"] + 3 * COLUMN_PITCH
     array_top = max(b.y for b in buses[0].values())
     array_bottom = min(b.y for b in buses[1].values())
-    y_top = max(left["top"], right["top"], array_top + BUS_PITCH) + RAIL_WIDTH
-    y_bottom = min(left["bottom"], right["bottom"], array_bottom - BUS_PITCH) - RAIL_WIDTH
-    top_vss = rail(core, "vss", y_top, x_left, x_right, x_left + 300, x_right - 300, "p")
-    bottom_vss = rail(core, "vss", y_bottom, x_left, x_right, x_left + 300, x_right - 300, "p")
-    vdd_line = core.track("vdd", y_top + BUS_PITCH, BUS_WIDTH, x1=x_left, x2=x_right)
-    mode_b_line = core.track("mode_b", y_top + 2 * BUS_PITCH, TRACK_WIDTH)
+    y_top = max(left["top"], right["top"], array_top + BUS_PITCH) + RAIL_WIDTH // 2 + OUTER_RAIL_WIDTH // 2
+    y_bottom = min(left["bottom"], right["bottom"], array_bottom - BUS_PITCH) - RAIL_WIDTH // 2 - OUTER_RAIL_WIDTH // 2
+    top_vss = rail(core, "vss", y_top, x_left, x_right, x_left + 300, x_right - 300, "p", OUTER_RAIL_WIDTH)
+    bottom_vss = rail(core, "vss", y_bottom, x_left, x_right, x_left + 300, x_right - 300, "p", OUTER_RAIL_WIDTH)
+    vdd_line = core.track("vdd", y_top + OUTER_RAIL_WIDTH // 2 + BUS_PITCH - RAIL_WIDTH // 2, BUS_WIDTH, x1=x_left, x2=x_right)
+    mode_b_line = core.track("mode_b", vdd_line.y + BUS_PITCH, TRACK_WIDTH)
 
     # array rows: sources to the channel, drains and gates to the buses, dummies to the rails
     rows[0].route(list(buses[0].values()) + [top_vss], list(channels.values()), cells)
@@ -648,6 +650,12 @@ def main():
     # ports and probed nets
     core.pin(MET2, "vdd", (x_left + x_right) // 2, vdd_line.y, BUS_WIDTH)
     core.pin(MET1, "vss", (x_left + x_right) // 2, y_top, RAIL_WIDTH)
+
+    # supply pins at the rail ends, beside the switches
+    for end_x in (x_left + RAIL_WIDTH // 2, x_right - RAIL_WIDTH // 2):
+        core.pin(MET2, "vdd", end_x, vdd_line.y, BUS_WIDTH)
+        for y in (y_top, y_bottom):
+            core.pin(MET1, "vss", end_x, y, RAIL_WIDTH)
     for name in BUS_ORDER:
         track = buses[0][name]
         core.pin(MET2, name, array_width // 2, track.y, BUS_WIDTH)

@@ -2,15 +2,15 @@
 .subckt jujam_if_load outp outn cmfb pg nbias mode vdd vss
 
 * load R_L, centre tap CT
-* Every load resistor is the same 3 kohm unit, so the LP/LN ratio holds at the res corners.
-xload_p1 outp load_p vss sky130_fd_pr__res_high_po_0p69 l=5.25      $ R_L/4 unit, 0.69 um for matching
-xload_p2 load_p ct vss sky130_fd_pr__res_high_po_0p69 l=5.25
-xload_n2 ct load_n vss sky130_fd_pr__res_high_po_0p69 l=5.25
-xload_n1 load_n outn vss sky130_fd_pr__res_high_po_0p69 l=5.25
+* Every load resistor is the same 3.3 kohm unit, so the LP/LN ratio holds at the res corners.
+xload_p1 outp load_p vss sky130_fd_pr__res_high_po_0p69 l=5.7      $ R_L/4 unit, 0.69 um for matching; 5.7 um leaves gain for the drawn core's contact resistance
+xload_p2 load_p ct vss sky130_fd_pr__res_high_po_0p69 l=5.7
+xload_n2 ct load_n vss sky130_fd_pr__res_high_po_0p69 l=5.7
+xload_n1 load_n outn vss sky130_fd_pr__res_high_po_0p69 l=5.7
 
 * low-noise branch R_L/2
-xbranch_p outp branch_p vss sky130_fd_pr__res_high_po_0p69 l=5.25   $ R_L/4 unit
-xbranch_n branch_n outn vss sky130_fd_pr__res_high_po_0p69 l=5.25
+xbranch_p outp branch_p vss sky130_fd_pr__res_high_po_0p69 l=5.7   $ R_L/4 unit
+xbranch_n branch_n outn vss sky130_fd_pr__res_high_po_0p69 l=5.7
 * Each half sits in an isolated p-well with its body on its own source, so it sees no body effect at the common mode.
 * The halves tie their bodies to opposite sides. With one body tie, the off switch's gate loaded one side only,
 * and in low-power mode at ff, 1.45 V, 0 C, 3.6 % of the common mode at the outputs turned differential.

@@ -1,7 +1,7 @@
 Crossing records
 ================
 
-These runs cover the crossings of the corners, outside CI, on the final design (two-tone run a7 of the Two-tone records: the LO path sized for the drawn wiring, and the IF load's low-noise branch switch split into two halves with their bodies on opposite sides). Every figure is from the schematic: the configuration has no layout key. The NF figures are estimates from ``.noise``. The crossings are corners of ``records/crossings.toml``, a configuration outside ``signoff/`` that CI never runs. Where a crossing leaves the supply or temperature open, it is 1.35 V or 27 C, and where it leaves the passives open, they are typical.
+These runs cover the crossings of the corners, outside CI, on the final design (two-tone run a8 of the Two-tone records: the LO path sized for the drawn wiring, the IF load's low-noise branch switch split into two halves with their bodies on opposite sides, and the load units at 3.3 kohm). Every figure is from the schematic: the configuration has no layout key. The NF figures are estimates from ``.noise``. The crossings are corners of ``records/crossings.toml``, a configuration outside ``signoff/`` that CI never runs. Where a crossing leaves the supply or temperature open, it is 1.35 V or 27 C, and where it leaves the passives open, they are typical.
 
 Made by ``make crossings``, which runs:
 
@@ -30,59 +30,59 @@ One run at each crossing, without mismatch: these benches have no mismatch rows.
      - Start-up LP / LN (V)
    * - ff_cold_high
      - ff, 1.45 V, 0 C, res and cap high
-     - 12.88
-     - 13.19
-     - 0.32
-     - 16.98
-     - 12.69
+     - 13.36
+     - 13.71
+     - 0.35
+     - 16.97
+     - 12.68
      - 0.716 / 0.715
    * - ff_cold_low
      - ff, 1.45 V, 0 C, res and cap low
-     - 10.70
-     - 10.90
-     - 0.20
-     - 17.20
-     - 12.91
+     - 11.22
+     - 11.43
+     - 0.21
+     - 17.18
+     - 12.89
      - 0.717 / 0.716
    * - ff_low_hot
      - ff, 1.25 V, 70 C, typical passives
-     - 10.78
-     - 11.17
-     - 0.39
-     - 18.86
-     - 14.45
+     - 11.28
+     - 11.69
+     - 0.41
+     - 18.84
+     - 14.44
      - 0.614 / 0.614
    * - ss_high_supply
      - ss, 1.45 V, 27 C, typical passives
-     - 11.00
-     - 11.30
-     - 0.30
-     - 17.98
-     - 13.62
+     - 11.50
+     - 11.83
+     - 0.33
+     - 17.96
+     - 13.61
      - 0.716 / 0.716
    * - ss_high_passives
      - ss, 1.35 V, 27 C, res and cap high
-     - 11.82
-     - 12.25
-     - 0.44
-     - 17.87
-     - 13.51
+     - 12.30
+     - 12.77
+     - 0.47
+     - 17.86
+     - 13.50
      - 0.665 / 0.664
    * - tt_low_supply
      - tt, 1.25 V, 27 C
-     - 11.02
-     - 11.41
-     - 0.39
-     - 17.88
-     - 13.53
+     - 11.52
+     - 11.93
+     - 0.41
+     - 17.86
+     - 13.51
      - 0.615 / 0.615
    * - tt_high_supply
      - tt, 1.45 V, 27 C
-     - 11.26
-     - 11.55
-     - 0.28
-     - 17.89
-     - 13.53
+     - 11.77
+     - 12.08
+     - 0.31
+     - 17.87
+     - 13.52
      - 0.716 / 0.716
 
 CMFB loop over mismatch
@@ -100,46 +100,46 @@ Thirty fixed-seed mismatch samples at each crossing. Each cell gives the worst v
      - GM LN (dB)
      - Common mode (V)
    * - ff_cold_high
-     - 69.3 (27)
-     - 78.7 (27)
-     - 13.2 (27)
-     - 15.9 (27)
+     - 69.2 (27)
+     - 78.6 (27)
+     - 12.9 (27)
+     - 15.5 (27)
      - 0.705 to 0.727
    * - ff_cold_low
-     - 66.8 (27)
-     - 77.0 (27)
-     - 14.0 (27)
-     - 16.6 (27)
+     - 66.6 (27)
+     - 76.9 (27)
+     - 13.8 (27)
+     - 16.3 (27)
      - 0.706 to 0.728
    * - ff_low_hot
-     - 70.8 (27)
-     - 79.1 (27)
-     - 14.9 (27)
-     - 17.7 (27)
+     - 70.7 (27)
+     - 79.0 (27)
+     - 14.6 (27)
+     - 17.4 (27)
      - 0.604 to 0.626
    * - ss_high_supply
-     - 71.7 (27)
-     - 79.7 (27)
-     - 15.2 (27)
-     - 17.7 (27)
+     - 71.6 (27)
+     - 79.6 (27)
+     - 14.9 (27)
+     - 17.4 (27)
      - 0.704 to 0.729
    * - ss_high_passives
-     - 73.7 (27)
-     - 80.8 (5)
-     - 15.3 (27)
-     - 17.9 (27)
+     - 73.6 (27)
+     - 80.7 (27)
+     - 15.0 (27)
+     - 17.6 (27)
      - 0.653 to 0.678
    * - tt_low_supply
-     - 72.3 (27)
-     - 79.8 (5)
-     - 15.5 (27)
-     - 18.1 (27)
+     - 72.2 (27)
+     - 79.7 (27)
+     - 15.2 (27)
+     - 17.8 (27)
      - 0.603 to 0.628
    * - tt_high_supply
-     - 70.2 (27)
-     - 79.0 (27)
-     - 14.5 (27)
-     - 17.1 (27)
+     - 70.0 (27)
+     - 78.9 (27)
+     - 14.2 (27)
+     - 16.8 (27)
      - 0.705 to 0.728
 
 The lowest phase margin is at ff_cold_low, which is ff_hot moved to 0 C. The rows pm_lp_mismatch and pm_ln_mismatch in ``signoff/jujam.toml`` run their samples there. The lowest gain margin is at ff_cold_high, which no locked corner reaches.

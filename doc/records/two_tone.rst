@@ -137,5 +137,10 @@ Attempts
      - ss_cold -4.54
      - ss_cold -3.10
      - as a5
+   * - a8
+     - a7 with the load units at 5.7 um (3.3 kohm), to leave gain for the drawn core's contact resistance (Design notes, section Contact resistance of the drawn core)
+     - -2.95 / -4.92 / -3.73 / -2.13
+     - -2.94 / -3.46 / -3.15 / -1.02
+     - 1.267, 3.318 on the extracted core
 
-Run a7 is the design, and a6 differs from it only in the IF load's branch switch. Runs a5 and a6 came after the core was drawn: on the extracted core, the NF estimate from ``.noise`` read 19.94 dB in low-power mode at ss_hot against the limit of 20 dB, and degeneration of the PMOS sources brought it to 19.40 dB with 0.5 kohm (Design notes). At ss_cold, the corner that sets the IIP3, run a7's slopes are 3.33 in LP and 3.68 in LN, and at -28 dBm a tone its IIP3 is -5.58 dBm in LP, because higher orders add there. Attempt 2 lowered the sources' gm for noise and lost about 1 dB of IIP3, because the sources came nearer the edge of saturation at the IF swing; 1 kohm of degeneration in run a5 did the same through its 0.12 V drop. Attempt 1 cost about 1.1 dB of gain. The gain and NF of the design on the extracted core are in the README.
+Run a8 is the design. Its slopes lie between 3.14 and 3.72, and at ss_cold, the corner that sets the IIP3, its IIP3 at -28 dBm a tone is -6.13 dBm in LP, because higher orders add there. Run a7 differs from a6 only in the IF load's branch switch. Runs a5 and a6 came after the core was drawn: on the extracted core, the NF estimate from ``.noise`` read 19.94 dB in low-power mode at ss_hot against the limit of 20 dB, and degeneration of the PMOS sources brought it to 19.40 dB with 0.5 kohm (Design notes). Attempt 2 lowered the sources' gm for noise and lost about 1 dB of IIP3, because the sources came nearer the edge of saturation at the IF swing; 1 kohm of degeneration in run a5 did the same through its 0.12 V drop. Attempt 1 cost about 1.1 dB of gain. The gain and NF of the design on the extracted core are in the README.

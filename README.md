@@ -77,7 +77,7 @@ The extracted column is run 2: `.ci/run` on a clean clone on 2026-12-24, in whic
 
 The planted faults were caught in the same run: the CMFB amplifier's inputs swapped (`tests/faults/cmfb_inputs_swapped.patch`) by vcm_lp, and two segment units' drains swapped in the layout script (`tests/faults/unit_drains_swapped.patch`) by lvs.
 
-The transistors' IIP3 comes from a two-tone run outside CI on the schematic (`make two-tone`, Two-tone records): the worst is -4.54 dBm in low-power mode at ss_cold (run a7), at -34 dBm a tone, against the project's target of -5 dBm. The gain over mismatch, where the gain is lowest, was read outside CI as well: 8.41 to 9.08 dB over 30 samples at ss_hot on the schematic before the PMOS degeneration (design review R20). Every locked row of the conversion, cmfb, noise and start-up benches is also met at the crossings, on the schematic (`make crossings`, Crossing records).
+The transistors' IIP3 comes from a two-tone run outside CI on the schematic (`make two-tone`, Two-tone records): the worst is -4.92 dBm in low-power mode at ss_cold (run a8), at -34 dBm a tone, against the project's target of -5 dBm. The gain over mismatch, where the gain is lowest, was read outside CI as well: 8.41 to 9.08 dB over 30 samples at ss_hot on the schematic before the PMOS degeneration (design review R20). Every locked row of the conversion, cmfb, noise and start-up benches is also met at the crossings, on the schematic (`make crossings`, Crossing records).
 
 What is not built yet stands in `signoff/pending`: the model and its check (the IIP3 and model-gain rows) and the model's fault. It also lists the source buses' resistance, which the capacitance-only extraction leaves out (design review R22).
 
@@ -90,13 +90,13 @@ The script `layout/jujam_core.py` draws the core with klayout.db alone: no PCell
 
 | Item | Value |
 |---|---|
-| Size | 149.20 um x 31.26 um, 4664 um2 (`python3 layout/jujam_core.py`; the figure jujam_core.area_um2 of `signoff run signoff/jujam_core.toml`) |
+| Size | 149.20 um x 36.08 um, 5383 um2 (`python3 layout/jujam_core.py`; the figure jujam_core.area_um2 of `signoff run signoff/jujam_core.toml`) |
 | Array | 24 half-units (6 fingers of 1 um each) in two rows; row 2 is row 1 reversed, so all twelve units share the array centre. Dummy fingers at each row end. |
-| Buses | Source buses between the rows, in the order SA, SAS, SBS, SB; OUTP, OUTN, GP and GN outside each row |
+| Buses | Source buses of 1.0 um between the rows, in the order SA, SAS, SBS, SB; OUTP, OUTN, GP and GN outside each row; VSS rails of 2.0 um above and below |
 | Side blocks | Pair A's switches and LO paths on the left, pair B's on the right, mirrored through the centre |
 | Checks | DRC clean in KLayout's and Magic's decks, LVS matched (`signoff run signoff/jujam_core.toml`) |
 
-The extraction is capacitance only, so the resistance of the 0.4 um source buses is not simulated (design review R22).
+CI simulates the core extracted with capacitance only. Extracted with resistance as well (`make resistance`), the core loses 0.38 dB of static gain in low-power mode and 0.50 dB in low-noise mode at ss_hot, nearly all of it in the licon contacts of the fingers. The load carries 0.5 dB of gain to cover it (Design notes, section Contact resistance of the drawn core).
 
 ## Using it
 
