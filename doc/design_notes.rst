@@ -100,3 +100,8 @@ Contact resistance of the drawn core
 The core is simulated in CI from a capacitance-only extraction. The first layout, extracted with resistance by signoff (``parasitics = "rc"``), drew 23 uA less supply current in low-power mode at ss_hot, and its static gain with the LO held fell by 0.47 dB in low-power mode and 0.66 dB in low-noise mode (scratch operating-point and AC decks on the conversion bench's ss_hot set-up, with the core's netlist swapped). That operating point put the switch's VSS terminals 5.5 mV above the VSS pin and the units' sources 4 to 10 mV above the ideal source node. Shorting groups of the extracted resistors in scratch copies of the netlist showed where the loss sits. Shorting the VSS net or the four source nets each recovered about half of it. On the widened layout below, shorting only the resistors that join a device terminal brought the static gain within 0.03 dB of the capacitance-only core. Those resistors hold the licon contacts, which Magic's tech file rates at 185 ohm each on n-diffusion, so a 1 um finger edge with two contacts carries about 90 ohm, in series with each unit's source and each switch finger.
 
 The source buses were widened from 0.4 to 1.0 um and the outer VSS rails from 0.6 to 2.0 um, which removes what the wiring itself cost but not the contacts, and adds about 0.03 mW in low-power mode at tt for the buses' capacitance. The static gain with resistance then still reads 0.38 dB (LP) and 0.50 dB (LN) below the capacitance-only core at ss_hot (``make resistance``). To restore the margin of gain_lp at ss_hot (8.28 dB on the capacitance-only core), every load unit went from 5.25 to 5.7 um (3.0 to 3.3 kohm), which adds 0.5 dB of gain in both modes. The two-tone IIP3 at ss_cold in low-power mode fell from -4.54 to -4.92 dBm for it (schematic, two-tone run a8), because the drains swing more.
+
+A model fault that the model can't see
+--------------------------------------
+
+The planned model fault typed the V_B replica's finger twice as wide, which halves every unit's current. In a scratch copy it moved the model's IIP3 by less than 0.3 dB (0.80 dBm at ss_cold and 2.22 dBm at ff_hot, ``signoff sim signoff/jujam.toml model``), because eq. 14's intercept hardly changes with the units' overdrive in moderate inversion, so no model row could catch it. The gain rows would catch it: the model's gain fell to 7.3 dB at ff_hot. The planted fault instead types the replica's finger 10 um wide in place of 1.0 um, which puts the units in weak inversion, and the model's IIP3 falls to -8.6 dBm at ss_cold, below its limit of -6 dBm.

@@ -41,7 +41,7 @@ The plan of JUJAM was reviewed before design work by reviewers who had no part i
      - Quoting IIP3 as V_pin^2/(2 x 200 ohm) reads 6 dB above the source's available power, because the input is unterminated.
      - could hide a miss of iip3_lp, iip3_ln
      - IIP3 is quoted as V_emf^2/(8 x 200 ohm).
-     - pending: the model and its tests are not built yet
+     - ``tests/test_model.py``: a cubic whose IIP3 was worked by hand reads 5.23 dBm as available power and 11.25 dBm as pin power, and the test fails unless they differ by 6.02 dB
    * - R7
      - The corners missed the CMFB phase-margin worst case (ss, 1.25 V, 0 C, cap low) and the highest PG (ff, 1.45 V, 70 C).
      - margin on pm_lp, pm_ln
@@ -56,11 +56,11 @@ The plan of JUJAM was reviewed before design work by reviewers who had no part i
      - 30 mV at 200 uA is 150 ohm, so g1 R_sw,on was 0.15, not 0.1, and about 0.2 at ss_hot.
      - minor, margin on IIP3
      - R_sw,on at most 100 ohm at tt, g1 R_sw,on at most 0.15 at every corner.
-     - pending: the model prints R_sw,on and g1 R_sw,on once it is built
+     - the model bench prints R_sw,on and g1 R_sw,on: 50 to 84 ohm and 0.054 to 0.082 over the locked corners (Model records)
    * - R10
      - CI time left out the planted faults and the repeat of the conversion transients in the model check.
      - CI time
-     - Faults are aimed at the cmfb bench, and the CI log prints the time of each configuration.
+     - Faults are aimed at the cmfb bench and the model bench, the model check steps at most 20 ps, and the CI log prints the time of each configuration.
      - the CI log
    * - T0
      - NF referred to the source at the corner temperature reads about 0.7 dB low at 70 C (343 K): a printed 16.0 dB in low-noise mode is really 16.7 dB.
@@ -81,7 +81,7 @@ The plan of JUJAM was reviewed before design work by reviewers who had no part i
      - The two-tone IIP3 had no margin at ss_cold: -6.2 dBm in low-power mode against the specification's -6 dBm for the model.
      - blocks IIP3 on transistors
      - Units of 12 fingers of 1 um at 120 uA (more overdrive at nearly the same gm), 20 um base switches, and PMOS sources of 102/1.5 um. With 0.5 kohm of degeneration added to the PMOS sources for noise, the worst two-tone IIP3 is -4.92 dBm (LP, ss_cold, run a8, with the load raised to 3.3 kohm units for the contact resistance of R22).
-     - ``make two-tone``; the Two-tone records (three recorded attempts). The model's rows stay pending with the model.
+     - ``make two-tone``; the Two-tone records (three recorded attempts). The model's IIP3 reads 2.5 to 5.5 dB above the two-tone and stands in ``signoff/pending`` as ``model_iip3_gap`` (Model records).
    * - R14
      - The gap between the two-tone and eq. 14 was not known, so sizing by eq. 14 alone could miss.
      - blocks R13's target
@@ -90,8 +90,8 @@ The plan of JUJAM was reviewed before design work by reviewers who had no part i
    * - R15
      - A model step that reads device currents fails on the extracted core, a model fault in the core never reaches a bench once the core is extracted, and a layout fault without a build leaves the clean GDS.
      - blocks the model bench and two faults
-     - The layout fault's build reruns the layout script. The model and its fault come with the model.
-     - ``signoff/jujam_core.toml`` fault ``tests/faults/unit_drains_swapped.patch``, caught by lvs. The model part is pending.
+     - The layout fault's build reruns the layout script. The model's sweep reads the OUTN pin's current through a 0 V source against V(GP) - V(SA), both labelled nets. The model fault types the V_B replica's finger 10 um wide, in the bias block, which stays a schematic.
+     - ``signoff/jujam_core.toml`` fault ``tests/faults/unit_drains_swapped.patch``, caught by lvs; the model bench on the extracted core in ``signoff/jujam.toml``, and its fault ``tests/faults/replica_finger_ten_wide.patch``, caught by iip3_lp
    * - R16
      - The 0.8 mW budget and the IIP3 margin pull against each other.
      - margin on power_lp, power_ln

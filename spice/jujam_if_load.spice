@@ -2,7 +2,7 @@
 .subckt jujam_if_load outp outn cmfb pg nbias mode vdd vss
 
 * load R_L, centre tap CT
-* Every load resistor is the same 3.3 kohm unit, so the LP/LN ratio holds at the res corners.
+* Every load resistor is the same 3.26 kohm unit, so the LP/LN ratio holds at the res corners.
 xload_p1 outp load_p vss sky130_fd_pr__res_high_po_0p69 l=5.7      $ R_L/4 unit, 0.69 um for matching; 5.7 um leaves gain for the drawn core's contact resistance
 xload_p2 load_p ct vss sky130_fd_pr__res_high_po_0p69 l=5.7
 xload_n2 ct load_n vss sky130_fd_pr__res_high_po_0p69 l=5.7

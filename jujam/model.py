@@ -1,0 +1,132 @@
+# Mixer model
+
+import math
+
+import numpy as np
+
+# Equations from Klumperink et al., "A CMOS Switched Transconductor Mixer",
+# IEEE JSSC 2004, Section IV
+
+SOURCE_RESISTANCE = 200.0
+MILLIWATT = 1e-3
+TAYLOR_WINDOW = 0.06
+TAYLOR_DEGREE = 5
+TAYLOR_MINIMUM_POINTS = 15
+
+
+class ModelError(ValueError):
+    """An input the model cannot use."""
+
+
+# Conversion gain
+
+def sinc_factor(f_lo, tau_sw):
+    """c = (2/pi) sin(pi f_LO tau_sw)/(pi f_LO tau_sw), Section IV-A, eq. 10."""
+    return 2.0 / math.pi * float(np.sinc(f_lo * tau_sw))
+
+
+def alpha(f_lo, tau_sw):
+    """Noise folding of the trapezoidal g_eff(t), Section IV-B, eq. 12."""
+    return 1.0 - 4.0 / 3.0 * tau_sw * f_lo
+
+
+def conversion_gain(gm0, load_ohm, f_lo, tau_sw, divider=1.0):
+    """Voltage gain from the differential source EMF to the differential IF output, eq. 10."""
+    return divider * sinc_factor(f_lo, tau_sw) * gm0 * load_ohm / 2.0
+
+
+def gain_db(gm0, load_ohm, f_lo, tau_sw, divider=1.0):
+    """Conversion gain in dB."""
+    return 20.0 * math.log10(conversion_gain(gm0, load_ohm, f_lo, tau_sw, divider))
+
+
+# Device nonlinearity
+
+def _check_sweep(vgs, current):
+    """Reject a sweep that is garbled or misaligned."""
+    if vgs.ndim != 1 or vgs.shape != current.shape:
+        raise ModelError("the Vgs and current arrays differ in shape")
+    if not (np.all(np.isfinite(vgs)) and np.all(np.isfinite(current))):
+        raise ModelError("the sweep holds a non-finite value")
+    if np.any(np.diff(vgs) <= 0):
+        raise ModelError("Vgs is not strictly increasing")
+
+
+def taylor(vgs, current, bias):
+    """Taylor coefficients g1, g2, g3 of I_d(V_gs) about the bias."""
+    vgs = np.asarray(vgs, dtype=float)
+    current = np.asarray(current, dtype=float)
+    _check_sweep(vgs, current)
+    if not math.isfinite(bias):
+        raise ModelError("the bias is not finite")
+
+    # Take the points near the bias
+    offset = vgs - bias
+    inside = np.abs(offset) <= TAYLOR_WINDOW
+    if np.count_nonzero(inside) < TAYLOR_MINIMUM_POINTS:
+        raise ModelError(f"only {np.count_nonzero(inside)} points within "
+                         f"{TAYLOR_WINDOW * 1e3:.0f} mV of {bias:.3f} V")
+
+    # Scale the offset to the window before fitting, as raw powers of 60 mV leave the
+    # fit badly conditioned.
+    scaled = offset[inside] / TAYLOR_WINDOW
+    coefficients = np.polynomial.polynomial.polyfit(scaled, current[inside], TAYLOR_DEGREE)
+    g1, g2, g3 = (coefficients[k] / TAYLOR_WINDOW ** k for k in (1, 2, 3))
+    return float(g1), float(g2), float(g3)
+
+
+def cubic_coefficient(g1, g2, g3, r_switch):
+    """Cubic term a3 of a pair's differential current, Section IV-D, eq. 14."""
+    return g3 / 4.0 - g2 ** 2 * r_switch / (1.0 + 2.0 * g1 * r_switch)
+
+
+# Intercept
+
+def _intercept_amplitude(sections):
+    """Differential gate amplitude at the third-order intercept of the summed sections."""
+    table = np.asarray(sections, dtype=float)
+    if table.ndim != 2 or table.shape[0] == 0 or table.shape[1] != 4:
+        raise ModelError("sections must be (g1, g2, g3, r_switch) tuples")
+    if not np.all(np.isfinite(table)):
+        raise ModelError("a section holds a non-finite value")
+
+    # Sum the sections that are on
+    g1, g2, g3, r_switch = table.T
+    g1_sum = float(np.sum(g1))
+    a3_sum = float(np.sum(cubic_coefficient(g1, g2, g3, r_switch)))
+    if a3_sum == 0 or g1_sum == 0:
+        raise ModelError(f"g1 = {g1_sum:.3g} and a3 = {a3_sum:.3g} give no intercept")
+    return math.sqrt(4.0 / 3.0 * abs(g1_sum / a3_sum))
+
+
+def iip3_dbm(sections, divider):
+    """Input IP3 as the available power of the 200 ohm source."""
+    if not (math.isfinite(divider) and divider > 0):
+        raise ModelError(f"divider of {divider} is not a positive gain")
+    emf = _intercept_amplitude(sections) / divider
+    return 10.0 * math.log10(emf ** 2 / (8.0 * SOURCE_RESISTANCE) / MILLIWATT)
+
+
+def pin_iip3_dbm(sections):
+    """Input IP3 as V_pin^2/(2 R_s) at the gates, 6.02 dB above iip3_dbm at divider 1."""
+    amplitude = _intercept_amplitude(sections)
+    return 10.0 * math.log10(amplitude ** 2 / (2.0 * SOURCE_RESISTANCE) / MILLIWATT)
+
+
+# Noise figure
+
+# Leave out the IF load's current sources and the input network here; the noise
+# bench counts them.
+def noise_figure_db(gm0, load_ohm, f_lo, tau_sw, gamma, divider=1.0, source_ohm=200.0,
+                    gate_resistance=0.0):
+    """SSB noise figure in dB, Section IV-B, eq. 13, with gm taken from the source EMF."""
+    gm = gm0 * divider
+    if not (gm > 0 and load_ohm > 0 and source_ohm > 0):
+        raise ModelError("gm, the load and the source resistance must be positive")
+
+    # Sum the folding and gm terms
+    c = sinc_factor(f_lo, tau_sw)
+    folding = alpha(f_lo, tau_sw)
+    device = 2.0 * (gamma + gate_resistance * gm) * gm * folding
+    factor = folding / c ** 2 + (device + 1.0 / load_ohm) / (c ** 2 * gm ** 2 * source_ohm)
+    return 10.0 * math.log10(factor)

@@ -1,0 +1,319 @@
+# Model parameters from block runs
+
+import math
+import os
+import subprocess
+import sys
+
+import numpy as np
+
+from jujam import model
+from jujam.post_conversion import PostError as ConversionError
+from jujam.post_conversion import measure as conversion_measure
+from jujam.spectrum import MeasurementError
+from jujam.noise import NoiseError, switching_time
+from jujam.post_noise import PostError, split
+from jujam.waveform import WaveformError, read_plot, read_wrdata
+
+LO_FREQUENCY = 900e6
+RF_FREQUENCY = 910e6
+IF_FREQUENCY = 10e6
+BOLTZMANN = 1.380649e-23
+SWEEP = (-0.15, 0.15, 0.002)
+MODES = (("lp", 0), ("ln", 1))
+CORE = "xdut.xopen.xcore."
+EDGE_NODES = {"lp": ("sa", "sb"), "ln": ("sa", "sb", "sas", "sbs")}
+SWEEP_VECTORS = ("v(gp)", "v(vb)", "v(xcore.sa)", "v(xcore.sas)", "i(vout_p)", "i(vout_n)")
+LOAD_VECTORS = ("frequency", "v(outp)", "v(outn)")
+GATE_VECTORS = ("frequency", "v(xdut.xopen.gp)", "v(xdut.xopen.gn)", "v(rfp)", "v(rfn)")
+
+# The core alone, pair A held on through the LO buffers, outputs held at the CMFB target.
+SWEEP_DECK = """* JUJAM model sweep
+.include {header}
+.include {netlist}
+.param mode=0
+vdd vdd 0 {{vdd}}
+iref vdd iref 10u
+vmode mode 0 {{mode*vdd}}
+xbias iref vb nbias vdd 0 jujam_vb_gen
+vlop lop 0 {{vdd}}
+vlon lon 0 0
+xbuffer_a lop da vdd 0 jujam_lo_buffer
+xbuffer_b lon db vdd 0 jujam_lo_buffer
+vgp gp vb 0
+vgn gn vb 0
+vout_p outp 0 {{0.5*vdd}}
+vout_n outn 0 {{0.5*vdd}}
+xcore da db gp gn outp outn mode vdd 0 jujam_core
+.control
+set wr_singlescale
+set wr_vecnames
+dc vgp {start} {stop} {step}
+wrdata model_sweep_lp.txt {vectors}
+alterparam mode=1
+reset
+dc vgp {start} {stop} {step}
+wrdata model_sweep_ln.txt {vectors}
+.endc
+.end
+"""
+
+# The whole mixer, LO held with pair A on for the small-signal runs, running for the edges.
+MIXER_DECK = """* JUJAM model small-signal runs
+.include {header}
+.include {netlist}
+.include {root}/spice/jujam_mixer.spice
+.param flo=900e6 mode=0
+vdd vdd 0 {{vdd}}
+iref vdd iref 10u
+vmode mode 0 {{mode*vdd}}
+vlop lop_source 0 dc {{vdd}} pulse(0 {{vdd}} 0 60p 60p {{0.5/flo-60p}} {{1/flo}})
+vlon lon_source 0 dc 0 pulse({{vdd}} 0 0 60p 60p {{0.5/flo-60p}} {{1/flo}})
+rlop lop_source lop 50
+rlon lon_source lon 50
+vrfn rfn_source 0 dc 0.6
+vrf rfp_source rfn_source dc 0 ac 1
+rsp rfp_source rfp 100
+rsn rfn_source rfn 100
+xdut rfp rfn lop lon iref mode outp outn vdd 0 jujam_mixer
+cop outp 0 0.5p
+con outn 0 0.5p
+iload outn outp dc 0 ac 0
+.control
+set wr_singlescale
+set wr_vecnames
+set filetype=ascii
+{modes}
+.endc
+.end
+"""
+
+# One mode's runs: edges, gate divider, output noise, then the load by current injection
+MODE_RUNS = """alterparam mode={number}
+reset
+save {edges}
+tran 2p 20n 6n 2p
+wrdata model_edges_{number}.txt {edges}
+delete all
+alter @vrf[acmag]=1
+alter @iload[acmag]=0
+op
+ac lin 1 910meg 910meg
+wrdata model_gates_{number}.txt v(xdut.xopen.gp) v(xdut.xopen.gn) v(rfp) v(rfn)
+noise v(outp,outn) vrf lin 1 10meg 10meg 1
+write model_noise_{number}.raw all
+alter @vrf[acmag]=0
+alter @iload[acmag]=1
+ac lin 1 10meg 10meg
+wrdata model_load_{number}.txt v(outp) v(outn)"""
+
+
+class BenchError(Exception):
+    pass
+
+
+def environment():
+    """Corner and paths that signoff sets for a command bench."""
+    try:
+        values = {name: os.environ[f"SIGNOFF_{name.upper()}"] for name in ("dir", "header", "netlist", "vdd", "temp")}
+        values["vdd"], values["temp"] = float(values["vdd"]), float(values["temp"])
+    except (KeyError, ValueError):
+        raise BenchError("SIGNOFF_DIR, _HEADER, _NETLIST, _VDD and _TEMP must be set") from None
+    if not (0 < values["vdd"] < math.inf and -273.15 < values["temp"] < math.inf):
+        raise BenchError(f"corner of {values['vdd']} V and {values['temp']} C is not usable")
+    return values
+
+
+def run_deck(directory, name, text):
+    """Write a deck and run ngspice on one thread; any error fails the bench."""
+    path = os.path.join(directory, name)
+    with open(path, "w") as handle:
+        handle.write(text)
+    print(f"running {name}", flush=True)
+    log = os.path.join(directory, name.replace(".sp", ".log"))
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", path], cwd=directory, stdout=handle, stderr=subprocess.STDOUT)
+    with open(log) as handle:
+        text = handle.read()
+    if result.returncode != 0 or any(line.lower().startswith("error") for line in text.splitlines()):
+        raise BenchError(f"ngspice failed on {name}, see {log}")
+
+
+def write_decks(env, root):
+    """Both block decks for this corner."""
+    start, stop, step = SWEEP
+    sweep = SWEEP_DECK.format(header=env["header"], netlist=env["netlist"], start=start, stop=stop, step=step,
+                              vectors=" ".join(SWEEP_VECTORS))
+    runs = [MODE_RUNS.format(number=number, edges=" ".join(f"v({CORE}{node})" for node in EDGE_NODES[mode]))
+            for mode, number in MODES]
+    mixer = MIXER_DECK.format(header=env["header"], netlist=env["netlist"], root=root, modes="\n".join(runs))
+    return sweep, mixer
+
+
+def sections(directory):
+    """(g1, g2, g3, R_sw,on) of each section that is on, by mode, from the DC sweeps."""
+    sweeps = {}
+    for mode, _ in MODES:
+        path = os.path.join(directory, f"model_sweep_{mode}.txt")
+        sweeps[mode] = read_wrdata(path, SWEEP_VECTORS)
+    lp, ln = sweeps["lp"], sweeps["ln"]
+    if len(lp["v(gp)"]) != len(ln["v(gp)"]) or np.max(np.abs(lp["v(gp)"] - ln["v(gp)"])) > 1e-9:
+        raise BenchError("the two sweeps do not share their gate voltages")
+
+    # Read pin currents, which the core sinks, and find the bias point
+    outn = {mode: -sweeps[mode]["i(vout_n)"] for mode in sweeps}
+    total = {mode: -(sweeps[mode]["i(vout_p)"] + sweeps[mode]["i(vout_n)"]) for mode in sweeps}
+    gate = lp["v(gp)"]
+    centre = len(gate) // 2
+    if abs(gate[centre] - lp["v(vb)"][centre]) > 1e-6:
+        raise BenchError(f"the sweep's middle point is {gate[centre] - lp['v(vb)'][centre]:.3g} V off the bias")
+
+    # Base section: OUTN carries its GP device, SA its source
+    source = lp["v(xcore.sa)"]
+    base = model.taylor(gate - source, outn["lp"], gate[centre] - source[centre])
+    base_switch = source[centre] / total["lp"][centre]
+
+    # Segment section: what low-noise mode adds, on SAS
+    segment_source = ln["v(xcore.sas)"]
+    segment_current = outn["ln"] - outn["lp"]
+    segment = model.taylor(gate - segment_source, segment_current, gate[centre] - segment_source[centre])
+    segment_switch = segment_source[centre] / (total["ln"][centre] - total["lp"][centre])
+    if not (base_switch > 0 and segment_switch > 0):
+        raise BenchError(f"switch resistances of {base_switch:.3g} and {segment_switch:.3g} ohm are not usable")
+    return {"lp": [base + (base_switch,)], "ln": [base + (base_switch,), segment + (segment_switch,)]}
+
+
+def small_signal(directory, mode, number, vdd, temperature):
+    """tau_sw, the input divider, the differential load and gamma of one mode."""
+    def file(kind, suffix="txt"):
+        return os.path.join(directory, f"model_{kind}_{number}.{suffix}")
+
+    names = [f"v({CORE}{node})" for node in EDGE_NODES[mode]]
+    edges = read_wrdata(file("edges"), ["time"] + names)
+    tau, _ = switching_time(edges["time"], {name: edges[name] for name in names}, 1.0 / LO_FREQUENCY, 0.5 * vdd)
+    gates = read_wrdata(file("gates"), GATE_VECTORS)
+    # Refer IIP3 to the source EMF (1 V), and the gain to the pins as the conversion bench reads it
+    gate_swing = gates[GATE_VECTORS[1]][0] - gates[GATE_VECTORS[2]][0]
+    pin_swing = gates[GATE_VECTORS[3]][0] - gates[GATE_VECTORS[4]][0]
+    divider = abs(gate_swing)
+    pin_divider = abs(gate_swing / pin_swing) if abs(pin_swing) > 0 else 0.0
+    load = read_wrdata(file("load"), LOAD_VECTORS)
+    impedance = abs(load["v(outp)"][0] - load["v(outn)"][0])
+    sums, _ = split(file("noise", "raw"))
+    if not (divider > 0 and pin_divider > 0 and impedance > 0):
+        raise BenchError(f"{mode}: dividers {divider:.3g} and {pin_divider:.3g} and load {impedance:.3g} ohm "
+                         f"are not usable")
+    return tau, divider, pin_divider, impedance, sums["transconductors"]
+
+
+def figures(parameters, temperature):
+    """Model gain, NF and IIP3 of one mode from its parameters."""
+    tau, divider, pin_divider, impedance, transconductor_noise, section_list = parameters
+    gm0 = sum(section[0] for section in section_list)
+
+    # Two devices are on, one at each output: S = 2 x 4kT gamma g1 (Z/2)^2
+    gamma = transconductor_noise / (2.0 * BOLTZMANN * temperature * gm0 * impedance ** 2)
+    return {
+        "gain_db": model.gain_db(gm0, impedance, LO_FREQUENCY, tau, pin_divider),
+        "nf_db": model.noise_figure_db(gm0, impedance, LO_FREQUENCY, tau, gamma, divider),
+        "iip3_dbm": model.iip3_dbm(section_list, divider),
+        "gm0": gm0, "gamma": gamma,
+    }
+
+
+def measure(env, root):
+    """Model figures of both modes at this corner, with their parameters."""
+    directory = env["dir"]
+    sweep, mixer = write_decks(env, root)
+    run_deck(directory, "model_sweep.sp", sweep)
+    run_deck(directory, "model_mixer.sp", mixer)
+
+    # Fit the sections, then read the small-signal runs
+    temperature = env["temp"] + 273.15
+    by_mode = sections(directory)
+    results = {}
+    for mode, number in MODES:
+        tau, divider, pin_divider, impedance, noise = small_signal(directory, mode, number, env["vdd"], temperature)
+        results[mode] = {"tau": tau, "divider": divider, "pin_divider": pin_divider, "load": impedance,
+                         "sections": by_mode[mode]}
+        results[mode].update(figures((tau, divider, pin_divider, impedance, noise, by_mode[mode]), temperature))
+    return results
+
+
+def report(results):
+    """Print each mode's parameters, then its figures as name = number."""
+    for mode, result in results.items():
+        for name, (g1, g2, g3, r_switch) in zip(("base", "segment"), result["sections"]):
+            print(f"{mode} {name}: g1 {g1 * 1e3:.4f} mS, g2 {g2 * 1e3:.4f} mA/V2, g3 {g3 * 1e3:.4f} mA/V3, "
+                  f"R_sw,on {r_switch:.1f} ohm, g1 R_sw,on {g1 * r_switch:.4f}")
+        print(f"{mode}: tau_sw {result['tau'] * 1e12:.1f} ps, gates over EMF {result['divider']:.4f}, "
+              f"gates over pins {result['pin_divider']:.4f}, "
+              f"load {result['load']:.0f} ohm, gm0 {result['gm0'] * 1e3:.4f} mS, gamma {result['gamma']:.3f}")
+    for mode, result in results.items():
+        base = result["sections"][0]
+        print(f"iip3_{mode}_dbm = {result['iip3_dbm']:.3f}")
+        print(f"model_gain_{mode}_db = {result['gain_db']:.3f}")
+        print(f"model_nf_{mode}_db = {result['nf_db']:.3f}")
+        print(f"r_switch_{mode}_ohm = {base[3]:.2f}")
+        print(f"g1_r_switch_{mode} = {base[0] * base[3]:.4f}")
+        if len(result["sections"]) > 1:
+            segment = result["sections"][1]
+            print(f"r_switch_segment_ohm = {segment[3]:.2f}")
+            print(f"g1_r_switch_segment = {segment[0] * segment[3]:.4f}")
+        print(f"tau_sw_{mode}_ps = {result['tau'] * 1e12:.2f}")
+
+
+def conversion_deck(env, root):
+    """The conversion bench's deck, on this corner's header and netlist."""
+    with open(os.path.join(root, "benches", "conversion.sp")) as handle:
+        text = handle.read()
+    mixer = ".include ../spice/jujam_mixer.spice"
+    if mixer not in text:
+        raise BenchError("benches/conversion.sp no longer includes the mixer as expected")
+    includes = f".include {env['header']}\n.include {env['netlist']}\n.include {root}/spice/jujam_mixer.spice"
+
+    # Step at most 20 ps, not 5 ps, to keep CI's time: at tt the gains moved by 0.004 dB (LP) and 0.05 dB (LN).
+    step = "tran 5p 600n 300n 5p"
+    if text.count(step) != 2:
+        raise BenchError(f"benches/conversion.sp no longer holds two '{step}' lines")
+    return text.replace(mixer, includes).replace(step, "tran 20p 600n 300n 20p")
+
+
+def check(env, root, results):
+    """Transistor gain from the conversion transients, and the model's error against it."""
+    run_deck(env["dir"], "model_check_conversion.sp", conversion_deck(env, root))
+    errors = {}
+    for mode, _ in MODES:
+        gain, _ = conversion_measure(os.path.join(env["dir"], f"conversion_{mode}.txt"), env["vdd"])
+        errors[mode] = (results[mode]["gain_db"], gain)
+    for mode, (model_gain, transistor_gain) in errors.items():
+        print(f"{mode}: model gain {model_gain:.3f} dB, transistors {transistor_gain:.3f} dB")
+    for mode, (model_gain, transistor_gain) in errors.items():
+        print(f"gain_error_{mode}_db = {abs(model_gain - transistor_gain):.3f}")
+        print(f"model_gain_{mode}_db = {model_gain:.3f}")
+        print(f"transistor_gain_{mode}_db = {transistor_gain:.3f}")
+
+
+def main():
+    root = os.getcwd()
+    checking = sys.argv[1:] == ["--check"]
+    if sys.argv[1:] not in ([], ["--check"]):
+        print(f"error: unknown arguments {sys.argv[1:]}", file=sys.stderr)
+        return 2
+    print("model figures; NF is an estimate from .noise with the LO held, without the load's current sources")
+    try:
+        env = environment()
+        results = measure(env, root)
+        if checking:
+            check(env, root, results)
+        else:
+            report(results)
+    except (BenchError, PostError, NoiseError, WaveformError, model.ModelError, ConversionError,
+            MeasurementError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,171 @@
+# Mixer model tests
+
+import math
+
+import numpy as np
+import pytest
+
+from jujam.model import (ModelError, alpha, conversion_gain, cubic_coefficient, gain_db,
+                         iip3_dbm, noise_figure_db, pin_iip3_dbm, sinc_factor, taylor)
+
+F_LO = 900e6
+BIAS = 0.7
+
+# Hand-worked cubic: g1 = 1e-3, g3 = -1e-3, so a3 = -0.25e-3 and A^2 = 16/3 V^2
+CUBIC_SECTION = (1e-3, 0.0, -1e-3, 0.0)
+
+
+def known_cubic(vgs):
+    """Drain current of a device with known Taylor coefficients about 0.7 V."""
+    v = vgs - BIAS
+    return 1e-4 + 2e-3 * v + 5e-3 * v ** 2 - 4e-3 * v ** 3
+
+
+# Gain
+
+def test_sinc_factor():
+    print("checking the sinc factor at f tau = 0.5 and at tau = 0")
+    assert sinc_factor(F_LO, 0.5 / F_LO) == pytest.approx(4 / math.pi ** 2, rel=1e-12)
+    assert sinc_factor(F_LO, 0.0) == 2 / math.pi
+
+
+def test_alpha():
+    print("checking alpha at 900 MHz and 50 ps")
+    assert alpha(F_LO, 50e-12) == pytest.approx(0.94, rel=1e-12)
+    assert alpha(F_LO, 0.0) == 1.0
+
+
+def test_conversion_gain():
+    print("checking the gain of 10 mS into 2 kohm with and without a divider")
+    assert conversion_gain(10e-3, 2e3, F_LO, 0.0) == pytest.approx(6.3662, abs=1e-4)
+    assert conversion_gain(10e-3, 2e3, F_LO, 0.0, divider=0.5) == pytest.approx(3.1831, abs=1e-4)
+    assert gain_db(10e-3, 2e3, F_LO, 0.0) == pytest.approx(20 * math.log10(20 / math.pi))
+
+
+# Taylor coefficients
+
+def test_taylor_on_a_known_cubic():
+    print("fitting a known cubic about 0.7 V")
+    vgs = np.linspace(0.4, 1.0, 601)
+    g1, g2, g3 = taylor(vgs, known_cubic(vgs), BIAS)
+    assert g1 == pytest.approx(2e-3, rel=1e-6)
+    assert g2 == pytest.approx(5e-3, rel=1e-6)
+    assert g3 == pytest.approx(-4e-3, rel=1e-6)
+
+
+def test_taylor_rejects():
+    print("rejecting a sparse sweep, a non-increasing one, a NaN and unequal arrays")
+
+    # Leave 13 points in the window on a 10 mV step
+    sparse = np.linspace(0.4, 1.0, 61)
+    with pytest.raises(ModelError):
+        taylor(sparse, known_cubic(sparse), BIAS)
+
+    # Repeat one Vgs point
+    vgs = np.linspace(0.6, 0.8, 201)
+    repeated = vgs.copy()
+    repeated[100] = repeated[99]
+    with pytest.raises(ModelError):
+        taylor(repeated, known_cubic(repeated), BIAS)
+    with pytest.raises(ModelError):
+        taylor(vgs[::-1], known_cubic(vgs[::-1]), BIAS)
+
+    # Garble the current
+    current = known_cubic(vgs)
+    current[100] = np.nan
+    with pytest.raises(ModelError):
+        taylor(vgs, current, BIAS)
+    with pytest.raises(ModelError):
+        taylor(vgs, known_cubic(vgs)[:-1], BIAS)
+
+
+# Intercept
+
+def test_cubic_coefficient():
+    print("checking the g2^2 R term's sign and value")
+    a3 = cubic_coefficient(2e-3, 4e-3, 0.0, 100.0)
+    assert a3 < 0
+    assert a3 == pytest.approx(-16e-6 * 100 / 1.4, rel=1e-9)
+    assert a3 == pytest.approx(-1.142857e-3, rel=1e-6)
+    assert cubic_coefficient(2e-3, 4e-3, -1e-3, 0.0) == pytest.approx(-0.25e-3, rel=1e-12)
+
+
+def test_iip3_in_both_conventions():
+    print("checking a hand-worked intercept as source power and as gate power")
+    available = iip3_dbm([CUBIC_SECTION], 1.0)
+    at_gates = pin_iip3_dbm([CUBIC_SECTION])
+
+    # Compare with (16/3)/1600 W and (16/3)/400 W
+    assert available == pytest.approx(5.229, abs=0.01)
+    assert at_gates == pytest.approx(11.249, abs=0.01)
+    assert at_gates - available == pytest.approx(6.02, abs=0.01)
+
+
+def test_iip3_sums_sections():
+    print("summing equal and scaled sections, in both orders")
+    base = (2e-3, 4e-3, -3e-3, 100.0)
+    doubled = (4e-3, 8e-3, -6e-3, 50.0)
+    single = iip3_dbm([base], 1.0)
+
+    # Scale g1 and a3 alike
+    assert iip3_dbm([base, base], 1.0) == pytest.approx(single, abs=1e-9)
+    assert iip3_dbm([base, doubled], 1.0) == pytest.approx(single, abs=1e-9)
+    assert iip3_dbm([doubled, base], 1.0) == pytest.approx(single, abs=1e-9)
+
+    # Swap unequal sections
+    other = (3e-3, 1e-3, -5e-3, 30.0)
+    assert iip3_dbm([base, other], 1.0) == pytest.approx(iip3_dbm([other, base], 1.0), abs=1e-9)
+    assert iip3_dbm([base, other], 1.0) != pytest.approx(single, abs=0.01)
+
+    # Halve the divider
+    assert iip3_dbm([base], 0.5) - single == pytest.approx(6.02, abs=0.01)
+
+
+def test_iip3_rejects():
+    print("rejecting a zero a3, a NaN, an empty list and a zero or negative divider")
+    with pytest.raises(ModelError):
+        iip3_dbm([(1e-3, 0.0, 0.0, 100.0)], 1.0)
+    with pytest.raises(ModelError):
+        pin_iip3_dbm([(1e-3, 2e-3, 0.0, 0.0)])
+    with pytest.raises(ModelError):
+        iip3_dbm([(1e-3, np.nan, -1e-3, 0.0)], 1.0)
+    with pytest.raises(ModelError):
+        iip3_dbm([], 1.0)
+    with pytest.raises(ModelError):
+        iip3_dbm([CUBIC_SECTION], 0.0)
+    with pytest.raises(ModelError):
+        iip3_dbm([CUBIC_SECTION], -0.5)
+    with pytest.raises(ModelError):
+        iip3_dbm([CUBIC_SECTION], np.nan)
+
+
+# Noise figure
+
+def test_noise_figure_known_case():
+    print("checking the noise figure of 20 mS into 2 kohm from 200 ohm")
+
+    # With tau = 0, c^2 = 4/pi^2 and alpha = 1, so F = (pi^2/4)(1 + (2 gamma gm + 1/R_L)/(gm^2 R_s));
+    # gm = 20 mS and gamma = 1 give (0.04 + 0.0005)/0.08 = 0.50625 and F = 3.71652, 5.7014 dB
+    nf = noise_figure_db(20e-3, 2e3, F_LO, 0.0, 1.0)
+    assert nf == pytest.approx(5.7014, abs=1e-3)
+
+    # Double gamma: the gm term goes to 0.08/0.08, so NF rises by 10 log10(2.00625/1.50625) = 1.2449 dB
+    assert noise_figure_db(20e-3, 2e3, F_LO, 0.0, 2.0) - nf == pytest.approx(1.2449, abs=1e-3)
+
+    # Add r_g gm = 1 in place of the second unit of gamma
+    with_gate = noise_figure_db(20e-3, 2e3, F_LO, 0.0, 1.0, gate_resistance=50.0)
+    assert with_gate - nf == pytest.approx(1.2449, abs=1e-3)
+
+
+def test_noise_figure_divider_and_switching():
+    print("checking the divider's gm and the switching time's effect on NF")
+    nf = noise_figure_db(20e-3, 2e3, F_LO, 0.0, 1.0)
+    assert noise_figure_db(40e-3, 2e3, F_LO, 0.0, 1.0, divider=0.5) == pytest.approx(nf, abs=1e-9)
+
+    # Work eq. 13 at 50 ps, where alpha = 0.94
+    c = 2 / math.pi * math.sin(math.pi * 0.045) / (math.pi * 0.045)
+    factor = 0.94 / c ** 2 + (2 * 1.0 * 20e-3 * 0.94 + 1 / 2e3) / (c ** 2 * 20e-3 ** 2 * 200)
+    assert noise_figure_db(20e-3, 2e3, F_LO, 50e-12, 1.0) == pytest.approx(10 * math.log10(factor),
+                                                                           abs=1e-9)
+    with pytest.raises(ModelError):
+        noise_figure_db(20e-3, 2e3, F_LO, 0.0, 1.0, divider=0.0)

@@ -1,0 +1,277 @@
+# Model bench tests
+
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from jujam import model
+from jujam.model_bench import (LO_FREQUENCY, SWEEP_VECTORS, BenchError, conversion_deck, environment,
+                               figures, main, sections)
+from jujam.waveform import WaveformError
+
+ROOT = Path(__file__).parent.parent
+BIAS = 0.7
+VDD = 1.35
+OFFSETS = np.linspace(-0.15, 0.15, 151)
+NAMES = ("v-sweep",) + SWEEP_VECTORS
+
+# Sections as (g1, g2, g3, R_sw,on, drain current at the bias). The segment has twice the
+# base's g1 and half its switch resistance, but not a scaled copy of it, so that reading SA
+# for SAS also shows.
+BASE = (2e-3, 4e-3, -5e-3, 100.0, 240e-6)
+SEGMENT = (4e-3, 8e-3, -14e-3, 50.0, 400e-6)
+
+CORNER = {"SIGNOFF_DIR": "/corners/tt", "SIGNOFF_HEADER": "/corners/tt/header.spice",
+          "SIGNOFF_NETLIST": "/corners/tt/jujam.spice", "SIGNOFF_VDD": "1.35", "SIGNOFF_TEMP": "27"}
+
+
+# Synthetic sweeps
+
+def drain_current(section, overdrive):
+    """Drain current of one device at a Vgs offset from its bias."""
+    g1, g2, g3, _, current = section
+    return current + g1 * overdrive + g2 * overdrive ** 2 + g3 * overdrive ** 3
+
+
+def drain_slope(section, overdrive):
+    g1, g2, g3, _, _ = section
+    return g1 + 2 * g2 * overdrive + 3 * g3 * overdrive ** 2
+
+
+def pair(section, offset):
+    """GP current, GN current and source voltage of one pair on its switch, GN held at the bias.
+
+    The source moves by R_sw,on times the change in the pair's current, so the GP device's
+    Vgs offset u solves offset - u = R (I(u) + I(u - offset) - 2 I0).
+    """
+    resistance, current = section[3], section[4]
+    overdrive = 0.5 * offset
+
+    # Solve by Newton's method
+    for _ in range(50):
+        residual = offset - overdrive - resistance * (drain_current(section, overdrive)
+                                                      + drain_current(section, overdrive - offset)
+                                                      - 2 * current)
+        slope = -1 - resistance * (drain_slope(section, overdrive) + drain_slope(section, overdrive - offset))
+        overdrive = overdrive - residual / slope
+    gp, gn = drain_current(section, overdrive), drain_current(section, overdrive - offset)
+    return gp, gn, resistance * (gp + gn)
+
+
+def sweep(segment_on, offsets=OFFSETS, bias=BIAS):
+    """Columns of one mode's DC sweep; the pin sources read negative as the core sinks current."""
+    base_gp, base_gn, base_source = pair(BASE, offsets)
+    if segment_on:
+        segment_gp, segment_gn, segment_source = pair(SEGMENT, offsets)
+    else:
+        segment_gp, segment_gn, segment_source = 0 * offsets, 0 * offsets, VDD + 0 * offsets
+
+    # Put GP devices on OUTN
+    return {"v-sweep": offsets, "v(gp)": bias + offsets, "v(vb)": bias + 0 * offsets,
+            "v(xcore.sa)": base_source, "v(xcore.sas)": segment_source,
+            "i(vout_p)": -(base_gn + segment_gn), "i(vout_n)": -(base_gp + segment_gp)}
+
+
+def write_wrdata(path, columns):
+    """A wrdata file as ngspice writes it with wr_singlescale and wr_vecnames."""
+    lines = ["".join(f" {name:<15}" for name in NAMES)]
+    for row in zip(*(columns[name] for name in NAMES)):
+        lines.append("".join(f"{value: .8e} " for value in row))
+    path.write_text("\n".join(lines) + "\n")
+
+
+def write_sweeps(directory, low_power=None, low_noise=None):
+    write_wrdata(directory / "model_sweep_lp.txt", low_power or sweep(False))
+    write_wrdata(directory / "model_sweep_ln.txt", low_noise or sweep(True))
+
+
+# Sections
+
+def test_sections_recover_known_sections(tmp_path):
+    print("fitting a base of 2 mS on 100 ohm and a segment of 4 mS on 50 ohm")
+    write_sweeps(tmp_path)
+    found = sections(tmp_path)
+    assert sorted(found) == ["ln", "lp"]
+    assert len(found["lp"]) == 1 and len(found["ln"]) == 2
+
+    # Compare each section
+    for section, expected in ((found["lp"][0], BASE), (found["ln"][0], BASE), (found["ln"][1], SEGMENT)):
+        g1, g2, g3, resistance = section
+        assert g1 == pytest.approx(expected[0], rel=1e-6)
+        assert g2 == pytest.approx(expected[1], rel=1e-5)
+        assert g3 == pytest.approx(expected[2], rel=1e-4)
+        assert resistance == pytest.approx(expected[3], rel=1e-6)
+
+
+def test_sections_reject_a_sweep_off_the_bias(tmp_path):
+    print("rejecting sweeps whose middle point is 2 mV above v(vb)")
+    offsets = np.linspace(-0.148, 0.152, 151)
+    write_sweeps(tmp_path, sweep(False, offsets), sweep(True, offsets))
+    with pytest.raises(BenchError, match="middle point"):
+        sections(tmp_path)
+
+
+@pytest.mark.parametrize("fault", ["missing", "garbled", "short of a column"])
+def test_sections_reject_unreadable_sweeps(tmp_path, fault):
+    print(f"rejecting a low-noise sweep that is {fault}")
+    write_sweeps(tmp_path)
+    path = tmp_path / "model_sweep_ln.txt"
+    lines = path.read_text().splitlines()
+
+    # Spoil the low-noise file
+    if fault == "missing":
+        path.unlink()
+    elif fault == "garbled":
+        lines[40] = lines[40].replace("e-0", "x-0", 1)
+        path.write_text("\n".join(lines) + "\n")
+    else:
+        path.write_text("\n".join(line.rsplit(None, 1)[0] for line in lines) + "\n")
+    with pytest.raises((BenchError, WaveformError)):
+        sections(tmp_path)
+
+
+@pytest.mark.parametrize("fault", ["shifted", "short"])
+def test_sections_reject_unequal_gates(tmp_path, fault):
+    print(f"rejecting a low-noise sweep whose gates are {fault}")
+    if fault == "shifted":
+        low_noise = sweep(True, bias=BIAS + 1e-3)
+    else:
+        low_noise = {name: values[:-1] for name, values in sweep(True).items()}
+    write_sweeps(tmp_path, low_noise=low_noise)
+    with pytest.raises(BenchError, match="gate voltages"):
+        sections(tmp_path)
+
+
+def test_sections_reject_sourced_current(tmp_path):
+    print("rejecting pin currents of the wrong sign")
+    flipped = []
+    for columns in (sweep(False), sweep(True)):
+        flipped.append(dict(columns, **{name: -columns[name] for name in ("i(vout_p)", "i(vout_n)")}))
+    write_sweeps(tmp_path, *flipped)
+    with pytest.raises(BenchError, match="switch resistances"):
+        sections(tmp_path)
+
+
+# Figures
+
+def test_figures_against_the_model():
+    print("checking gain, IIP3 and gamma of one 10 mS section into 2 kohm")
+    section = (10e-3, 20e-3, -30e-3, 60.0)
+
+    # Take 2kT at 300 K as 8.283894e-21 J and g1 Z^2 as 4e4, so that gamma = 1.5 gives S = 4.9703364e-16
+    parameters = (40e-12, 0.35, 0.7, 2e3, 4.9703364e-16, [section])
+    result = figures(parameters, 300.0)
+    assert result["gm0"] == pytest.approx(10e-3, rel=1e-12)
+    assert result["gamma"] == pytest.approx(1.5, rel=1e-6)
+
+    # Refer the gain to the pins, and IIP3 and NF to the EMF
+    assert result["gain_db"] == pytest.approx(model.gain_db(10e-3, 2e3, LO_FREQUENCY, 40e-12, 0.7), abs=1e-9)
+    assert result["gain_db"] != pytest.approx(model.gain_db(10e-3, 2e3, LO_FREQUENCY, 40e-12, 0.35), abs=1.0)
+    assert result["iip3_dbm"] == pytest.approx(model.iip3_dbm([section], 0.35), abs=1e-9)
+    assert result["iip3_dbm"] != pytest.approx(model.iip3_dbm([section], 0.7), abs=1.0)
+    assert result["nf_db"] == pytest.approx(
+        model.noise_figure_db(10e-3, 2e3, LO_FREQUENCY, 40e-12, 1.5, 0.35), abs=1e-9)
+
+
+def test_figures_sum_the_sections():
+    print("checking that two sections add their g1 to gm0")
+    base = (10e-3, 20e-3, -30e-3, 60.0)
+    segment = (20e-3, 30e-3, -70e-3, 30.0)
+    result = figures((40e-12, 0.35, 0.7, 2e3, 4.9703364e-16, [base, segment]), 300.0)
+    assert result["gm0"] == pytest.approx(30e-3, rel=1e-12)
+    assert result["gamma"] == pytest.approx(0.5, rel=1e-6)
+    assert result["gain_db"] == pytest.approx(model.gain_db(30e-3, 2e3, LO_FREQUENCY, 40e-12, 0.7), abs=1e-9)
+    assert result["iip3_dbm"] == pytest.approx(model.iip3_dbm([base, segment], 0.35), abs=1e-9)
+
+
+# Conversion deck
+
+def test_conversion_deck_from_the_bench():
+    print("building the check deck from benches/conversion.sp")
+    env = {"header": "/corners/tt/header.spice", "netlist": "/corners/tt/jujam.spice"}
+    text = conversion_deck(env, str(ROOT))
+    lines = text.splitlines()
+    assert ".include /corners/tt/header.spice" in lines
+    assert ".include /corners/tt/jujam.spice" in lines
+    assert f".include {ROOT}/spice/jujam_mixer.spice" in lines
+    assert (ROOT / "spice" / "jujam_mixer.spice").is_file()
+    assert "../spice/jujam_mixer.spice" not in text
+
+    # Count the transients
+    assert lines.count("tran 20p 600n 300n 20p") == 2
+    assert "tran 5p" not in text
+
+
+@pytest.mark.parametrize("fault", ["no include", "one transient"])
+def test_conversion_deck_rejects_a_changed_bench(tmp_path, fault):
+    print(f"rejecting a conversion bench with {fault}")
+    text = (ROOT / "benches" / "conversion.sp").read_text()
+    if fault == "no include":
+        text = text.replace(".include ../spice/jujam_mixer.spice", ".include jujam_mixer.spice")
+    else:
+        text = text.replace("tran 5p 600n 300n 5p", "tran 10p 600n 300n 10p", 1)
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "benches" / "conversion.sp").write_text(text)
+    with pytest.raises(BenchError):
+        conversion_deck({"header": "/h.spice", "netlist": "/n.spice"}, str(tmp_path))
+
+
+# Environment
+
+def set_corner(monkeypatch, **changes):
+    for name, value in dict(CORNER, **changes).items():
+        if value is None:
+            monkeypatch.delenv(name, raising=False)
+        else:
+            monkeypatch.setenv(name, value)
+
+
+def test_environment_reads_the_corner(monkeypatch):
+    print("reading a 1.35 V, 27 C corner")
+    set_corner(monkeypatch)
+    values = environment()
+    assert values["vdd"] == 1.35 and values["temp"] == 27.0
+    assert values["dir"] == "/corners/tt" and values["netlist"] == "/corners/tt/jujam.spice"
+
+
+@pytest.mark.parametrize("vdd", [None, "1.35V", "", "0", "-1.35", "nan"])
+def test_environment_rejects_the_supply(monkeypatch, vdd):
+    print(f"rejecting SIGNOFF_VDD of {vdd!r}")
+    set_corner(monkeypatch, SIGNOFF_VDD=vdd)
+    with pytest.raises(BenchError):
+        environment()
+
+
+@pytest.mark.parametrize("vdd, temperature", [("inf", "27"), ("1.35", "-300")])
+def test_environment_rejects_an_unphysical_corner(monkeypatch, vdd, temperature):
+    print(f"rejecting {vdd} V at {temperature} C")
+    set_corner(monkeypatch, SIGNOFF_VDD=vdd, SIGNOFF_TEMP=temperature)
+    with pytest.raises(BenchError):
+        environment()
+
+
+# Command line
+
+@pytest.mark.parametrize("arguments", [["--bogus"], ["--check", "--bogus"], ["check"]])
+def test_main_rejects_unknown_arguments(arguments):
+    print(f"expecting exit code 2 on {arguments}")
+    result = subprocess.run([sys.executable, "-m", "jujam.model_bench", *arguments], cwd=ROOT,
+                            capture_output=True, text=True)
+    assert result.returncode == 2
+    assert "unknown arguments" in result.stderr
+
+
+def test_main_without_a_corner(monkeypatch, capsys):
+    for name in CORNER:
+        monkeypatch.delenv(name, raising=False)
+    monkeypatch.setattr(sys, "argv", ["model_bench"])
+    code = main()
+
+    # Print only after reading what main printed
+    error = capsys.readouterr().err
+    print("expecting exit code 1 with no SIGNOFF_ variables, before any deck runs")
+    assert code == 1
+    assert "SIGNOFF_DIR" in error

@@ -25,7 +25,7 @@ The core (`jujam_core`) is drawn with a klayout.db script, passes DRC and LVS, a
 | `jujam_lo_buffer` | `spice/jujam_lo_buffer.spice` | One inverter for each LO phase |
 | `jujam_core` | `spice/jujam_core.spice`, layout `layout/jujam_core.py` | Four gated LO paths (a small NOR2, two inverters and a source-switch inverter with W_P = 2 W_N; the segment's NOR2 is held by MODE_B, so nothing of the segment's path toggles in low-power mode), 4 base and 8 segment transconductor units (12 fingers of 1 um, L = 0.5 um, 120 uA) |
 | `jujam_vb_gen` | `spice/jujam_vb_gen.spice` | One-finger replica of a unit in series with a 1/24 switch, fed IREF, so each unit carries 12 x IREF; a copy of IREF for the CMFB tail |
-| `jujam_if_load` | `spice/jujam_if_load.spice` | res_high_po load of 12 kohm with centre tap, low-noise branch of 6 kohm with an lvt switch, pfet_01v8_lvt sources with 0.5 kohm degeneration, five-transistor CMFB amplifier, VCM divider, and a 1.17 pF Miller capacitor from CT to PG nulled by R_L/4 |
+| `jujam_if_load` | `spice/jujam_if_load.spice` | res_high_po load of 13 kohm with centre tap, low-noise branch of 6.5 kohm with an lvt switch split in two halves, pfet_01v8_lvt sources with 0.5 kohm degeneration, five-transistor CMFB amplifier, VCM divider, and a 1.17 pF Miller capacitor from CT to PG nulled by R_L/4 |
 | `jujam_mixer` | `spice/jujam_mixer.spice` | The blocks with the 4 pF coupling capacitors, 20 kohm bias resistors and VB decoupling. `jujam_mixer_open` has the CMFB loop open between CMFB and PG. |
 
 ## Ports
