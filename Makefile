@@ -37,7 +37,6 @@ crossings:
 resistance: layout
 	signoff sim records/resistance.toml static_gain --corner ss_hot,ss_cold -j 2 --out build/records/resistance_rc
 	signoff sim records/resistance.toml static_gain -D parasitics=c --corner ss_hot,ss_cold -j 2 --out build/records/resistance_c
-	signoff sim records/resistance.toml conversion --corner ss_hot --out build/records/resistance_conversion
 
 # run the measurement tests
 unit:

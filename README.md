@@ -79,7 +79,9 @@ The planted faults were caught in the same run: the CMFB amplifier's inputs swap
 
 The transistors' IIP3 comes from a two-tone run outside CI on the schematic (`make two-tone`, Two-tone records): the worst is -4.92 dBm in low-power mode at ss_cold (run a8), at -34 dBm a tone, against the project's target of -5 dBm. The gain over mismatch, where the gain is lowest, was read outside CI as well: 8.41 to 9.08 dB over 30 samples at ss_hot on the schematic before the PMOS degeneration (design review R20). Every locked row of the conversion, cmfb, noise and start-up benches is also met at the crossings, on the schematic (`make crossings`, Crossing records).
 
-What is not built yet stands in `signoff/pending`: the model and its check (the IIP3 and model-gain rows) and the model's fault. It also lists the source buses' resistance, which the capacitance-only extraction leaves out (design review R22).
+What is open stands in `signoff/pending`: the gap between the model's IIP3 and the two-tone, the conversion transient of the core extracted with resistance (design review R22), and the records and datasheet that are not finished yet.
+
+JUJAM has no logic: MODE and the LO drive transistors directly, and nothing is clocked or stored. So it has no logic bench, no synthesis or place-and-route flow, and no logic fault.
 
 
 ## Layout of the core
@@ -114,6 +116,7 @@ You need these tools on the PATH:
 | `make test` | Runs the measurement tests, draws the core, prints `signoff/pending`, and runs `signoff run` on every configuration in `signoff/` |
 | `make two-tone` | Runs the two-tone at the four locked corners on the schematic, outside CI (Two-tone records) |
 | `make crossings` | Runs the benches at the crossings on the schematic, outside CI (Crossing records) |
+| `make resistance` | Runs the core extracted with resistance against the capacitance-only core, outside CI (Design notes) |
 
 CI runs `.ci/run`, which installs the Python packages and calls `make test`. In run 2 it took 23 minutes (97 CPU-minutes) of wall time on 8 cores: 884 s for `signoff/jujam.toml` and 471 s for `signoff/jujam_core.toml`. The extracted core runs about five times slower than its schematic, and the conversion bench has `minutes = 30`.
 
@@ -127,6 +130,10 @@ CI runs `.ci/run`, which installs the Python packages and calls `make test`. In 
 | startup | `benches/startup.sp` | Common mode 5 us after VDD and IREF ramp from zero, with the LO stopped (LOP high, LON low) |
 | conversion, in `signoff/jujam_core.toml` | `benches/conversion_lp.sp`, post `jujam/post_conversion_lp.py` | The low-power half of the conversion bench, for the core's one row |
 | two_tone, outside CI | `benches/two_tone.sp`, post `jujam/post_two_tone.py` | IIP3 from tones at 905 and 906 MHz at -34 and -28 dBm each, and the IM3 slope |
+| model | command `python3 -m jujam.model_bench` | The model's IIP3, gain and NF in each mode, with g1, g2, g3, R_sw,on, g1 R_sw,on and tau_sw from a DC sweep of the extracted core, a 20 ns transient and AC runs at the same corner (Model records) |
+| model_check | command `python3 -m jujam.model_bench --check` | The model's gain against its own conversion transients, gain_error_lp_db and gain_error_ln_db |
+| static_gain, outside CI | `benches/static_gain.sp` | Gain with the LO held and supply current, for the core extracted with and without resistance |
+| power_split, outside CI | `benches/power_split.sp` | Power of the LO buffers, the core, the bias and the load |
 
 The Design review, the Design notes (the failures met on the way) and the records of the runs outside CI (Two-tone, Crossing and CMFB loop records) are under `doc/`.
 
