@@ -126,7 +126,7 @@ The two-tone figures are run a8 of the Two-tone records, on the schematic, at -3
      - -1.02
      - 2.51
 
-Eq. 14 reads 2.5 to 5.5 dB above the transistors. The model does not explain the gap, and it stands in ``signoff/pending`` as ``model_iip3_gap``. Two parts of it are known from the scratch runs of the Two-tone records (section What sets the IIP3): the LO rate and the edge rate don't set it, and about 1.6 dB at ss_cold came from the IF swing on the units' drains, which eq. 14 leaves out because it holds the drains at a fixed voltage. The model's iip3_lp and iip3_ln rows are met, and so are the two-tone figures against the specification's -6 dBm at every locked corner (worst -4.92 dBm, LP at ss_cold), so you should read the transistors' figure where the margin matters.
+At ss_cold the extracted core's two-tone gives -4.78 dBm in LP and -4.20 dBm in LN (Two-tone records, section On the extracted core), so the gaps there are 5.37 and 4.93 dB against the extracted core. Eq. 14 reads 2.5 to 5.5 dB above the transistors. The model does not explain the gap, and it stands in ``signoff/pending`` as ``model_iip3_gap``. Two parts of it are known from the scratch runs of the Two-tone records (section What sets the IIP3): the LO rate and the edge rate don't set it, and about 1.6 dB at ss_cold came from the IF swing on the units' drains, which eq. 14 leaves out because it holds the drains at a fixed voltage. The model's iip3_lp and iip3_ln rows are met, and so are the two-tone figures against the specification's -6 dBm at every locked corner (worst -4.92 dBm, LP at ss_cold), so you should read the transistors' figure where the margin matters.
 
 Gain against the transistors
 ----------------------------

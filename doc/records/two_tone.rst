@@ -144,3 +144,8 @@ Attempts
      - 1.267, 3.318 on the extracted core
 
 Run a8 is the design. Its slopes lie between 3.14 and 3.72, and at ss_cold, the corner that sets the IIP3, its IIP3 at -28 dBm a tone is -6.13 dBm in LP, because higher orders add there. Run a7 differs from a6 only in the IF load's branch switch. Runs a5 and a6 came after the core was drawn: on the extracted core, the NF estimate from ``.noise`` read 19.94 dB in low-power mode at ss_hot against the limit of 20 dB, and degeneration of the PMOS sources brought it to 19.40 dB with 0.5 kohm (Design notes). Attempt 2 lowered the sources' gm for noise and lost about 1 dB of IIP3, because the sources came nearer the edge of saturation at the IF swing; 1 kohm of degeneration in run a5 did the same through its 0.12 V drop. Attempt 1 cost about 1.1 dB of gain. The gain and NF of the design on the extracted core are in the README.
+
+On the extracted core
+---------------------
+
+The same bench on the core extracted as in CI (``signoff sim records/extracted.toml two_tone --corner ss_cold --out build/records/two_tone_extracted_ss_cold``) took 67 minutes of one core at ss_cold, about five times the schematic. It gave -4.78 dBm in LP and -4.20 dBm in LN at -34 dBm a tone, with slopes of 3.09 and 3.19, against -4.92 and -3.46 dBm on the schematic (run a8). The other three locked corners have not been run on the extracted core, for their CPU time, and they stand in ``signoff/pending``.
