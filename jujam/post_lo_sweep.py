@@ -1,0 +1,95 @@
+# Conversion gain against LO frequency
+
+import os
+import sys
+
+from jujam.spectrum import MeasurementError, drift, gain_db
+from jujam.waveform import WaveformError, check_sampling, read_wrdata
+
+LO_FREQUENCIES_MHZ = (300, 500, 700, 900, 1100, 1400, 1700, 2000)
+IF_FREQUENCY = 10e6
+WINDOW = 300e-9
+WINDOW_TOLERANCE = 0.01
+DRIFT_LIMIT = 2e-3
+POINTS_PER_PERIOD = 100
+VECTORS = ("time", "v(outp)", "v(outn)", "v(rfp)", "v(rfn)")
+MODES = ("lp", "ln")
+
+
+class PostError(Exception):
+    pass
+
+
+def file_name(mode, lo_mhz):
+    return f"lo_sweep_{mode}_{lo_mhz}.txt"
+
+
+def measure(path, rf_frequency):
+    """Gain in dB of one window, with the RF tone at rf_frequency."""
+    vectors = read_wrdata(path, VECTORS)
+    time = vectors["time"]
+
+    # window, and enough points in each RF period
+    longest_step = 1.0 / (POINTS_PER_PERIOD * rf_frequency)
+    steps = time[1:] - time[:-1]
+    if len(steps) and steps.max() > longest_step:
+        raise PostError(f"{path}: a step of {steps.max() * 1e12:.2f} ps leaves fewer than {POINTS_PER_PERIOD} points "
+                        f"in each {rf_frequency / 1e6:.0f} MHz period")
+    check_sampling(path, time, WINDOW, longest_step, WINDOW_TOLERANCE)
+
+    # settling of the output common mode
+    common_mode = 0.5 * (vectors["v(outp)"] + vectors["v(outn)"])
+    moved = drift(time, common_mode, 1.0 / IF_FREQUENCY)
+    if abs(moved) >= DRIFT_LIMIT:
+        raise PostError(f"{path}: output common mode moves {moved * 1e3:.2f} mV across the window, "
+                        f"so the circuit has not settled")
+
+    # gain
+    output = vectors["v(outp)"] - vectors["v(outn)"]
+    source = vectors["v(rfp)"] - vectors["v(rfn)"]
+    gain = gain_db(time, output, IF_FREQUENCY, source, rf_frequency)
+    print(f"{os.path.basename(path)}: RF {rf_frequency / 1e6:.0f} MHz, common mode moved {moved * 1e3:.3f} mV, "
+          f"gain {gain:.3f} dB")
+    return gain
+
+
+def main():
+    directory = os.environ.get("SIGNOFF_DIR")
+    if not directory:
+        print("error: SIGNOFF_DIR must be set", file=sys.stderr)
+        return 2
+
+    # measure every point, going on past a failed one
+    gains = {}
+    failures = []
+    for mode in MODES:
+        for lo_mhz in LO_FREQUENCIES_MHZ:
+            name = file_name(mode, lo_mhz)
+            print(f"reading {name}")
+            rf_frequency = lo_mhz * 1e6 + IF_FREQUENCY
+            try:
+                gains[mode, lo_mhz] = measure(os.path.join(directory, name), rf_frequency)
+            except (PostError, WaveformError, MeasurementError) as error:
+                print(f"{name}: no figure")
+                failures.append(str(error))
+
+    # each point measured
+    for mode in MODES:
+        for lo_mhz in LO_FREQUENCIES_MHZ:
+            if (mode, lo_mhz) in gains:
+                print(f"gain_{mode}_{lo_mhz}_db = {gains[mode, lo_mhz]:.4f}")
+
+    # Print no lowest gain unless every point was measured: a failed point may be the lowest.
+    if failures:
+        for failure in failures:
+            print(f"error: {failure}", file=sys.stderr)
+        return 1
+    for mode in MODES:
+        worst = min(LO_FREQUENCIES_MHZ, key=lambda lo_mhz: gains[mode, lo_mhz])
+        print(f"lowest {mode.upper()} gain at LO {worst} MHz")
+        print(f"gain_{mode}_worst_db = {gains[mode, worst]:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
