@@ -5,7 +5,7 @@ SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCH ?= conversion
 CORNER ?= tt
 
-.PHONY: all sim unit layout picture test two-tone crossings resistance
+.PHONY: all sim unit layout picture test two-tone crossings resistance lo-sweep abnormal
 
 # run the conversion bench at tt
 all: layout
@@ -37,6 +37,17 @@ crossings:
 resistance: layout
 	signoff sim records/resistance.toml static_gain --corner ss_hot,ss_cold -j 2 --out build/records/resistance_rc
 	signoff sim records/resistance.toml static_gain -D parasitics=c --corner ss_hot,ss_cold -j 2 --out build/records/resistance_c
+
+# run the gain against LO frequency and the MODE change at the locked corners, outside CI, and draw the gain
+# The plot runs even when a row is missed, and the sweep's status is kept.
+lo-sweep:
+	signoff sim records/lo_and_mode.toml lo_sweep mode_change --corner tt,ss_cold,ss_hot,ff_hot -j 2 --out build/records/lo_and_mode; \
+	status=$$?; python3 doc/plot_lo_sweep.py build/records/lo_and_mode && exit $$status
+
+# run the LO stopped, IREF absent and compression records at the locked corners, outside CI, and draw the IF output
+abnormal:
+	signoff sim records/abnormal.toml lo_stopped iref_absent compression --corner tt,ss_cold,ss_hot,ff_hot -j 2 --out build/records/abnormal; \
+	status=$$?; python3 doc/plot_abnormal.py build/records/abnormal && exit $$status
 
 # run the measurement tests
 unit:

@@ -121,7 +121,7 @@ The plan of JUJAM was reviewed before design work by reviewers who had no part i
      - The plan's power lines still had the first cut's switch and core figures, and the schematic may miss junction and wiring capacitance.
      - margin on power_ln
      - The extracted core gives the wiring; power_lp and power_ln are read on it.
-     - power_lp and power_ln at tt on the extracted core (1.24 mW and 3.26 mW in CI's ``signoff run signoff/jujam.toml``, against 0.97 mW and 2.63 mW on the schematic)
+     - power_lp and power_ln at tt on the extracted core (1.27 mW and 3.32 mW in CI run 3, against 0.97 mW and 2.63 mW on the schematic)
    * - R22
      - The base units can't share one centroid as four 12-finger blocks, and the long source buses add resistance that a capacitance-only extraction doesn't show, which could cost about 1 dB of IIP3.
      - margin on IIP3; the layout

@@ -131,7 +131,7 @@ At ss_cold the extracted core's two-tone gives -4.78 dBm in LP and -4.20 dBm in 
 Gain against the transistors
 ----------------------------
 
-The model_check bench runs the model and its own conversion transients (``python3 -m jujam.model_bench --check``), with at most 20 ps steps where the conversion bench takes 5 ps. At tt that moved the transistor gain by 0.004 dB in LP and 0.05 dB in LN (scratch rerun of the model_check deck with the longer step). The tt row below is the run with 5 ps steps (``signoff sim signoff/jujam.toml model_check --corner tt``), and the other rows the run with 20 ps steps (``signoff sim signoff/jujam.toml model_check --corner ss_cold,ss_hot,ff_hot -j 3``), both on the final design with the core extracted as in CI.
+The model_check bench runs the model and its own conversion transients (``python3 -m jujam.model_bench --check``), with at most 20 ps steps where the conversion bench takes 5 ps. At tt that moved the transistor gain by 0.004 dB in LP and 0.05 dB in LN (scratch rerun of the model_check deck with the longer step). The table is from CI run 3 (``.ci/run`` on a clean clone on 2026-12-24), on the final design with the core extracted.
 
 .. list-table::
    :header-rows: 1
@@ -146,10 +146,10 @@ The model_check bench runs the model and its own conversion transients (``python
    * - tt
      - 11.17
      - 11.30
-     - 0.14
+     - 0.13
      - 11.56
-     - 11.77
-     - 0.21
+     - 11.72
+     - 0.16
    * - ss_cold
      - 11.81
      - 11.44

@@ -41,45 +41,48 @@ The core (`jujam_core`) is drawn with a klayout.db script, passes DRC and LVS, a
 
 ## Results
 
-The extracted column is run 2: `.ci/run` on a clean clone on 2026-12-24, in which `signoff run signoff/jujam.toml` ended SIGNOFF OPEN and `signoff run signoff/jujam_core.toml` ended SIGNOFF PASS. There the core is simulated from its layout, extracted by Magic with capacitance only, and the other blocks from their SPICE schematics. The schematic column is `signoff sim signoff/jujam.toml conversion noise cmfb startup --corner tt,ss_cold,ss_hot,ff_hot --schematic` on the same design and day, where every block is a schematic; its mismatch figures are left out, because that command ran the samples at all four corners rather than at the rows' own. The corners are tt (1.35 V, 27 C), ss_cold (1.25 V, 0 C, res high, cap low), ss_hot (1.25 V, 70 C, res and cap low) and ff_hot (1.45 V, 70 C, res and cap low). The worst value is the one nearest its limit over the corners that the row names, or over its 30 fixed-seed mismatch samples. Noise figures are estimates from `.noise`, weighted by alpha = 1 - (4/3) tau_sw f_LO.
+The extracted column is run 3: `.ci/run` on a clean clone on 2026-12-24, in which `signoff run` ended SIGNOFF PASS on both `signoff/jujam.toml` and `signoff/jujam_core.toml`. There the core is simulated from its layout, extracted by Magic with capacitance only, and the other blocks from their SPICE schematics. The schematic column is `signoff sim signoff/jujam.toml conversion noise cmfb startup --corner tt,ss_cold,ss_hot,ff_hot --schematic --samples 0` on the same design and day, where every block is a schematic. The model rows come from the model on the extracted core. The corners are tt (1.35 V, 27 C), ss_cold (1.25 V, 0 C, res high, cap low), ss_hot (1.25 V, 70 C, res and cap low) and ff_hot (1.45 V, 70 C, res and cap low). The worst value is the one nearest its limit over the corners that the row names, or over its 30 fixed-seed mismatch samples. Noise figures are estimates from `.noise`, weighted by alpha = 1 - (4/3) tau_sw f_LO.
 
 | Row | Limit | Schematic, tt | Schematic, worst | Extracted core, tt | Extracted core, worst | Status |
 |---|---|---|---|---|---|---|
-| function_tt, conversion gain LP | at least 8 dB | 11.18 dB |  | 10.83 dB |  | met |
-| gain_lp, conversion gain LP | at least 8 dB | 11.18 dB | 8.93 dB, ss_hot | 10.83 dB | 8.31 dB, ss_hot | met |
-| gain_ln, conversion gain LN | at least 8 dB | 11.48 dB | 9.37 dB, ss_hot | 11.27 dB | 8.78 dB, ss_hot | met |
-| gain_step | at most 1 dB | 0.30 dB | 0.53 dB, ss_cold | 0.44 dB | 0.56 dB, ss_cold | met |
-| nf_lp, SSB NF estimate from .noise | at most 20 dB | 17.92 dB | 19.19 dB, ss_hot | 18.02 dB | 19.40 dB, ss_hot | met |
-| nf_ln, SSB NF estimate from .noise | at most 16 dB | 13.53 dB | 14.75 dB, ss_hot | 13.66 dB | 14.98 dB, ss_hot | met |
-| nf_ln_stretch (stretch) | at most 13 dB | 13.53 dB | 14.75 dB, ss_hot | 13.66 dB | 14.98 dB, ss_hot | missed, gates nothing |
-| iip3_lp, iip3_ln (model) | at least -6 dBm |  |  |  |  | not measured, pending |
-| iip3_lp_stretch, iip3_ln_stretch (model) | at least 0 dBm |  |  |  |  | not measured, gates nothing |
-| model_gain_lp, model_gain_ln | at most 1 dB |  |  |  |  | not measured, pending |
-| pm_lp, CMFB phase margin | at least 50 deg | 72.6 deg | 69.3 deg, ff_hot | 72.6 deg | 69.7 deg, ff_hot | met |
-| pm_ln, CMFB phase margin | at least 50 deg | 80.1 deg | 78.3 deg, ff_hot | 80.0 deg | 78.4 deg, ff_hot | met |
+| function_tt, conversion gain LP | at least 8 dB | 11.67 dB |  | 11.30 dB |  | met |
+| gain_lp, conversion gain LP | at least 8 dB | 11.67 dB | 9.43 dB, ss_hot | 11.30 dB | 8.79 dB, ss_hot | met |
+| gain_ln, conversion gain LN | at least 8 dB | 12.01 dB | 9.89 dB, ss_hot | 11.77 dB | 9.28 dB, ss_hot | met |
+| gain_step | at most 1 dB | 0.33 dB | 0.56 dB, ss_cold | 0.47 dB | 0.60 dB, ss_cold | met |
+| nf_lp, SSB NF estimate from .noise | at most 20 dB | 17.87 dB | 19.16 dB, ss_hot | 17.96 dB | 19.36 dB, ss_hot | met |
+| nf_ln, SSB NF estimate from .noise | at most 16 dB | 13.52 dB | 14.74 dB, ss_hot | 13.63 dB | 14.95 dB, ss_hot | met |
+| nf_ln_stretch (stretch) | at most 13 dB | 13.52 dB | 14.74 dB, ss_hot | 13.63 dB | 14.95 dB, ss_hot | missed, gates nothing |
+| iip3_lp, model | at least -6 dBm |  |  | 1.04 dBm | 0.59 dBm, ss_cold | met |
+| iip3_ln, model | at least -6 dBm |  |  | 1.16 dBm | 0.72 dBm, ss_cold | met |
+| iip3_lp_stretch (model, stretch) | at least 0 dBm |  |  | 1.04 dBm | 0.59 dBm, ss_cold | met, gates nothing |
+| iip3_ln_stretch (model, stretch) | at least 0 dBm |  |  | 1.16 dBm | 0.72 dBm, ss_cold | met, gates nothing |
+| model_gain_lp, model against transistors | at most 1 dB |  |  | 0.13 dB | 0.37 dB, ss_cold | met |
+| model_gain_ln, model against transistors | at most 1 dB |  |  | 0.16 dB | 0.28 dB, ss_cold | met |
+| pm_lp, CMFB phase margin | at least 50 deg | 72.5 deg | 69.2 deg, ff_hot | 72.4 deg | 69.6 deg, ff_hot | met |
+| pm_ln, CMFB phase margin | at least 50 deg | 80.0 deg | 78.2 deg, ff_hot | 79.9 deg | 78.3 deg, ff_hot | met |
 | vcm_lp, IF common mode | 0.5 to 0.8 V | 0.666 V | 0.716 V, ff_hot | 0.666 V | 0.715 V, ff_hot | met |
 | vcm_ln, IF common mode | 0.5 to 0.8 V | 0.665 V | 0.715 V, ff_hot | 0.665 V | 0.715 V, ff_hot | met |
-| vcm_lp_mismatch, 30 samples at tt | 0.5 to 0.8 V |  |  |  | 0.652 to 0.679 V | met |
-| vcm_ln_mismatch, 30 samples at tt | 0.5 to 0.8 V |  |  |  | 0.652 to 0.679 V | met |
 | startup_lp, common mode after power-up | 0.5 to 0.8 V | 0.666 V | 0.716 V, ff_hot | 0.666 V | 0.715 V, ff_hot | met |
 | startup_ln, common mode after power-up | 0.5 to 0.8 V | 0.665 V | 0.715 V, ff_hot | 0.665 V | 0.715 V, ff_hot | met |
-| power_lp, at tt only | at most 1.6 mW | 0.97 mW |  | 1.24 mW |  | met |
-| power_ln, at tt only | at most 4.0 mW | 2.63 mW |  | 3.26 mW |  | met |
-| power_lp_stretch (project, stretch) | at most 0.8 mW | 0.97 mW |  | 1.24 mW |  | missed, gates nothing |
-| load_ratio (project) | 2.7 to 3.3 | 2.96 | 2.91, ss_hot | 2.96 | 2.91, ss_hot | met |
+| power_lp, at tt only | at most 1.6 mW | 0.97 mW |  | 1.27 mW |  | met |
+| power_ln, at tt only | at most 4.0 mW | 2.63 mW |  | 3.32 mW |  | met |
+| power_lp_stretch (project, stretch) | at most 0.8 mW | 0.97 mW |  | 1.27 mW |  | missed, gates nothing |
+| load_ratio (project) | 2.7 to 3.3 | 2.96 | 2.92, ss_hot | 2.96 | 2.92, ss_hot | met |
 | tail_vds_lp (project) | at least 0.1 V | 0.236 V | 0.150 V, ss_cold | 0.236 V | 0.150 V, ss_cold | met |
 | tail_vds_ln (project) | at least 0.1 V | 0.236 V | 0.148 V, ss_cold | 0.236 V | 0.149 V, ss_cold | met |
-| gain_margin_lp, CMFB (project) | at least 10 dB | 15.7 dB | 15.4 dB, ff_hot | 15.8 dB | 15.6 dB, ff_hot | met |
-| gain_margin_ln, CMFB (project) | at least 10 dB | 18.3 dB | 18.0 dB, ff_hot | 18.5 dB | 18.4 dB, ff_hot | met |
-| pm_lp_mismatch, 30 samples at ff_hot and 0 C (project) | at least 50 deg |  |  |  | 66.3 deg, sample 17 | met |
-| pm_ln_mismatch, 30 samples at ff_hot and 0 C (project) | at least 50 deg |  |  |  | 76.6 deg, sample 17 | met |
-| gain_lp in signoff/jujam_core.toml (extracted core) | at least 8 dB |  |  | 10.83 dB | 8.31 dB, ss_hot | met |
+| gain_margin_lp, CMFB (project) | at least 10 dB | 15.4 dB | 15.1 dB, ff_hot | 15.5 dB | 15.3 dB, ff_hot | met |
+| gain_margin_ln, CMFB (project) | at least 10 dB | 18.0 dB | 17.7 dB, ff_hot | 18.2 dB | 18.1 dB, ff_hot | met |
+| vcm_lp_mismatch, 30 samples at tt | 0.5 to 0.8 V |  |  |  | 0.645 to 0.672 V | met |
+| vcm_ln_mismatch, 30 samples at tt | 0.5 to 0.8 V |  |  |  | 0.644 to 0.671 V | met |
+| pm_lp_mismatch, 30 samples at ff_hot and 0 C (project) | at least 50 deg |  |  |  | 65.8 deg, sample 5 | met |
+| pm_ln_mismatch, 30 samples at ff_hot and 0 C (project) | at least 50 deg |  |  |  | 76.1 deg, sample 5 | met |
+| gain_lp in signoff/jujam_core.toml (extracted core) | at least 8 dB |  |  | 11.30 dB | 8.79 dB, ss_hot | met |
 
-The planted faults were caught in the same run: the CMFB amplifier's inputs swapped (`tests/faults/cmfb_inputs_swapped.patch`) by vcm_lp, and two segment units' drains swapped in the layout script (`tests/faults/unit_drains_swapped.patch`) by lvs.
+The planted faults were caught in the same run: the CMFB amplifier's inputs swapped (`tests/faults/cmfb_inputs_swapped.patch`) by vcm_lp, the V_B replica's finger typed 10 um wide (`tests/faults/replica_finger_ten_wide.patch`) by the model's iip3_lp, and two segment units' drains swapped in the layout script (`tests/faults/unit_drains_swapped.patch`) by lvs. The model's IIP3 reads 2.5 to 5.5 dB above the two-tone on transistors (Model records), so use the two-tone figures below for linearity.
 
 The transistors' IIP3 comes from a two-tone run outside CI on the schematic (`make two-tone`, Two-tone records): the worst is -4.92 dBm in low-power mode at ss_cold (run a8), at -34 dBm a tone, against the project's target of -5 dBm. The gain over mismatch, where the gain is lowest, was read outside CI as well: 8.41 to 9.08 dB over 30 samples at ss_hot on the schematic before the PMOS degeneration (design review R20). Every locked row of the conversion, cmfb, noise and start-up benches is also met at the crossings, on the schematic (`make crossings`, Crossing records).
 
-What is open stands in `signoff/pending`: the gap between the model's IIP3 and the two-tone, the conversion transient of the core extracted with resistance (design review R22), and the records and datasheet that are not finished yet.
+What is open stands in `signoff/pending`: the gap between the model's IIP3 and the two-tone, the conversion transient of the core extracted with resistance (design review R22), the two-tone on the extracted core at three corners, and four findings of the records outside CI (the common mode's excursion after a MODE step, no conversion at ss_cold with a 2 GHz LO, the common mode's dip when the LO stops, and the 1 dB compression point). The datasheet is `doc/datasheet.rst`.
 
 JUJAM has no logic: MODE and the LO drive transistors directly, and nothing is clocked or stored. So it has no logic bench, no synthesis or place-and-route flow, and no logic fault.
 
@@ -117,8 +120,10 @@ You need these tools on the PATH:
 | `make two-tone` | Runs the two-tone at the four locked corners on the schematic, outside CI (Two-tone records) |
 | `make crossings` | Runs the benches at the crossings on the schematic, outside CI (Crossing records) |
 | `make resistance` | Runs the core extracted with resistance against the capacitance-only core, outside CI (Design notes) |
+| `make lo-sweep` | Runs gain against LO frequency and a MODE change at the locked corners on the schematic, outside CI (LO frequency and mode change records) |
+| `make abnormal` | Runs the LO stopped, IREF absent and the compression sweep at the locked corners on the schematic, outside CI (Abnormal-condition records) |
 
-CI runs `.ci/run`, which installs the Python packages and calls `make test`. In run 2 it took 23 minutes (97 CPU-minutes) of wall time on 8 cores: 884 s for `signoff/jujam.toml` and 471 s for `signoff/jujam_core.toml`. The extracted core runs about five times slower than its schematic, and the conversion bench has `minutes = 30`.
+CI runs `.ci/run`, which installs the Python packages and calls `make test`. In run 3 it took 40 minutes of wall time and 183 CPU-minutes on 8 cores, with other simulations running on the machine at the same time: 1591 s for `signoff/jujam.toml` and 639 s for `signoff/jujam_core.toml`. That is over the budget of 150 CPU-minutes, and it stands in `signoff/pending` as `ci_time`. The model check repeats the two conversion transients at every corner, at 20 ps steps.
 
 ## Benches
 
@@ -135,6 +140,6 @@ CI runs `.ci/run`, which installs the Python packages and calls `make test`. In 
 | static_gain, outside CI | `benches/static_gain.sp` | Gain with the LO held and supply current, for the core extracted with and without resistance |
 | power_split, outside CI | `benches/power_split.sp` | Power of the LO buffers, the core, the bias and the load |
 
-The Design review, the Design notes (the failures met on the way) and the records of the runs outside CI (Two-tone, Crossing and CMFB loop records) are under `doc/`.
+The datasheet, the Design review, the Design notes (the failures met on the way) and the records of the runs outside CI (Two-tone, Crossing, CMFB loop, Model, LO frequency and mode change, and Abnormal-condition records) are under `doc/`.
 
 Stop the LO with LOP and LON complementary: with both low, every pair is off and the core carries no current.
