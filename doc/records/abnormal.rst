@@ -10,7 +10,7 @@ Every figure here is from the schematic: all four blocks are simulated from thei
    signoff sim records/abnormal.toml lo_stopped iref_absent compression --corner tt,ss_cold,ss_hot,ff_hot -j 2 --out build/records/abnormal
    python3 doc/plot_abnormal.py build/records/abnormal
 
-The tables below are from that run, on the design of commit e0bff33, and the figure is from its lo_stopped run at tt. The run took 43 minutes of wall time on two cores: about 6 minutes for each lo_stopped run, 8 for each iref_absent run and 11 for each compression run.
+The tables below are from that run, on the design of commit e0bff33, and the figure is from its lo_stopped run at tt. The run took 45 minutes of wall time on two cores: 5 to 6 minutes for each lo_stopped run, 6 to 9 for each iref_absent run and 7 to 10 for each compression run.
 
 How the benches read
 --------------------
@@ -251,7 +251,7 @@ Without IREF the units and the CMFB tail carry no current. At tt, ss_hot and ff_
 Large RF input
 --------------
 
-The bench ``benches/compression.sp`` (post ``jujam/post_compression.py``) drives the 910 MHz tone from the 200 ohm source as a staircase of peak differential EMF. It holds 10 mV (-42.04 dBm available) for 600 ns and reads the small-signal gain over 300 to 600 ns, as the conversion bench does. Then it steps every 250 ns from -40 to 0 dBm, in 1 dB steps from -20 to -12 dBm and in 2 dB steps elsewhere, and reads each step over its last 200 ns. At 8.1 us it drops back to 10 mV. The available power is V_emf^2/(8 x 200 ohm). The post checks the source's level in every window against the staircase to 0.05 dB, and the settling check up to the first step 1 dB down, on which the compression point rests. The compression point is interpolated linearly, in dB against dBm, between the two steps about 1 dB down. The RF at the pins stays within 0.02 dB of a fixed fraction of the EMF at every level, so the input network does not compress.
+The bench ``benches/compression.sp`` (post ``jujam/post_compression.py``) drives the 910 MHz tone from the 200 ohm source as a staircase of peak differential EMF. It holds 10 mV (-42.04 dBm available) for 600 ns and reads the small-signal gain over 300 to 600 ns, as the conversion bench does. Then it steps every 250 ns from -40 to 0 dBm, in 1 dB steps from -20 to -12 dBm and in 2 dB steps elsewhere, and reads each step over its last 200 ns. At 8.1 us it drops back to 10 mV. The available power is V_emf^2/(8 x 200 ohm). The post checks the source's level in every window against the staircase to 0.05 dB, and the settling check up to the first step 1 dB down, on which the compression point rests. The compression point is interpolated linearly, in dB against dBm, between the two steps about 1 dB down. The RF at the pins stays within 0.03 dB of a fixed fraction of the EMF at every level (the figures pin_spread_lp_db and pin_spread_ln_db), so the input network does not compress.
 
 After the drop, the recovery is the gain in the 300 ns after the common mode settles, less the small-signal gain.
 
@@ -263,7 +263,7 @@ After the drop, the recovery is the gain in the 300 ns after the common mode set
      - Small-signal gain (dB)
      - 1 dB compression point (dBm)
      - Loss at 0 dBm (dB)
-     - Common mode farthest from 0.65 V in the sweep (V)
+     - Common mode farthest from 0.65 V, sweep and drop (V)
      - Settling after the drop (ns)
      - Recovery (dB)
    * - tt
@@ -381,13 +381,13 @@ At tt the gain falls like this, in dB below the small-signal gain:
 
 At ss_cold in low-power mode the two-tone IIP3 is -4.54 dBm (run a7 of the Two-tone records), which for a cubic would put the 1 dB point near -14.1 dBm; this run reads -16.99 dBm, about 3 dB earlier. Past -20 dBm the loss grows faster than the square law of a cubic term. At -16 dBm at tt in low-power mode the IF output is already about 0.68 V peak differential, 0.34 V on each output around 0.67 V, which leaves the PMOS sources and the units little headroom; these runs do not separate that from the transconductors' own compression. Low-noise mode compresses 0.2 to 2 dB later than low-power mode.
 
-From 0 dBm the mixer comes back. After the drop the common mode swings up, past 0.8 V in low-noise mode, settles within 400 ns, and the gain at 10 mV is then within 0.05 dB of its value before the sweep. During the sweep the common mode leaves 0.5 to 0.8 V from about -10 dBm up, which no row holds.
+From 0 dBm the mixer comes back. After the drop the common mode swings up, past 0.8 V at every corner in low-noise mode and at tt and ff_hot in low-power mode, to 1.229 V at ff_hot in low-noise mode. It settles within 400 ns, and the gain at 10 mV is then within 0.05 dB of its value before the sweep. During the sweep itself the common mode leaves 0.5 to 0.8 V only from -6 dBm up, to 0.455 V at the lowest and 0.899 V at the highest, and not at all at ff_hot in low-power mode. No row holds either.
 
 Failures
 --------
 
-lo_stopped_vcm is missed at ss_cold and ss_hot. When the LO stops, the common mode falls to 0.380 V at ss_cold and 0.440 V at ss_hot in low-noise mode, and to 0.469 V at ss_cold in low-power mode, against the specification's 0.5 V. It is a dip of about 100 ns at each stop, not a new steady state: the common mode is back within 2 mV of its running value long before the restart, and the gain after the restart is unchanged.
+lo_stopped_vcm is missed at ss_cold and ss_hot. When the LO stops, the common mode falls to 0.380 V at ss_cold and 0.440 V at ss_hot in low-noise mode, and to 0.469 V at ss_cold in low-power mode, against the specification's 0.5 V. It is a dip below 0.5 V of at most 40 ns at each stop, not a new steady state: the common mode then holds within 4 mV of its running value until the restart, and the gain after the restart is unchanged.
 
 p1db is missed at tt and ss_cold: -15.94 dBm at tt in low-power mode, -16.99 and -16.75 dBm at ss_cold, against -15.6 dBm. The limit is what the specification's IIP3 implies for a cubic, and the mixer compresses earlier than a cubic, as the Large RF input section shows. The specification itself sets no compression point.
 
-No row holds the common mode after an LO restart, during the recovery from IREF absent or during the compression sweep, and there it leaves 0.5 to 0.8 V: up to 0.851 V after a restart at ss_cold in low-noise mode, down to 13 mV as IREF returns, and up to 1.23 V in the sweep. It is recorded in the tables above.
+No row holds the common mode after an LO restart, during the recovery from IREF absent or during the compression sweep, and there it leaves 0.5 to 0.8 V: up to 0.851 V after a restart at ss_cold in low-noise mode, down to 13 mV as IREF returns, and up to 1.229 V after the drop from 0 dBm. It is recorded in the tables above.
