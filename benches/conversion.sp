@@ -32,14 +32,14 @@ set wr_vecnames
 save v(outp) v(outn) v(rfp) v(rfn) i(vdd)
 
 * low-power mode
-* Keep the 5 ps step, so that the 910 MHz tone has 220 points a period in the DFT.
-tran 5p 600n 300n 5p
+* Step at most 20 ps: in CI run 3 it read the gain within 0.06 dB of 5 ps at each locked corner, in a quarter of the steps.
+tran 20p 600n 300n 20p
 wrdata conversion_lp.txt v(outp) v(outn) v(rfp) v(rfn) i(vdd)
 
 * low-noise mode
 alterparam mode=1
 reset
-tran 5p 600n 300n 5p
+tran 20p 600n 300n 20p
 wrdata conversion_ln.txt v(outp) v(outn) v(rfp) v(rfn) i(vdd)
 .endc
 .end

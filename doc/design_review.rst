@@ -60,7 +60,7 @@ The plan of JUJAM was reviewed before design work by reviewers who had no part i
    * - R10
      - CI time left out the planted faults and the repeat of the conversion transients in the model check.
      - CI time
-     - Faults are aimed at the cmfb bench and the model bench, the model check steps at most 20 ps, and the CI log prints the time of each configuration.
+     - Faults are aimed at the cmfb bench and the model bench, the conversion bench and the model check step at most 20 ps, and the CI log prints the time of each configuration.
      - the CI log
    * - T0
      - NF referred to the source at the corner temperature reads about 0.7 dB low at 70 C (343 K): a printed 16.0 dB in low-noise mode is really 16.7 dB.

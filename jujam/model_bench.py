@@ -272,11 +272,11 @@ def conversion_deck(env, root):
         raise BenchError("benches/conversion.sp no longer includes the mixer as expected")
     includes = f".include {env['header']}\n.include {env['netlist']}\n.include {root}/spice/jujam_mixer.spice"
 
-    # Step at most 20 ps, not 5 ps, to keep CI's time: at tt the gains moved by 0.004 dB (LP) and 0.05 dB (LN).
-    step = "tran 5p 600n 300n 5p"
+    # check both transients
+    step = "tran 20p 600n 300n 20p"
     if text.count(step) != 2:
         raise BenchError(f"benches/conversion.sp no longer holds two '{step}' lines")
-    return text.replace(mixer, includes).replace(step, "tran 20p 600n 300n 20p")
+    return text.replace(mixer, includes)
 
 
 def check(env, root, results):

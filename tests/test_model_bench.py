@@ -202,7 +202,6 @@ def test_conversion_deck_from_the_bench():
 
     # Count the transients
     assert lines.count("tran 20p 600n 300n 20p") == 2
-    assert "tran 5p" not in text
 
 
 @pytest.mark.parametrize("fault", ["no include", "one transient"])
@@ -212,7 +211,7 @@ def test_conversion_deck_rejects_a_changed_bench(tmp_path, fault):
     if fault == "no include":
         text = text.replace(".include ../spice/jujam_mixer.spice", ".include jujam_mixer.spice")
     else:
-        text = text.replace("tran 5p 600n 300n 5p", "tran 10p 600n 300n 10p", 1)
+        text = text.replace("tran 20p 600n 300n 20p", "tran 10p 600n 300n 10p", 1)
     (tmp_path / "benches").mkdir()
     (tmp_path / "benches" / "conversion.sp").write_text(text)
     with pytest.raises(BenchError):

@@ -22,7 +22,7 @@ Gain against LO frequency
 
 The lo_sweep bench keeps the conversion bench's method at eight LO frequencies in each mode. The RF tone lies 10 MHz above the LO, at 10 mV peak differential from 2 x 100 ohm, and the LO has 60 ps edges through 50 ohm. The gain is the 10 MHz DFT amplitude of v(outp,outn) over the RF DFT amplitude of v(rfp,rfn), over 300 ns after 300 ns of settling, and the common mode must drift less than 2 mV across that window. Because the gain is referred to the voltage at the RF pins, the input network's loading of the source stays out of it.
 
-Each LO is a multiple of 10 MHz, so the window holds whole LO, RF and IF periods. The step is 5 ps, as in the conversion bench, and 1/(120 f_RF) above 1.67 GHz of RF; the post script fails any point with fewer than 100 points in an RF period. At 900 MHz the bench is the conversion bench and gives the same figures. The post script goes on past a point that fails its checks and prints no figure for it. It then prints no lowest gain, since the failed point may be the lowest, and fails the run.
+Each LO is a multiple of 10 MHz, so the window holds whole LO, RF and IF periods. The step is 5 ps, as the conversion bench stepped then, and 1/(120 f_RF) above 1.67 GHz of RF; the post script fails any point with fewer than 100 points in an RF period. At 900 MHz the bench is the conversion bench and gives the same figures. The post script goes on past a point that fails its checks and prints no figure for it. It then prints no lowest gain, since the failed point may be the lowest, and fails the run.
 
 Low-power mode:
 

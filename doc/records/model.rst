@@ -131,7 +131,7 @@ At ss_cold the extracted core's two-tone gives -4.78 dBm in LP and -4.20 dBm in 
 Gain against the transistors
 ----------------------------
 
-The model_check bench runs the model and its own conversion transients (``python3 -m jujam.model_bench --check``), with at most 20 ps steps where the conversion bench takes 5 ps. At tt that moved the transistor gain by 0.004 dB in LP and 0.05 dB in LN (scratch rerun of the model_check deck with the longer step). The table is from CI run 3 (``.ci/run`` on a clean clone on 2026-12-24), on the final design with the core extracted.
+The model_check bench runs the model and its own conversion transients (``python3 -m jujam.model_bench --check``), the conversion bench's deck with at most 20 ps steps. In CI run 3 the conversion bench still stepped 5 ps, and the two read the gain within 0.06 dB of each other at every locked corner in both modes, so the conversion bench now steps 20 ps as well. The table is from CI run 3 (``.ci/run`` on a clean clone on 2026-12-24), on the final design with the core extracted.
 
 .. list-table::
    :header-rows: 1
