@@ -4,6 +4,7 @@ import math
 import os
 import sys
 
+from jujam.post_conversion import PostError, check_settled
 from jujam.recovery import (compression_point, farthest, largest_change, moving_mean, settle_time, window_amplitude,
                             window_drift)
 from jujam.spectrum import MeasurementError, mean
@@ -16,7 +17,6 @@ IF_FREQUENCY = 10e6
 # Allow 51 ps: ngspice lands a hair past its 50 ps maximum step.
 LONGEST_STEP = 51e-12
 RECORD_TOLERANCE = 0.01
-DRIFT_LIMIT = 2e-3
 SETTLE_TOLERANCE = 2e-3
 # Average over 20 LO periods to read the settling: with 50 ps steps, the mean over one period still wanders
 # by 2 mV at ss_hot in low-noise mode. One period is enough for the extremes.
@@ -40,10 +40,6 @@ VECTORS = ("time", "v(outp)", "v(outn)", "v(rfp)", "v(rfn)", "v(rfp_source)", "v
 MODES = ("lp", "ln")
 
 
-class PostError(Exception):
-    pass
-
-
 def reading(path, vectors, start, stop, expected_dbm):
     """(available dBm, gain dB, common-mode drift V, pin over EMF dB) of one window."""
     time = vectors["time"]
@@ -62,12 +58,6 @@ def reading(path, vectors, start, stop, expected_dbm):
     return level, 20.0 * math.log10(output / pin), moved, 20.0 * math.log10(pin / emf)
 
 
-def check_settled(path, start, moved):
-    if abs(moved) >= DRIFT_LIMIT:
-        raise PostError(f"{path}: output common mode moves {moved * 1e3:.2f} mV across the window "
-                        f"from {start * 1e9:.0f} ns, so the circuit has not settled")
-
-
 def measure(path):
     """Small-signal gain, compression point, gain at the top and recovery of one mode."""
     vectors = read_wrdata(path, VECTORS)
@@ -81,7 +71,7 @@ def measure(path):
     # small signal, as in the conversion bench
     start, stop = SMALL_WINDOW
     _, small_gain, moved, _ = reading(path, vectors, start, stop, small_dbm)
-    check_settled(path, start, moved)
+    check_settled(path, moved, start)
     print(f"{os.path.basename(path)}: small-signal gain {small_gain:.3f} dB at {small_dbm:.2f} dBm")
 
     # each level of the staircase
@@ -93,7 +83,7 @@ def measure(path):
         level, gain, moved, ratio = reading(path, vectors, start, stop, expected)
         compressed = any(small_gain - earlier >= DROP for earlier in gains)
         if not compressed:
-            check_settled(path, start, moved)
+            check_settled(path, moved, start)
         levels.append(level)
         gains.append(gain)
         ratios.append(ratio)
@@ -118,7 +108,7 @@ def measure(path):
         raise PostError(f"{path}: the common mode settles at {start * 1e9:.0f} ns, too late for a "
                         f"{WINDOW * 1e9:.0f} ns window")
     _, recovered, moved, _ = reading(path, vectors, start, start + WINDOW, small_dbm)
-    check_settled(path, start, moved)
+    check_settled(path, moved, start)
     print(f"  1 dB compression at {point:.2f} dBm; common mode {min(after_small):.4f} to {max(after_small):.4f} V; "
           f"{settle * 1e9:.1f} ns after the fall to {small_dbm:.2f} dBm the gain is {recovered:.3f} dB, "
           f"{recovered - small_gain:+.4f} dB")

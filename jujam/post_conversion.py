@@ -4,6 +4,7 @@ import math
 import os
 import sys
 
+from jujam.recovery import window_drift, window_gain
 from jujam.spectrum import MeasurementError, drift, gain_db, supply_power
 from jujam.waveform import WaveformError, check_sampling, read_wrdata
 
@@ -21,25 +22,58 @@ class PostError(Exception):
     pass
 
 
+def read_environment():
+    """(SIGNOFF_DIR, SIGNOFF_VDD as a number); PostError if either is unset or the supply is no voltage."""
+    directory = os.environ.get("SIGNOFF_DIR")
+    vdd_text = os.environ.get("SIGNOFF_VDD")
+    if not directory or not vdd_text:
+        raise PostError("SIGNOFF_DIR and SIGNOFF_VDD must be set")
+    try:
+        vdd = float(vdd_text)
+    except ValueError:
+        vdd = math.nan
+    if not math.isfinite(vdd) or vdd <= 0:
+        raise PostError(f"SIGNOFF_VDD is '{vdd_text}', not a supply voltage")
+    return directory, vdd
+
+
+def check_settled(path, moved, start=None):
+    """Fail on a common-mode drift at the limit; start names a window inside a longer record."""
+    if abs(moved) >= DRIFT_LIMIT:
+        where = "" if start is None else f" from {start * 1e9:.0f} ns"
+        raise PostError(f"{path}: output common mode moves {moved * 1e3:.2f} mV across the window{where}, "
+                        f"so the circuit has not settled")
+
+
+def settled_gain(path, time, outp, outn, source, rf_frequency=RF_FREQUENCY, longest_step=LONGEST_STEP):
+    """Common-mode drift in V and gain in dB of one window, after its sampling and settling checks."""
+    # window and step
+    check_sampling(path, time, WINDOW, longest_step, WINDOW_TOLERANCE)
+
+    # settling of the output common mode
+    moved = drift(time, 0.5 * (outp + outn), 1.0 / IF_FREQUENCY)
+    check_settled(path, moved)
+
+    # gain
+    return moved, gain_db(time, outp - outn, IF_FREQUENCY, source, rf_frequency)
+
+
+def span_gain(path, time, output, source, common_mode, start, stop):
+    """Gain in dB from start to stop inside a longer record, after the same settling check."""
+    check_settled(path, window_drift(time, common_mode, start, stop, 1.0 / IF_FREQUENCY), start)
+    return window_gain(time, output, source, start, stop, IF_FREQUENCY, RF_FREQUENCY)
+
+
 def measure(path, vdd):
     """Gain in dB and power in mW of one mode's window."""
     vectors = read_wrdata(path, VECTORS)
     time = vectors["time"]
 
-    # window and step
-    check_sampling(path, time, WINDOW, LONGEST_STEP, WINDOW_TOLERANCE)
-
-    # settling of the output common mode
-    common_mode = 0.5 * (vectors["v(outp)"] + vectors["v(outn)"])
-    moved = drift(time, common_mode, 1.0 / IF_FREQUENCY)
-    if abs(moved) >= DRIFT_LIMIT:
-        raise PostError(f"{path}: output common mode moves {moved * 1e3:.2f} mV across the window, "
-                        f"so the circuit has not settled")
-
-    # gain and power
-    output = vectors["v(outp)"] - vectors["v(outn)"]
+    # window, settling and gain
     source = vectors["v(rfp)"] - vectors["v(rfn)"]
-    gain = gain_db(time, output, IF_FREQUENCY, source, RF_FREQUENCY)
+    moved, gain = settled_gain(path, time, vectors["v(outp)"], vectors["v(outn)"], source)
+
+    # power
     power = supply_power(time, vectors["i(vdd)"], vdd) * 1e3
     print(f"{os.path.basename(path)}: common mode moved {moved * 1e3:.3f} mV, gain {gain:.3f} dB, "
           f"power {power:.4f} mW")
@@ -47,17 +81,10 @@ def measure(path, vdd):
 
 
 def main():
-    directory = os.environ.get("SIGNOFF_DIR")
-    vdd_text = os.environ.get("SIGNOFF_VDD")
-    if not directory or not vdd_text:
-        print("error: SIGNOFF_DIR and SIGNOFF_VDD must be set", file=sys.stderr)
-        return 2
     try:
-        vdd = float(vdd_text)
-        if not math.isfinite(vdd) or vdd <= 0:
-            raise ValueError
-    except ValueError:
-        print(f"error: SIGNOFF_VDD is '{vdd_text}', not a supply voltage", file=sys.stderr)
+        directory, vdd = read_environment()
+    except PostError as error:
+        print(f"error: {error}", file=sys.stderr)
         return 2
 
     # measure both modes before printing any figure

@@ -1,10 +1,9 @@
 # Conversion gain and power, low-power mode only
 
-import math
 import os
 import sys
 
-from jujam.post_conversion import PostError, measure
+from jujam.post_conversion import PostError, measure, read_environment
 from jujam.spectrum import MeasurementError
 from jujam.waveform import WaveformError
 
@@ -12,17 +11,10 @@ NAME = "conversion_lp.txt"
 
 
 def main():
-    directory = os.environ.get("SIGNOFF_DIR")
-    vdd_text = os.environ.get("SIGNOFF_VDD")
-    if not directory or not vdd_text:
-        print("error: SIGNOFF_DIR and SIGNOFF_VDD must be set", file=sys.stderr)
-        return 2
     try:
-        vdd = float(vdd_text)
-        if not math.isfinite(vdd) or vdd <= 0:
-            raise ValueError
-    except ValueError:
-        print(f"error: SIGNOFF_VDD is '{vdd_text}', not a supply voltage", file=sys.stderr)
+        directory, vdd = read_environment()
+    except PostError as error:
+        print(f"error: {error}", file=sys.stderr)
         return 2
 
     # measure the one window

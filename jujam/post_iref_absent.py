@@ -3,13 +3,12 @@
 import os
 import sys
 
-from jujam.recovery import first_crossing, largest_change, moving_mean, settle_time, window_drift, window_gain
+from jujam.post_conversion import PostError, span_gain
+from jujam.recovery import first_crossing, largest_change, moving_mean, settle_time
 from jujam.spectrum import MeasurementError, mean
 from jujam.waveform import WaveformError, check_sampling, read_wrdata
 
 LO_FREQUENCY = 900e6
-RF_FREQUENCY = 910e6
-IF_FREQUENCY = 10e6
 RECORD = 6.5e-6
 RECORD_TOLERANCE = 0.01
 # Allow 51 ps: ngspice lands a hair past its 50 ps maximum step.
@@ -17,7 +16,6 @@ LONGEST_STEP = 51e-12
 WINDOW = 300e-9
 ABSENT_SPAN = 1e-6
 RETURN_FRACTION = 0.01
-DRIFT_LIMIT = 2e-3
 SETTLE_TOLERANCE = 2e-3
 # Average over 20 LO periods to read the settling: with 50 ps steps, the mean over one period still wanders
 # by 2 mV at ss_hot in low-noise mode. One period is enough for the extremes.
@@ -25,19 +23,6 @@ SETTLE_SPAN = 20 / LO_FREQUENCY
 COMMON_MODE_RANGE = (0.5, 0.8)
 VECTORS = ("time", "v(outp)", "v(outn)", "v(rfp)", "v(rfn)", "i(vdd)", "i(vmeter)")
 MODES = ("lp", "ln")
-
-
-class PostError(Exception):
-    pass
-
-
-def gain_in(path, time, output, source, common_mode, start, stop):
-    """Gain of the window from start to stop, after the conversion bench's settling check."""
-    moved = window_drift(time, common_mode, start, stop, 1.0 / IF_FREQUENCY)
-    if abs(moved) >= DRIFT_LIMIT:
-        raise PostError(f"{path}: output common mode moves {moved * 1e3:.2f} mV across the window "
-                        f"from {start * 1e9:.0f} ns, so the circuit has not settled")
-    return window_gain(time, output, source, start, stop, IF_FREQUENCY, RF_FREQUENCY)
 
 
 def read(path, record):
@@ -55,7 +40,7 @@ def reference(path):
     vectors = read(path, WINDOW)
     time = vectors["time"]
     common = mean(time, vectors["common"])
-    gain = gain_in(path, time, vectors["output"], vectors["source"], vectors["common"], time[0], time[-1])
+    gain = span_gain(path, time, vectors["output"], vectors["source"], vectors["common"], time[0], time[-1])
     print(f"{os.path.basename(path)}: common mode {common:.4f} V, gain {gain:.3f} dB")
     return common, gain
 
@@ -99,7 +84,7 @@ def restored(path, final_common, final_gain):
     if start + WINDOW > time[-1]:
         raise PostError(f"{path}: the common mode settles at {start * 1e9:.0f} ns, too late for a "
                         f"{WINDOW * 1e9:.0f} ns window")
-    gain = gain_in(path, time, vectors["output"], vectors["source"], vectors["common"], start, start + WINDOW)
+    gain = span_gain(path, time, vectors["output"], vectors["source"], vectors["common"], start, start + WINDOW)
     print(f"  common mode down to {lowest:.4f} V, then within {SETTLE_TOLERANCE * 1e3:.0f} mV of {final_common:.4f} V "
           f"in {settle * 1e9:.1f} ns; "
           f"gain then {gain:.3f} dB, {gain - final_gain:+.3f} dB")

@@ -1,25 +1,21 @@
 # Common mode and gain through LO stops
 
-import math
 import os
 import sys
 
 import numpy as np
 
-from jujam.recovery import (farthest, gated_spans, largest_change, moving_mean, settle_time, window_drift,
-                            window_gain)
+from jujam.post_conversion import PostError, read_environment, span_gain
+from jujam.recovery import farthest, gated_spans, largest_change, moving_mean, settle_time
 from jujam.spectrum import MeasurementError, mean
 from jujam.waveform import WaveformError, check_sampling, read_wrdata
 
 LO_FREQUENCY = 900e6
-RF_FREQUENCY = 910e6
-IF_FREQUENCY = 10e6
 RECORD = 7e-6
 RECORD_TOLERANCE = 0.01
 # Allow 51 ps: ngspice lands a hair past its 50 ps maximum step.
 LONGEST_STEP = 51e-12
 WINDOW = 300e-9
-DRIFT_LIMIT = 2e-3
 SETTLE_TOLERANCE = 2e-3
 # Average over 20 LO periods to read the settling: with 50 ps steps, the mean over one period still wanders
 # by 2 mV at ss_hot in low-noise mode. One period is enough for the extremes.
@@ -28,10 +24,6 @@ CENTRE = 0.65
 STATES = ("lop_high", "lop_low")
 VECTORS = ("time", "v(outp)", "v(outn)", "v(rfp)", "v(rfn)", "v(lop)", "v(lon)", "v(lo_run)")
 MODES = (("lp", "lo_stopped_lp.txt"), ("ln", "lo_stopped_ln.txt"))
-
-
-class PostError(Exception):
-    pass
 
 
 def held_state(path, time, vectors, stop, restart, vdd):
@@ -44,16 +36,6 @@ def held_state(path, time, vectors, stop, restart, vdd):
     if lon > 0.5 * vdd > lop:
         return "lop_low"
     raise PostError(f"{path}: LOP {lop:.3f} V and LON {lon:.3f} V at {middle * 1e9:.0f} ns are not complementary")
-
-
-def gain_in(path, time, output, source, common_mode, start):
-    """Gain of the window that starts at start, after the conversion bench's settling check."""
-    stop = start + WINDOW
-    moved = window_drift(time, common_mode, start, stop, 1.0 / IF_FREQUENCY)
-    if abs(moved) >= DRIFT_LIMIT:
-        raise PostError(f"{path}: output common mode moves {moved * 1e3:.2f} mV across the window "
-                        f"from {start * 1e9:.0f} ns, so the circuit has not settled")
-    return window_gain(time, output, source, start, stop, IF_FREQUENCY, RF_FREQUENCY)
 
 
 def measure(path, vdd):
@@ -79,8 +61,9 @@ def measure(path, vdd):
     if first_stop - WINDOW < WINDOW:
         raise PostError(f"{path}: the first stop at {first_stop * 1e9:.0f} ns leaves no {WINDOW * 1e9:.0f} ns "
                         f"of settling before the window")
-    running = mean(time, common_mode, first_stop - WINDOW, first_stop)
-    gain = gain_in(path, time, output, source, common_mode, first_stop - WINDOW)
+    start = first_stop - WINDOW
+    running = mean(time, common_mode, start, first_stop)
+    gain = span_gain(path, time, output, source, common_mode, start, start + WINDOW)
     figures = {"running": running, "gain": gain}
     print(f"{os.path.basename(path)}: running common mode {running:.4f} V, gain {gain:.3f} dB")
 
@@ -102,7 +85,7 @@ def measure(path, vdd):
         if start + WINDOW > end:
             raise PostError(f"{path}: after the {state} stop, the common mode settles at {start * 1e9:.0f} ns, "
                             f"too late for a {WINDOW * 1e9:.0f} ns window before {end * 1e9:.0f} ns")
-        change = gain_in(path, time, output, source, common_mode, start) - gain
+        change = span_gain(path, time, output, source, common_mode, start, start + WINDOW) - gain
         figures[state] = (lowest, highest, after, settle, change)
         print(f"  {state} stop {stop * 1e9:.1f} to {restart * 1e9:.1f} ns: common mode {lowest:.4f} to "
               f"{highest:.4f} V; after the restart up to {after:.4f} V and back within "
@@ -111,17 +94,10 @@ def measure(path, vdd):
 
 
 def main():
-    directory = os.environ.get("SIGNOFF_DIR")
-    vdd_text = os.environ.get("SIGNOFF_VDD")
-    if not directory or not vdd_text:
-        print("error: SIGNOFF_DIR and SIGNOFF_VDD must be set", file=sys.stderr)
-        return 2
     try:
-        vdd = float(vdd_text)
-        if not math.isfinite(vdd) or vdd <= 0:
-            raise ValueError
-    except ValueError:
-        print(f"error: SIGNOFF_VDD is '{vdd_text}', not a supply voltage", file=sys.stderr)
+        directory, vdd = read_environment()
+    except PostError as error:
+        print(f"error: {error}", file=sys.stderr)
         return 2
 
     # measure both modes before printing any figure

@@ -3,21 +3,14 @@
 import os
 import sys
 
-from jujam.spectrum import MeasurementError, drift, gain_db
-from jujam.waveform import WaveformError, check_sampling, read_wrdata
+from jujam.post_conversion import IF_FREQUENCY, PostError, settled_gain
+from jujam.spectrum import MeasurementError
+from jujam.waveform import WaveformError, read_wrdata
 
 LO_FREQUENCIES_MHZ = (300, 500, 700, 900, 1100, 1400, 1700, 2000)
-IF_FREQUENCY = 10e6
-WINDOW = 300e-9
-WINDOW_TOLERANCE = 0.01
-DRIFT_LIMIT = 2e-3
 POINTS_PER_PERIOD = 100
 VECTORS = ("time", "v(outp)", "v(outn)", "v(rfp)", "v(rfn)")
 MODES = ("lp", "ln")
-
-
-class PostError(Exception):
-    pass
 
 
 def file_name(mode, lo_mhz):
@@ -29,25 +22,18 @@ def measure(path, rf_frequency):
     vectors = read_wrdata(path, VECTORS)
     time = vectors["time"]
 
-    # window, and enough points in each RF period
+    # enough points in each RF period
+    # Check before the window, in points: check_sampling would report a 5 ps step as "longer than 5 ps".
     longest_step = 1.0 / (POINTS_PER_PERIOD * rf_frequency)
     steps = time[1:] - time[:-1]
     if len(steps) and steps.max() > longest_step:
         raise PostError(f"{path}: a step of {steps.max() * 1e12:.2f} ps leaves fewer than {POINTS_PER_PERIOD} points "
                         f"in each {rf_frequency / 1e6:.0f} MHz period")
-    check_sampling(path, time, WINDOW, longest_step, WINDOW_TOLERANCE)
 
-    # settling of the output common mode
-    common_mode = 0.5 * (vectors["v(outp)"] + vectors["v(outn)"])
-    moved = drift(time, common_mode, 1.0 / IF_FREQUENCY)
-    if abs(moved) >= DRIFT_LIMIT:
-        raise PostError(f"{path}: output common mode moves {moved * 1e3:.2f} mV across the window, "
-                        f"so the circuit has not settled")
-
-    # gain
-    output = vectors["v(outp)"] - vectors["v(outn)"]
+    # window, settling and gain
     source = vectors["v(rfp)"] - vectors["v(rfn)"]
-    gain = gain_db(time, output, IF_FREQUENCY, source, rf_frequency)
+    moved, gain = settled_gain(path, time, vectors["v(outp)"], vectors["v(outn)"], source, rf_frequency,
+                               longest_step)
     print(f"{os.path.basename(path)}: RF {rf_frequency / 1e6:.0f} MHz, common mode moved {moved * 1e3:.3f} mV, "
           f"gain {gain:.3f} dB")
     return gain

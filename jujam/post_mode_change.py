@@ -1,31 +1,21 @@
 # Common-mode settling and gain across a MODE change
 
-import math
 import os
 import sys
 
 import numpy as np
 
-from jujam.spectrum import MeasurementError, drift, gain_db
-from jujam.waveform import WaveformError, check_sampling, read_wrdata
+from jujam.post_conversion import WINDOW, PostError, read_environment, settled_gain
+from jujam.spectrum import MeasurementError
+from jujam.waveform import WaveformError, read_wrdata
 
-RF_FREQUENCY = 910e6
-IF_FREQUENCY = 10e6
-WINDOW = 300e-9
-WINDOW_TOLERANCE = 0.01
 EDGE_TOLERANCE = 1e-12
-DRIFT_LIMIT = 2e-3
 SETTLE_BAND = 2e-3
 COMMON_RANGE = (0.5, 0.8)
-LONGEST_STEP = 50e-12
 LONGEST_BIN = 2e-9
 COMMON_FILE = "mode_change_common.txt"
 COMMON_VECTORS = ("time", "common_area", "mode_level")
 WINDOW_VECTORS = ("time", "outp", "outn", "rfp", "rfn")
-
-
-class PostError(Exception):
-    pass
 
 
 def read_common(path, vdd):
@@ -103,39 +93,18 @@ def cut_window(path, vectors, start, stop):
 def window_gain(path, start, stop):
     """Gain in dB over one 300 ns window, as the conversion bench reads it."""
     vectors = cut_window(path, read_wrdata(path, WINDOW_VECTORS), start, stop)
-    time = vectors["time"]
-
-    # window and step
-    check_sampling(path, time, WINDOW, LONGEST_STEP, WINDOW_TOLERANCE)
-
-    # settling of the output common mode
-    common_mode = 0.5 * (vectors["outp"] + vectors["outn"])
-    moved = drift(time, common_mode, 1.0 / IF_FREQUENCY)
-    if abs(moved) >= DRIFT_LIMIT:
-        raise PostError(f"{path}: output common mode moves {moved * 1e3:.2f} mV across the window, "
-                        f"so the circuit has not settled")
-
-    # gain
-    output = vectors["outp"] - vectors["outn"]
     source = vectors["rfp"] - vectors["rfn"]
-    gain = gain_db(time, output, IF_FREQUENCY, source, RF_FREQUENCY)
+    moved, gain = settled_gain(path, vectors["time"], vectors["outp"], vectors["outn"], source)
     print(f"{os.path.basename(path)}: {start * 1e6:.2f} to {stop * 1e6:.2f} us, "
           f"common mode moved {moved * 1e3:.3f} mV, gain {gain:.3f} dB")
     return gain
 
 
 def main():
-    directory = os.environ.get("SIGNOFF_DIR")
-    vdd_text = os.environ.get("SIGNOFF_VDD")
-    if not directory or not vdd_text:
-        print("error: SIGNOFF_DIR and SIGNOFF_VDD must be set", file=sys.stderr)
-        return 2
     try:
-        vdd = float(vdd_text)
-        if not math.isfinite(vdd) or vdd <= 0:
-            raise ValueError
-    except ValueError:
-        print(f"error: SIGNOFF_VDD is '{vdd_text}', not a supply voltage", file=sys.stderr)
+        directory, vdd = read_environment()
+    except PostError as error:
+        print(f"error: {error}", file=sys.stderr)
         return 2
 
     # steps, which every figure needs
