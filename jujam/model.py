@@ -12,6 +12,8 @@ MILLIWATT = 1e-3
 TAYLOR_WINDOW = 0.06
 TAYLOR_DEGREE = 5
 TAYLOR_MINIMUM_POINTS = 15
+DRAIN_WINDOW = 0.15
+DRAIN_MINIMUM_POINTS = 60
 
 
 class ModelError(ValueError):
@@ -80,10 +82,53 @@ def cubic_coefficient(g1, g2, g3, r_switch):
     return g3 / 4.0 - g2 ** 2 * r_switch / (1.0 + 2.0 * g1 * r_switch)
 
 
+# Drain terms
+
+def drain_coefficients(vgs, vds, current, bias):
+    """k21 and k12, the coefficients of x^2 y and x y^2 in I_d(x, y), with x and y the offsets
+    of Vgs and Vds from the bias (Vgs0, Vds0)."""
+    vgs, vds, current = (np.asarray(values, dtype=float) for values in (vgs, vds, current))
+    if vgs.ndim != 1 or vgs.shape != vds.shape or vgs.shape != current.shape:
+        raise ModelError("the Vgs, Vds and current arrays differ in shape")
+    if not (np.all(np.isfinite(vgs)) and np.all(np.isfinite(vds)) and np.all(np.isfinite(current))
+            and all(math.isfinite(value) for value in bias)):
+        raise ModelError("the drain sweep or its bias holds a non-finite value")
+
+    # Take the points near the bias
+    x, y = vgs - bias[0], vds - bias[1]
+    inside = (np.abs(x) <= TAYLOR_WINDOW * (1 + 1e-9)) & (np.abs(y) <= DRAIN_WINDOW * (1 + 1e-9))
+    if np.count_nonzero(inside) < DRAIN_MINIMUM_POINTS:
+        raise ModelError(f"only {np.count_nonzero(inside)} points within {TAYLOR_WINDOW * 1e3:.0f} mV of Vgs0 "
+                         f"and {DRAIN_WINDOW * 1e3:.0f} mV of Vds0")
+
+    # Fit every term up to fourth order, on offsets scaled to the windows
+    powers = [(i, j) for i in range(5) for j in range(5) if i + j <= 4]
+    scaled_x, scaled_y = x[inside] / TAYLOR_WINDOW, y[inside] / DRAIN_WINDOW
+    terms = np.column_stack([scaled_x ** i * scaled_y ** j for i, j in powers])
+    coefficients, _, rank, _ = np.linalg.lstsq(terms, current[inside], rcond=None)
+    if rank < len(powers):
+        raise ModelError("the drain sweep does not span both Vgs and Vds")
+    by_power = dict(zip(powers, coefficients))
+    k21 = by_power[(2, 1)] / (TAYLOR_WINDOW ** 2 * DRAIN_WINDOW)
+    k12 = by_power[(1, 2)] / (TAYLOR_WINDOW * DRAIN_WINDOW ** 2)
+    return float(k21), float(k12)
+
+
+# Eq. 14 holds the drains still. With the IF output v_o = G v on them, each pair's differential
+# current gains k12 v v_o^2/4, which the LO commutes like g1, and -k21 v^2 v_o/4, which it does
+# not. Referred to the cubic term through the LO's fundamental (2/pi), they add to a3.
+def drain_cubic(k21, k12, gate_gain):
+    """What the IF swing on the drains adds to a3, at a gate-to-output conversion gain G."""
+    return k12 / 6.0 * gate_gain ** 2 - math.pi / 12.0 * k21 * gate_gain
+
+
 # Intercept
 
-def _intercept_amplitude(sections):
-    """Differential gate amplitude at the third-order intercept of the summed sections."""
+def _intercept_amplitude(sections, drain=None):
+    """Differential gate amplitude at the third-order intercept of the summed sections.
+
+    drain, when given, is (k21, k12, G) summed over the sections, with the gate-to-output gain G.
+    """
     table = np.asarray(sections, dtype=float)
     if table.ndim != 2 or table.shape[0] == 0 or table.shape[1] != 4:
         raise ModelError("sections must be (g1, g2, g3, r_switch) tuples")
@@ -94,16 +139,20 @@ def _intercept_amplitude(sections):
     g1, g2, g3, r_switch = table.T
     g1_sum = float(np.sum(g1))
     a3_sum = float(np.sum(cubic_coefficient(g1, g2, g3, r_switch)))
+    if drain is not None:
+        if len(drain) != 3 or not all(math.isfinite(value) for value in drain):
+            raise ModelError("drain terms must be three finite numbers, k21, k12 and G")
+        a3_sum += drain_cubic(*drain)
     if a3_sum == 0 or g1_sum == 0:
         raise ModelError(f"g1 = {g1_sum:.3g} and a3 = {a3_sum:.3g} give no intercept")
     return math.sqrt(4.0 / 3.0 * abs(g1_sum / a3_sum))
 
 
-def iip3_dbm(sections, divider):
-    """Input IP3 as the available power of the 200 ohm source."""
+def iip3_dbm(sections, divider, drain=None):
+    """Input IP3 as the available power of the 200 ohm source, with the drain terms if given."""
     if not (math.isfinite(divider) and divider > 0):
         raise ModelError(f"divider of {divider} is not a positive gain")
-    emf = _intercept_amplitude(sections) / divider
+    emf = _intercept_amplitude(sections, drain) / divider
     return 10.0 * math.log10(emf ** 2 / (8.0 * SOURCE_RESISTANCE) / MILLIWATT)
 
 

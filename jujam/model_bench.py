@@ -24,10 +24,14 @@ MODES = (("lp", 0), ("ln", 1))
 CORE = "xdut.xopen.xcore."
 EDGE_NODES = {"lp": ("sa", "sb"), "ln": ("sa", "sb", "sas", "sbs")}
 SWEEP_VECTORS = ("v(gp)", "v(vb)", "v(xcore.sa)", "v(xcore.sas)", "i(vout_p)", "i(vout_n)")
+DRAIN_GATES = (-0.06, 0.06, 0.005)
+DRAIN_OUTPUTS = (-0.16, 0.16, 0.02)
+DRAIN_VECTORS = ("v(gp)", "v(vb)", "v(outn)", "v(xcore.sa)", "v(xcore.sas)", "i(vout_n)")
 LOAD_VECTORS = ("frequency", "v(outp)", "v(outn)")
 GATE_VECTORS = ("frequency", "v(xdut.xopen.gp)", "v(xdut.xopen.gn)", "v(rfp)", "v(rfn)")
 
 # The core alone, pair A held on through the LO buffers, outputs held at the CMFB target.
+# The drain sweeps then move OUTN as well, over about the IF swing.
 SWEEP_DECK = """* JUJAM model sweep
 .include {header}
 .include {netlist}
@@ -50,10 +54,14 @@ set wr_singlescale
 set wr_vecnames
 dc vgp {start} {stop} {step}
 wrdata model_sweep_lp.txt {vectors}
+dc vgp {drain_gates} vout_n {drain_outputs}
+wrdata model_drain_lp.txt {drain_vectors}
 alterparam mode=1
 reset
 dc vgp {start} {stop} {step}
 wrdata model_sweep_ln.txt {vectors}
+dc vgp {drain_gates} vout_n {drain_outputs}
+wrdata model_drain_ln.txt {drain_vectors}
 .endc
 .end
 """
@@ -142,8 +150,11 @@ def run_deck(directory, name, text):
 def write_decks(env, root):
     """Both block decks for this corner."""
     start, stop, step = SWEEP
+    low, high = (round(0.5 * env["vdd"] + offset, 4) for offset in DRAIN_OUTPUTS[:2])
+    output_step = DRAIN_OUTPUTS[2]
     sweep = SWEEP_DECK.format(header=env["header"], netlist=env["netlist"], start=start, stop=stop, step=step,
-                              vectors=" ".join(SWEEP_VECTORS))
+                              vectors=" ".join(SWEEP_VECTORS), drain_gates=" ".join(map(str, DRAIN_GATES)),
+                              drain_outputs=f"{low} {high} {output_step}", drain_vectors=" ".join(DRAIN_VECTORS))
     runs = [MODE_RUNS.format(number=number, edges=" ".join(f"v({CORE}{node})" for node in EDGE_NODES[mode]))
             for mode, number in MODES]
     mixer = MIXER_DECK.format(header=env["header"], netlist=env["netlist"], root=root, modes="\n".join(runs))
@@ -183,6 +194,31 @@ def sections(directory):
     return {"lp": [base + (base_switch,)], "ln": [base + (base_switch,), segment + (segment_switch,)]}
 
 
+def drain_sections(directory, vdd):
+    """(k21, k12) of each section that is on, by mode, from the drain sweeps."""
+    sweeps = {mode: read_wrdata(os.path.join(directory, f"model_drain_{mode}.txt"), DRAIN_VECTORS)
+              for mode, _ in MODES}
+    lp, ln = sweeps["lp"], sweeps["ln"]
+    shared = ("v(gp)", "v(outn)")
+    if any(len(lp[name]) != len(ln[name]) or np.max(np.abs(lp[name] - ln[name])) > 1e-9 for name in shared):
+        raise BenchError("the two drain sweeps do not share their gate and output voltages")
+
+    # Find the bias: gate at V_B, OUTN at VDD/2
+    distance = np.abs(lp["v(gp)"] - lp["v(vb)"]) + np.abs(lp["v(outn)"] - 0.5 * vdd)
+    centre = int(np.argmin(distance))
+    if distance[centre] > 1e-6:
+        raise BenchError(f"the drain sweep has no point at the bias, {distance[centre]:.3g} V off")
+
+    # Fit each section against its own source: OUTN carries the GP devices, which the core sinks
+    def fit(current, source):
+        vgs, vds = lp["v(gp)"] - source, lp["v(outn)"] - source
+        return model.drain_coefficients(vgs, vds, current, (vgs[centre], vds[centre]))
+
+    base = fit(-lp["i(vout_n)"], lp["v(xcore.sa)"])
+    segment = fit(-(ln["i(vout_n)"] - lp["i(vout_n)"]), ln["v(xcore.sas)"])
+    return {"lp": [base], "ln": [base, segment]}
+
+
 def small_signal(directory, mode, number, vdd, temperature):
     """tau_sw, the input divider, the differential load and gamma of one mode."""
     def file(kind, suffix="txt"):
@@ -208,16 +244,21 @@ def small_signal(directory, mode, number, vdd, temperature):
 
 def figures(parameters, temperature):
     """Model gain, NF and IIP3 of one mode from its parameters."""
-    tau, divider, pin_divider, impedance, transconductor_noise, section_list = parameters
+    tau, divider, pin_divider, impedance, transconductor_noise, section_list, drain_list = parameters
     gm0 = sum(section[0] for section in section_list)
 
     # Two devices are on, one at each output: S = 2 x 4kT gamma g1 (Z/2)^2
     gamma = transconductor_noise / (2.0 * BOLTZMANN * temperature * gm0 * impedance ** 2)
+
+    # Swing the drains at the gate-to-output gain
+    gate_gain = model.conversion_gain(gm0, impedance, LO_FREQUENCY, tau)
+    drain = (sum(k21 for k21, _ in drain_list), sum(k12 for _, k12 in drain_list), gate_gain)
     return {
         "gain_db": model.gain_db(gm0, impedance, LO_FREQUENCY, tau, pin_divider),
         "nf_db": model.noise_figure_db(gm0, impedance, LO_FREQUENCY, tau, gamma, divider),
-        "iip3_dbm": model.iip3_dbm(section_list, divider),
-        "gm0": gm0, "gamma": gamma,
+        "iip3_dbm": model.iip3_dbm(section_list, divider, drain),
+        "iip3_eq14_dbm": model.iip3_dbm(section_list, divider),
+        "gm0": gm0, "gamma": gamma, "drain": drain,
     }
 
 
@@ -231,12 +272,14 @@ def measure(env, root):
     # Fit the sections, then read the small-signal runs
     temperature = env["temp"] + 273.15
     by_mode = sections(directory)
+    drain_by_mode = drain_sections(directory, env["vdd"])
     results = {}
     for mode, number in MODES:
         tau, divider, pin_divider, impedance, noise = small_signal(directory, mode, number, env["vdd"], temperature)
         results[mode] = {"tau": tau, "divider": divider, "pin_divider": pin_divider, "load": impedance,
                          "sections": by_mode[mode]}
-        results[mode].update(figures((tau, divider, pin_divider, impedance, noise, by_mode[mode]), temperature))
+        parameters = (tau, divider, pin_divider, impedance, noise, by_mode[mode], drain_by_mode[mode])
+        results[mode].update(figures(parameters, temperature))
     return results
 
 
@@ -246,12 +289,17 @@ def report(results):
         for name, (g1, g2, g3, r_switch) in zip(("base", "segment"), result["sections"]):
             print(f"{mode} {name}: g1 {g1 * 1e3:.4f} mS, g2 {g2 * 1e3:.4f} mA/V2, g3 {g3 * 1e3:.4f} mA/V3, "
                   f"R_sw,on {r_switch:.1f} ohm, g1 R_sw,on {g1 * r_switch:.4f}")
+        k21, k12, gate_gain = result["drain"]
+        print(f"{mode} drains: k21 {k21 * 1e3:.4f} mA/V3, k12 {k12 * 1e3:.4f} mA/V3, "
+              f"gates to outputs {gate_gain:.3f}")
         print(f"{mode}: tau_sw {result['tau'] * 1e12:.1f} ps, gates over EMF {result['divider']:.4f}, "
               f"gates over pins {result['pin_divider']:.4f}, "
               f"load {result['load']:.0f} ohm, gm0 {result['gm0'] * 1e3:.4f} mS, gamma {result['gamma']:.3f}")
     for mode, result in results.items():
         base = result["sections"][0]
         print(f"iip3_{mode}_dbm = {result['iip3_dbm']:.3f}")
+        print(f"iip3_eq14_{mode}_dbm = {result['iip3_eq14_dbm']:.3f}")
+        print(f"drain_loss_{mode}_db = {result['iip3_eq14_dbm'] - result['iip3_dbm']:.3f}")
         print(f"model_gain_{mode}_db = {result['gain_db']:.3f}")
         print(f"model_nf_{mode}_db = {result['nf_db']:.3f}")
         print(f"r_switch_{mode}_ohm = {base[3]:.2f}")

@@ -5,8 +5,8 @@ import math
 import numpy as np
 import pytest
 
-from jujam.model import (ModelError, alpha, conversion_gain, cubic_coefficient, gain_db,
-                         iip3_dbm, noise_figure_db, pin_iip3_dbm, sinc_factor, taylor)
+from jujam.model import (ModelError, alpha, conversion_gain, cubic_coefficient, drain_coefficients, drain_cubic,
+                         gain_db, iip3_dbm, noise_figure_db, pin_iip3_dbm, sinc_factor, taylor)
 
 F_LO = 900e6
 BIAS = 0.7
@@ -137,6 +137,73 @@ def test_iip3_rejects():
         iip3_dbm([CUBIC_SECTION], -0.5)
     with pytest.raises(ModelError):
         iip3_dbm([CUBIC_SECTION], np.nan)
+
+
+# Drain terms
+
+def swung_grid(points=(25, 17)):
+    """Vgs and Vds offsets over the drain fit's windows, as one sweep."""
+    x, y = np.meshgrid(np.linspace(-0.06, 0.06, points[0]), np.linspace(-0.16, 0.16, points[1]), indexing="ij")
+    return x.ravel(), y.ravel()
+
+
+def test_drain_coefficients_on_a_known_surface():
+    print("fitting k21 = 0.4 mA/V3 and k12 = -0.2 mA/V3 beside every other term up to fourth order")
+    x, y = swung_grid()
+    current = (1e-4 + 2e-3 * x + 5e-3 * x ** 2 - 4e-3 * x ** 3 + 3e-3 * x ** 4 + 2e-5 * y - 1e-5 * y ** 2
+               + 1e-4 * x * y + 4e-4 * x ** 2 * y - 2e-4 * x * y ** 2 + 7e-4 * x ** 3 * y + 5e-5 * y ** 3)
+    k21, k12 = drain_coefficients(0.5 + x, 0.6 + y, current, (0.5, 0.6))
+    assert k21 == pytest.approx(4e-4, rel=1e-6)
+    assert k12 == pytest.approx(-2e-4, rel=1e-6)
+
+    # Swap the two terms
+    k21, k12 = drain_coefficients(0.5 + x, 0.6 + y, 4e-4 * x * y ** 2 - 2e-4 * x ** 2 * y, (0.5, 0.6))
+    assert k21 == pytest.approx(-2e-4, rel=1e-6)
+    assert k12 == pytest.approx(4e-4, rel=1e-6)
+
+
+def test_drain_coefficients_reject():
+    print("rejecting a sparse sweep, one that holds Vds still, a NaN and unequal arrays")
+    x, y = swung_grid((5, 5))
+    with pytest.raises(ModelError):
+        drain_coefficients(x, y, x * y, (0.0, 0.0))
+    x, y = swung_grid()
+    with pytest.raises(ModelError):
+        drain_coefficients(x, 0 * y, x, (0.0, 0.0))
+    current = x * y
+    current[7] = np.nan
+    with pytest.raises(ModelError):
+        drain_coefficients(x, y, current, (0.0, 0.0))
+    with pytest.raises(ModelError):
+        drain_coefficients(x, y[:-1], x[:-1], (0.0, 0.0))
+    with pytest.raises(ModelError):
+        drain_coefficients(x, y, x, (np.nan, 0.0))
+
+
+def test_drain_cubic_known_values():
+    print("checking each drain term alone: k12 G^2/6 and -(pi/12) k21 G")
+    assert drain_cubic(0.0, 6e-4, 2.0) == pytest.approx(4e-4, rel=1e-12)
+    assert drain_cubic(12e-4 / math.pi, 0.0, 1.0) == pytest.approx(-1e-4, rel=1e-12)
+    assert drain_cubic(12e-4 / math.pi, 0.0, 2.0) == pytest.approx(-2e-4, rel=1e-12)
+    assert drain_cubic(1e-3, 1e-3, 0.0) == 0.0
+
+
+def test_iip3_with_drain_terms():
+    print("adding drain terms to the hand-worked cubic: none, one that doubles a3, one that cancels half")
+    plain = iip3_dbm([CUBIC_SECTION], 1.0)
+    assert iip3_dbm([CUBIC_SECTION], 1.0, (0.0, 0.0, 3.0)) == pytest.approx(plain, abs=1e-12)
+
+    # Double a3 = -0.25e-3 through k12 G^2/6 at G = 3
+    doubling = (0.0, -0.25e-3 * 6 / 9, 3.0)
+    assert iip3_dbm([CUBIC_SECTION], 1.0, doubling) == pytest.approx(plain - 3.01, abs=0.01)
+
+    # Halve it through the k21 term
+    halving = (-0.125e-3 * 12 / math.pi / 3.0, 0.0, 3.0)
+    assert iip3_dbm([CUBIC_SECTION], 1.0, halving) == pytest.approx(plain + 3.01, abs=0.01)
+    with pytest.raises(ModelError):
+        iip3_dbm([CUBIC_SECTION], 1.0, (0.0, np.nan, 3.0))
+    with pytest.raises(ModelError):
+        iip3_dbm([CUBIC_SECTION], 1.0, (0.0, 3.0))
 
 
 # Noise figure

@@ -8,8 +8,8 @@ import numpy as np
 import pytest
 
 from jujam import model
-from jujam.model_bench import (LO_FREQUENCY, SWEEP_VECTORS, BenchError, conversion_deck, environment,
-                               figures, main, sections)
+from jujam.model_bench import (DRAIN_GATES, DRAIN_OUTPUTS, DRAIN_VECTORS, LO_FREQUENCY, SWEEP_VECTORS, BenchError,
+                               conversion_deck, drain_sections, environment, figures, main, sections)
 from jujam.waveform import WaveformError
 
 ROOT = Path(__file__).parent.parent
@@ -155,6 +155,81 @@ def test_sections_reject_sourced_current(tmp_path):
         sections(tmp_path)
 
 
+# Drain sweeps
+
+# Drain terms (k21, k12) of each section, about Vgs0 and Vds0 against its own source
+BASE_DRAIN = (3e-4, -1.5e-4)
+SEGMENT_DRAIN = (7e-4, -2e-4)
+BASE_SOURCE = 0.02
+SEGMENT_SOURCE = 0.015
+
+
+def swung_current(terms, x, y):
+    """A device current with known drain terms, and others that the fit must leave out."""
+    k21, k12 = terms
+    return 1e-4 + 2e-3 * x + 4e-3 * x ** 2 - 5e-3 * x ** 3 + 2e-5 * y + 1e-4 * x * y + k21 * x ** 2 * y \
+        + k12 * x * y ** 2 - 1e-5 * y ** 2
+
+
+def drain_sweep(segment_on, shift=0.0):
+    """Columns of one mode's drain sweep, gate outer and OUTN inner as ngspice nests them."""
+    gates = np.arange(DRAIN_GATES[0], DRAIN_GATES[1] + 1e-9, DRAIN_GATES[2])
+    outputs = 0.5 * VDD + np.arange(DRAIN_OUTPUTS[0], DRAIN_OUTPUTS[1] + 1e-9, DRAIN_OUTPUTS[2])
+    x, outn = (values.ravel() for values in np.meshgrid(gates, outputs, indexing="ij"))
+    current = swung_current(BASE_DRAIN, x, outn - 0.5 * VDD)
+    if segment_on:
+        current = current + swung_current(SEGMENT_DRAIN, x, outn - 0.5 * VDD)
+    return {"v-sweep": x, "v(gp)": BIAS + x + shift, "v(vb)": BIAS + 0 * x, "v(outn)": outn,
+            "v(xcore.sa)": BASE_SOURCE + 0 * x,
+            "v(xcore.sas)": (SEGMENT_SOURCE if segment_on else VDD) + 0 * x, "i(vout_n)": -current}
+
+
+def write_drains(directory, low_power=None, low_noise=None):
+    names = ("v-sweep",) + DRAIN_VECTORS
+    for mode, columns in (("lp", low_power or drain_sweep(False)), ("ln", low_noise or drain_sweep(True))):
+        lines = ["".join(f" {name:<15}" for name in names)]
+        for row in zip(*(columns[name] for name in names)):
+            lines.append("".join(f"{value: .10e} " for value in row))
+        (directory / f"model_drain_{mode}.txt").write_text("\n".join(lines) + "\n")
+
+
+def test_drain_sections_recover_known_terms(tmp_path):
+    print("fitting drain terms of 0.3 and -0.15 mA/V3 in the base and 0.7 and -0.2 in the segment")
+    write_drains(tmp_path)
+    found = drain_sections(tmp_path, VDD)
+    assert len(found["lp"]) == 1 and len(found["ln"]) == 2
+    for (k21, k12), expected in ((found["lp"][0], BASE_DRAIN), (found["ln"][0], BASE_DRAIN),
+                                 (found["ln"][1], SEGMENT_DRAIN)):
+        assert k21 == pytest.approx(expected[0], rel=1e-4)
+        assert k12 == pytest.approx(expected[1], rel=1e-4)
+
+
+def test_drain_sections_reject_a_sweep_off_the_bias(tmp_path):
+    print("rejecting drain sweeps whose gates sit 2 mV above v(vb)")
+    write_drains(tmp_path, drain_sweep(False, 2e-3), drain_sweep(True, 2e-3))
+    with pytest.raises(BenchError, match="no point at the bias"):
+        drain_sections(tmp_path, VDD)
+
+
+@pytest.mark.parametrize("fault", ["missing", "garbled", "unequal outputs"])
+def test_drain_sections_reject(tmp_path, fault):
+    print(f"rejecting a low-noise drain sweep that is {fault}")
+    write_drains(tmp_path)
+    path = tmp_path / "model_drain_ln.txt"
+    if fault == "missing":
+        path.unlink()
+    elif fault == "garbled":
+        lines = path.read_text().splitlines()
+        lines[30] = lines[30].replace("e-0", "x-0", 1)
+        path.write_text("\n".join(lines) + "\n")
+    else:
+        shifted = drain_sweep(True)
+        shifted["v(outn)"] = shifted["v(outn)"] + 1e-3
+        write_drains(tmp_path, low_noise=shifted)
+    with pytest.raises((BenchError, WaveformError)):
+        drain_sections(tmp_path, VDD)
+
+
 # Figures
 
 def test_figures_against_the_model():
@@ -162,7 +237,7 @@ def test_figures_against_the_model():
     section = (10e-3, 20e-3, -30e-3, 60.0)
 
     # Take 2kT at 300 K as 8.283894e-21 J and g1 Z^2 as 4e4, so that gamma = 1.5 gives S = 4.9703364e-16
-    parameters = (40e-12, 0.35, 0.7, 2e3, 4.9703364e-16, [section])
+    parameters = (40e-12, 0.35, 0.7, 2e3, 4.9703364e-16, [section], [(0.0, 0.0)])
     result = figures(parameters, 300.0)
     assert result["gm0"] == pytest.approx(10e-3, rel=1e-12)
     assert result["gamma"] == pytest.approx(1.5, rel=1e-6)
@@ -172,6 +247,7 @@ def test_figures_against_the_model():
     assert result["gain_db"] != pytest.approx(model.gain_db(10e-3, 2e3, LO_FREQUENCY, 40e-12, 0.35), abs=1.0)
     assert result["iip3_dbm"] == pytest.approx(model.iip3_dbm([section], 0.35), abs=1e-9)
     assert result["iip3_dbm"] != pytest.approx(model.iip3_dbm([section], 0.7), abs=1.0)
+    assert result["iip3_eq14_dbm"] == pytest.approx(result["iip3_dbm"], abs=1e-9)
     assert result["nf_db"] == pytest.approx(
         model.noise_figure_db(10e-3, 2e3, LO_FREQUENCY, 40e-12, 1.5, 0.35), abs=1e-9)
 
@@ -180,11 +256,19 @@ def test_figures_sum_the_sections():
     print("checking that two sections add their g1 to gm0")
     base = (10e-3, 20e-3, -30e-3, 60.0)
     segment = (20e-3, 30e-3, -70e-3, 30.0)
-    result = figures((40e-12, 0.35, 0.7, 2e3, 4.9703364e-16, [base, segment]), 300.0)
+    drains = [(2e-4, -1e-4), (5e-4, -3e-4)]
+    result = figures((40e-12, 0.35, 0.7, 2e3, 4.9703364e-16, [base, segment], drains), 300.0)
     assert result["gm0"] == pytest.approx(30e-3, rel=1e-12)
     assert result["gamma"] == pytest.approx(0.5, rel=1e-6)
     assert result["gain_db"] == pytest.approx(model.gain_db(30e-3, 2e3, LO_FREQUENCY, 40e-12, 0.7), abs=1e-9)
-    assert result["iip3_dbm"] == pytest.approx(model.iip3_dbm([base, segment], 0.35), abs=1e-9)
+    assert result["iip3_eq14_dbm"] == pytest.approx(model.iip3_dbm([base, segment], 0.35), abs=1e-9)
+
+    # Sum the drain terms, at the gain from the gates
+    gate_gain = model.conversion_gain(30e-3, 2e3, LO_FREQUENCY, 40e-12)
+    assert result["drain"] == pytest.approx((7e-4, -4e-4, gate_gain), rel=1e-12)
+    assert result["iip3_dbm"] == pytest.approx(
+        model.iip3_dbm([base, segment], 0.35, (7e-4, -4e-4, gate_gain)), abs=1e-9)
+    assert result["iip3_dbm"] < result["iip3_eq14_dbm"] - 1.0
 
 
 # Conversion deck
