@@ -22,7 +22,7 @@ Pins
      - Complementary full-swing CMOS LO, 50 % duty, edges near 60 ps
    * - MODE
      - in
-     - 0 for low power, 1 for low noise. Static while you receive.
+     - 0 for low power, 1 for low noise. Static while you receive; after a change, allow 0.2 us for the outputs' common mode to settle.
    * - IREF
      - in
      - 10 uA into the pin, from a reference that follows the supply

@@ -105,3 +105,8 @@ A model fault that the model can't see
 --------------------------------------
 
 The planned model fault typed the V_B replica's finger twice as wide, which halves every unit's current. In a scratch copy it moved the model's IIP3 by less than 0.3 dB (0.80 dBm at ss_cold and 2.22 dBm at ff_hot, ``signoff sim signoff/jujam.toml model``), because eq. 14's intercept hardly changes with the units' overdrive in moderate inversion, so no model row could catch it. The gain rows would catch it: the model's gain fell to 7.3 dB at ff_hot. The planted fault instead types the replica's finger 10 um wide in place of 1.0 um, which puts the units in weak inversion, and the model's IIP3 falls to -8.6 dBm at ss_cold, below its limit of -6 dBm.
+
+Common mode kicked at a MODE step
+---------------------------------
+
+With the LO running, each MODE step took the output common mode out of 0.5 to 0.8 V for 18 to 63 ns (LO frequency and mode change records). The segment's PMOS sources hang from a rail that floats near 0.69 V in low-power mode. When MODE rises, the rail switch lifts it to VDD, and the step reaches PG through the gate capacitance of the four 102/1.5 um segment sources: PG rises 74 mV for about 3 ns, every PMOS source gives less current while the core's segment already draws its own, and the common mode falls 0.29 V before the CMFB loop brings it back (scratch copy of the mode_change deck at tt with current probes). Holding the rail at VDD and switching the segment sources at their gates would remove it. That is not done, because MODE is static during reception and the common mode settles within 0.19 us; the datasheet asks for 0.2 us after a MODE change.

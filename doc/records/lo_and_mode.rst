@@ -233,7 +233,66 @@ After both steps the gain returns to within 0.03 dB of the static reading, and t
 
 During each step the common mode leaves 0.5 to 0.8 V. It dips by 0.28 to 0.32 V when MODE rises, and rises by 0.24 to 0.31 V when MODE falls, to 1.03 V at ff_hot. Read from the run's common-mode files with the post script's LO-period means, it stays outside the range for 24, 42, 63 and 26 ns after the step into LN, and for 38, 18, 36 and 63 ns after the step into LP, at tt, ss_cold, ss_hot and ff_hot. The stretch rows vcm_during_mode_low and vcm_during_mode_high, which ask it to stay inside, are missed at every corner.
 
-Scratch copies of the tt deck of this run, with the first step moved to 0.5 us, run to 250 ns after it and inner nodes saved, narrow down the cause. With a 20 ns MODE edge instead of 100 ps, the dip goes deeper, to 0.233 V against 0.373 V, so the edge rate does not set it. The segment's rail switch charges its rail within 2 ns of the step. In the 250 ns after the step, PG, the CMFB output, moves by less than 10 mV, and the transconductors' gate common mode by less than 8 mV. The cause of the excursion is not established here.
+Scratch copies of the tt deck of this run, with the first step moved to 0.5 us, run to 250 ns after it and inner nodes saved, narrow down the cause. With a 20 ns MODE edge instead of 100 ps, the dip goes deeper, to 0.233 V against 0.373 V, so the edge rate does not set it. The segment's rail switch charges its rail within 2 ns of the step, and the transconductors' gate common mode moves by less than 8 mV.
+
+A later scratch copy of the same tt deck, with 0 V sources in the core's output leads, the load's segment rail and the base sources' supply lead, a 20 ps step and the LO-period means of each, shows the cause of the dip into LN:
+
+.. list-table::
+   :header-rows: 1
+
+   * - After the step (ns)
+     - Common mode (V)
+     - PG (V)
+     - Segment rail (V)
+     - Core (uA)
+     - Base sources (uA)
+     - Segment sources (uA)
+   * - before
+     - 0.667
+     - 0.522
+     - 0.693
+     - 216
+     - 214
+     - 0
+   * - 1
+     - 0.589
+     - 0.580
+     - 1.207
+     - 583
+     - 156
+     - 329
+   * - 2
+     - 0.450
+     - 0.596
+     - 1.335
+     - 594
+     - 157
+     - 293
+   * - 5
+     - 0.379
+     - 0.540
+     - 1.334
+     - 597
+     - 203
+     - 373
+   * - 30
+     - 0.517
+     - 0.521
+     - 1.333
+     - 607
+     - 217
+     - 396
+   * - 180
+     - 0.667
+     - 0.515
+     - 1.332
+     - 625
+     - 221
+     - 404
+
+In low-power mode the segment's rail floats near 0.69 V. When MODE rises, the core's segment draws its current within 1 ns, while the rail switch lifts the rail by 0.64 V. The rail's step reaches PG, the CMFB output, through the gate capacitance of the four segment sources (102/1.5 um each), and lifts it by 74 mV for about 3 ns. All the PMOS sources then carry less current, the base sources 58 uA less a side, and the outputs lose about 100 to 140 uA for those nanoseconds. The common mode falls by 0.29 V, and the CMFB loop, which crosses near 6 MHz, brings it back into range in 30 ns and to its final value in about 150 ns. The step back into LP runs the other way: the rail falls and pulls PG down, and the sources push the common mode up.
+
+Holding the rail at VDD in low-power mode, and switching the segment sources off at their gates, would remove the kick. It is not done: MODE is static during reception, the common mode settles within 0.19 us at every corner, and the datasheet tells you to allow 0.2 us after a MODE change.
 
 Rows
 ----
