@@ -5,7 +5,7 @@ SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCH ?= conversion
 CORNER ?= tt
 
-.PHONY: all sim unit layout picture test two-tone crossings resistance lo-sweep abnormal
+.PHONY: all sim unit layout picture test two-tone two-tone-extracted crossings resistance lo-sweep abnormal
 
 # run the conversion bench at tt
 all: layout
@@ -26,6 +26,10 @@ picture: layout
 # run the two-tone at the locked corners, outside CI
 two-tone:
 	signoff sim records/crossings.toml two_tone --corner tt,ss_cold,ss_hot,ff_hot -j 4
+
+# run the two-tone on the core extracted as in CI, at the locked corners, outside CI
+two-tone-extracted: layout
+	signoff sim records/extracted.toml two_tone --corner tt,ss_cold,ss_hot,ff_hot -j 4 --out build/records/two_tone_extracted
 
 # run the benches at the crossings, outside CI
 CROSSINGS := ff_cold_high,ff_cold_low,ff_low_hot,ss_high_supply,ss_high_passives,tt_low_supply,tt_high_supply

@@ -247,7 +247,7 @@ Curves
 Model
 -----
 
-The model follows Sections IV-A, IV-B and IV-D of Klumperink et al., "A CMOS Switched Transconductor Mixer", with its parameters from block runs on the extracted core at each corner (Model records). Its gain agrees with the transistors within 0.37 dB at every locked corner in both modes. Its IIP3, from eq. 14 alone, reads 2.5 to 5.5 dB above the two-tone on transistors, so when you budget linearity, use the two-tone figures: -4.92 dBm at worst on the schematic (LP, ss_cold) and -4.78 dBm on the extracted core at that corner.
+The model follows Sections IV-A, IV-B and IV-D of Klumperink et al., "A CMOS Switched Transconductor Mixer", with its parameters from block runs on the extracted core at each corner (Model records). Its gain agrees with the transistors within 0.37 dB at every locked corner in both modes. Its IIP3 follows eq. 14 with two terms added for the IF swing on the units' drains, and still reads 0.7 to 2.9 dB above the two-tone on transistors, so when you budget linearity, use the two-tone figures: -4.92 dBm at worst on the schematic (LP, ss_cold) and -4.78 dBm on the extracted core at that corner.
 
 Records
 -------

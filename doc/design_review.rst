@@ -81,12 +81,12 @@ The plan of JUJAM was reviewed before design work by reviewers who had no part i
      - The two-tone IIP3 had no margin at ss_cold: -6.2 dBm in low-power mode against the specification's -6 dBm for the model.
      - blocks IIP3 on transistors
      - Units of 12 fingers of 1 um at 120 uA (more overdrive at nearly the same gm), 20 um base switches, and PMOS sources of 102/1.5 um. With 0.5 kohm of degeneration added to the PMOS sources for noise, the worst two-tone IIP3 is -4.92 dBm (LP, ss_cold, run a8, with the load raised to 3.3 kohm units for the contact resistance of R22).
-     - ``make two-tone``; the Two-tone records (three recorded attempts). The model's IIP3 reads 2.5 to 5.5 dB above the two-tone and stands in ``signoff/pending`` as ``model_iip3_gap`` (Model records).
+     - ``make two-tone``; the Two-tone records (three recorded attempts). The model's IIP3, with the drain terms added to eq. 14, reads 0.7 to 2.9 dB above the two-tone on the schematic and stands in ``signoff/pending`` as ``model_iip3_gap`` (Model records).
    * - R14
      - The gap between the two-tone and eq. 14 was not known, so sizing by eq. 14 alone could miss.
      - blocks R13's target
-     - Found in scratch runs: the LO rate and the edge rate don't set it; about 1.6 dB of it is the output swing acting through the units' drains, which eq. 14 leaves out, and R_sw,on has an optimum. Every lever that keeps the output swing trades about 1.1 to 1.3 dB of IIP3 for each dB of gain.
-     - Two-tone records, section What sets the IIP3
+     - Found in scratch runs: the LO rate and the edge rate don't set it; about 1.6 dB of it is the output swing acting through the units' drains, which eq. 14 leaves out, and R_sw,on has an optimum. Every lever that keeps the output swing trades about 1.1 to 1.3 dB of IIP3 for each dB of gain. The model now carries the output swing as two drain terms, which lower its IIP3 by 1.8 to 2.8 dB.
+     - Two-tone records, section What sets the IIP3; Model records, section Drain terms (CI run 4)
    * - R15
      - A model step that reads device currents fails on the extracted core, a model fault in the core never reaches a bench once the core is extracted, and a layout fault without a build leaves the clean GDS.
      - blocks the model bench and two faults

@@ -388,6 +388,8 @@ Failures
 
 lo_stopped_vcm is missed at ss_cold and ss_hot. When the LO stops, the common mode falls to 0.380 V at ss_cold and 0.440 V at ss_hot in low-noise mode, and to 0.469 V at ss_cold in low-power mode, against the specification's 0.5 V. It is a dip below 0.5 V of at most 40 ns at each stop, not a new steady state: the common mode then holds within 4 mV of its running value until the restart, and the gain after the restart is unchanged.
 
+A scratch copy of the ss_cold deck in low-noise mode, with 0 V sources in the core's output leads and a 20 ps step to 100 ns after the first stop, shows why. While the LO runs, the source nodes spend part of each period in their edges and sit at 0.66 V on average, and the core draws 556 uA. Held with pair A on, it draws 734 uA within 1 ns. The PMOS sources still give what PG set for the running mixer, so the outputs lose about 180 uA until the CMFB loop lowers PG from 0.296 to 0.233 V. The common mode falls to 0.387 V in 5 ns and climbs back at the loop's rate, to 0.504 V 40 ns after the stop. At the restart the core's current falls again by the same amount, which is the rise to 0.851 V. A faster CMFB loop or sharper source-node edges would shrink both; neither is tried, and the row stays missed.
+
 p1db is missed at tt and ss_cold: -15.94 dBm at tt in low-power mode, -16.99 and -16.75 dBm at ss_cold, against -15.6 dBm. The limit is what the specification's IIP3 implies for a cubic, and the mixer compresses earlier than a cubic, as the Large RF input section shows. The specification itself sets no compression point.
 
 No row holds the common mode after an LO restart, during the recovery from IREF absent or during the compression sweep, and there it leaves 0.5 to 0.8 V: up to 0.851 V after a restart at ss_cold in low-noise mode, down to 13 mV as IREF returns, and up to 1.229 V after the drop from 0 dBm. It is recorded in the tables above.

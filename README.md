@@ -118,6 +118,7 @@ You need these tools on the PATH:
 | `make sim BENCH=noise CORNER=ss_hot` | Runs one bench at one corner |
 | `make test` | Runs the measurement tests, draws the core, prints `signoff/pending`, and runs `signoff run` on every configuration in `signoff/` |
 | `make two-tone` | Runs the two-tone at the four locked corners on the schematic, outside CI (Two-tone records) |
+| `make two-tone-extracted` | Runs the two-tone at the four locked corners on the core extracted as in CI, outside CI (Two-tone records) |
 | `make crossings` | Runs the benches at the crossings on the schematic, outside CI (Crossing records) |
 | `make resistance` | Runs the core extracted with resistance against the capacitance-only core, outside CI (Design notes) |
 | `make lo-sweep` | Runs gain against LO frequency and a MODE change at the locked corners on the schematic, outside CI (LO frequency and mode change records) |
