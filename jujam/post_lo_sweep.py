@@ -22,8 +22,7 @@ def measure(path, rf_frequency):
     vectors = read_wrdata(path, VECTORS)
     time = vectors["time"]
 
-    # enough points in each RF period
-    # Check before the window, in points: check_sampling would report a 5 ps step as "longer than 5 ps".
+    # Check the points in each RF period first, so that a miss names the period.
     longest_step = 1.0 / (POINTS_PER_PERIOD * rf_frequency)
     steps = time[1:] - time[:-1]
     if len(steps) and steps.max() > longest_step:

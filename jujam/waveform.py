@@ -177,5 +177,5 @@ def check_sampling(path, time, window, longest_step, tolerance=0.01):
         raise WaveformError(f"{path}: window is {span * 1e9:.2f} ns, not {window * 1e9:.0f} ns")
     longest = max(time[1:] - time[:-1])
     if longest > longest_step:
-        raise WaveformError(f"{path}: time step of {longest * 1e12:.0f} ps is too coarse, "
-                            f"longer than {longest_step * 1e12:.0f} ps")
+        raise WaveformError(f"{path}: time step of {longest * 1e12:.4g} ps is too coarse, "
+                            f"longer than {longest_step * 1e12:.4g} ps")
