@@ -5,7 +5,7 @@ SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCH ?= conversion
 CORNER ?= tt
 
-.PHONY: all sim unit layout picture test two-tone two-tone-extracted crossings resistance lo-sweep abnormal
+.PHONY: all sim unit layout picture test two-tone two-tone-extracted crossings resistance resistance-conversion lo-sweep abnormal
 
 # run the conversion bench at tt
 all: layout
@@ -41,6 +41,10 @@ crossings:
 resistance: layout
 	signoff sim records/resistance.toml static_gain --corner ss_hot,ss_cold -j 2 --out build/records/resistance_rc
 	signoff sim records/resistance.toml static_gain -D parasitics=c --corner ss_hot,ss_cold -j 2 --out build/records/resistance_c
+
+# run the low-power conversion on the core extracted with resistance at ss_hot, outside CI; it takes about 95 minutes
+resistance-conversion: layout
+	signoff sim records/resistance.toml conversion --corner ss_hot --out build/records/resistance_conversion
 
 # run the gain against LO frequency and the MODE change at the locked corners, outside CI, and draw the gain
 # The plot runs even when a row is missed, and the sweep's status is kept.

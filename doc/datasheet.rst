@@ -192,7 +192,9 @@ The corners are tt (1.35 V, 27 C), ss_cold (1.25 V, 0 C, res high, cap low), ss_
      -
      - extracted
 
-Over 30 fixed-seed mismatch samples the CMFB phase margin is at least 65.8 degrees (LP) at ff, 1.45 V, 0 C, and the common mode stays within 0.645 to 0.672 V at tt (CI run 3). On the extracted core, the two-tone at ss_cold on the extracted core gives -4.78 dBm (LP) and -4.20 dBm (LN).
+Over 30 fixed-seed mismatch samples the CMFB phase margin is at least 65.8 degrees (LP) at ff, 1.45 V, 0 C, and the common mode stays within 0.645 to 0.672 V at tt (CI run 3). The two-tone on the extracted core (``make two-tone-extracted``, Two-tone records, section On the extracted core) gives, at tt, ss_cold, ss_hot and ff_hot, -3.20, -4.78, -3.22 and -0.79 dBm in LP, and -2.80, -4.20, -2.29 and -1.87 dBm in LN.
+
+The gain with the core's wiring resistance is short of the specification at one corner. CI extracts the core with capacitance only. Extracted with resistance too, the core reads gain_lp 7.83 dB at ss_hot in the conversion bench's low-power deck (``make resistance-conversion``), below the 8 dB of the specification, against 8.79 dB with capacitance only. This is open (design review R22): if your design has no gain to spare at the slow, hot, low-supply end, allow 1 dB less than the table's gain_lp at ss_hot.
 
 Power by block
 --------------
@@ -260,7 +262,7 @@ These runs are too long for CI and are kept with their commands, failures too:
    * - Record
      - What it holds
    * - Two-tone records
-     - IIP3 and IM3 slope at the locked corners, the three attempts that raised it, and ss_cold on the extracted core
+     - IIP3 and IM3 slope at the locked corners, the three attempts that raised it, and the four locked corners on the extracted core
    * - Crossing records
      - Every bench at the crossings of the corners, the CMFB loop over 30 mismatch samples
    * - CMFB loop records
@@ -272,4 +274,4 @@ These runs are too long for CI and are kept with their commands, failures too:
    * - Abnormal-condition records
      - The LO stopped in either state, IREF absent and restored, and the 1 dB compression point
    * - Design notes, section Contact resistance of the drawn core
-     - The core extracted with resistance (``make resistance``)
+     - The core extracted with resistance: the static gain (``make resistance``) and the low-power conversion at ss_hot (``make resistance-conversion``)

@@ -101,6 +101,34 @@ The core is simulated in CI from a capacitance-only extraction. The first layout
 
 The source buses were widened from 0.4 to 1.0 um and the outer VSS rails from 0.6 to 2.0 um, which removes what the wiring itself cost but not the contacts, and adds about 0.03 mW in low-power mode at tt for the buses' capacitance. The static gain with resistance then still reads 0.38 dB (LP) and 0.50 dB (LN) below the capacitance-only core at ss_hot (``make resistance``). To restore the margin of gain_lp at ss_hot (8.28 dB on the capacitance-only core), every load unit went from 5.25 to 5.7 um (3.0 to 3.3 kohm), which adds 0.5 dB of gain in both modes. The two-tone IIP3 at ss_cold in low-power mode fell from -4.54 to -4.92 dBm for it (schematic, two-tone run a8), because the drains swing more.
 
+The static gain did not tell the whole loss. The conversion bench's low-power deck on the core extracted with resistance (``make resistance-conversion``, 94 minutes of one core at ss_hot with 20 ps steps) reads 7.83 dB at ss_hot, below the specification's 8 dB, against 8.79 dB on the capacitance-only core (``signoff sim signoff/jujam_core.toml conversion --corner ss_hot``), and draws 1.009 mW against 1.075 mW. The 0.5 dB raise of the load covered the static loss only.
+
+Scratch copies of that resistive netlist, each with one group of nets' resistors set to 0.01 ohm and run on the same deck at ss_hot, split the 0.96 dB (one run each):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Resistors shorted
+     - gain_lp (dB)
+     - Power (mW)
+   * - none (the full extraction)
+     - 7.83
+     - 1.009
+   * - the outputs and the units' gates (gp, gn, outp, outn)
+     - 7.84
+     - not read
+   * - the LO path's gate nets
+     - 8.03
+     - not read
+   * - VDD and VSS
+     - 8.37
+     - 1.052
+   * - the capacitance-only extraction, for comparison
+     - 8.79
+     - 1.075
+
+So the supplies cost 0.54 dB, the LO path 0.2 dB, and the signal nets nothing. The resistive netlist's DC supply current is 263 uA against 281 uA on the capacitance-only core, and the model bench run on it reads R_sw,on 114 ohm against 84 ohm and tau_sw 114 ps against 95 ps: the switches lose drive through their supply returns. A hand solve of the extracted mesh puts 22 ohm between the NMOS switches' sources and the VSS pins and 41 ohm between the PMOS switches and VDD. By the tech file's rates (via1 4.5 ohm, via2 3.4 ohm a cut) about 12 ohm of the 22 is the single via1 and via2 where each supply column lands on a rail, and about 5 ohm is the switch's own source contacts. The kit's LVT NMOS model already holds a source and drain series resistance (rdsw), so Magic's licon resistance may count part of it twice; that is not checked. Fingers of 2 um would not help, because the licons are set by their pitch along the finger, three per um of width either way.
+
 A model fault that the model can't see
 --------------------------------------
 

@@ -16,10 +16,56 @@ The model (``jujam/model.py``) follows the switched-transconductor mixer paper b
      - Section IV-B, eq. 13, with alpha of eq. 12
      - gamma is read from ``.noise``: the transconductors' output noise at 10 MHz over 2 kT g_m0 R_L^2, so it holds their flicker noise at 10 MHz too. The model leaves out the IF load's current sources and the input network, so it reads below the noise bench's estimate.
    * - IIP3
-     - a3 = g3/4 - g2^2 R_sw,on/(1 + 2 g1 R_sw,on), Section IV-D, eq. 14, summed over the sections; the intercept at the gates is sqrt((4/3) g1/a3), referred to the source EMF through the gate-over-EMF divider at 910 MHz, and quoted as V_emf^2/(8 x 200 ohm)
-     - g1, g2, g3 are the Taylor coefficients of the OUTN pin current (the GP device of pair A) against V(GP) - V(SA), from a DC sweep of the core with pair A held on and the outputs held at VDD/2. R_sw,on is V(SA) over the pair current. The segment's coefficients are what low-noise mode adds, against V(SAS).
+     - a3 = g3/4 - g2^2 R_sw,on/(1 + 2 g1 R_sw,on), Section IV-D, eq. 14, summed over the sections, plus the drain terms (k12/6) G^2 - (pi/12) k21 G below; the intercept at the gates is sqrt((4/3) g1/a3), referred to the source EMF through the gate-over-EMF divider at 910 MHz, and quoted as V_emf^2/(8 x 200 ohm)
+     - g1, g2, g3 are the Taylor coefficients of the OUTN pin current (the GP device of pair A) against V(GP) - V(SA), from a DC sweep of the core with pair A held on and the outputs held at VDD/2. R_sw,on is V(SA) over the pair current. The segment's coefficients are what low-noise mode adds, against V(SAS). k21 and k12 come from a second sweep that also moves OUTN by up to 160 mV, and G is the model's gain from the gates to the outputs.
 
-Made by ``signoff sim signoff/jujam.toml model --corner tt,ss_cold,ss_hot,ff_hot -j 2`` on the final design, with the core extracted as in CI.
+The parameters are made by ``signoff sim signoff/jujam.toml model --corner tt,ss_cold,ss_hot,ff_hot -j 2`` on the final design, with the core extracted as in CI, before the drain terms were added. The IIP3 figures with the drain terms are from CI run 5.
+
+Drain terms
+-----------
+
+Eq. 14 holds the drains still, but the IF output swings them: at -34 dBm a tone the differential output carries about 0.1 V a tone. With x and y the offsets of a unit's Vgs and Vds, the unit's current holds k21 x^2 y and k12 x y^2. Across a pair, with the gates at +v/2 and -v/2 and the drains at -v_o/2 and +v_o/2, the differential current gains k12 v v_o^2/4, which reverses with the pair as g1 v does, and -k21 v^2 v_o/4, which does not. With v_o = G v at the IF and the LO's fundamental of 2/pi, both fall on the IM3 products, and they add (k12/6) G^2 - (pi/12) k21 G to a3 (``jujam/model.py``, ``drain_cubic``). The bench fits k21 and k12 by least squares over every term up to fourth order, within 60 mV of Vgs and 150 mV of Vds of the bias.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - k21 LP (mA/V3)
+     - k12 LP (mA/V3)
+     - G LP
+     - k21 LN (mA/V3)
+     - k12 LN (mA/V3)
+     - G LN
+   * - tt
+     - 0.287
+     - -0.105
+     - 3.80
+     - 0.860
+     - -0.313
+     - 4.02
+   * - ss_cold
+     - 0.345
+     - -0.138
+     - 4.12
+     - 1.032
+     - -0.413
+     - 4.45
+   * - ss_hot
+     - 0.344
+     - -0.165
+     - 2.93
+     - 1.013
+     - -0.479
+     - 3.13
+   * - ff_hot
+     - 0.246
+     - -0.085
+     - 3.34
+     - 0.738
+     - -0.254
+     - 3.50
+
+Both terms have the sign of a3 at every corner, so the drains lower the model's IIP3 by 1.8 to 2.8 dB.
 
 Parameters
 ----------
@@ -85,48 +131,89 @@ g1 R_sw,on stays below 0.15 at every corner, as design review R9 asks.
 IIP3 against the two-tone
 -------------------------
 
-The two-tone figures are run a8 of the Two-tone records, on the schematic, at -34 dBm a tone. The model's figures are from the extracted core.
+The model's figures are from CI run 5, on the extracted core, with eq. 14 alone beside them. The two-tone figures are run a8 of the Two-tone records on the schematic, and the extracted core's runs of the same records, at -34 dBm a tone. The gap is the model less the extracted core's two-tone.
+
+Low-power mode:
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Model LP (dBm)
-     - Two-tone LP (dBm)
-     - Gap LP (dB)
-     - Model LN (dBm)
-     - Two-tone LN (dBm)
-     - Gap LN (dB)
+     - Eq. 14 alone (dBm)
+     - Model (dBm)
+     - Two-tone, schematic (dBm)
+     - Two-tone, extracted (dBm)
+     - Gap (dB)
    * - tt
      - 1.04
+     - -1.14
      - -2.95
-     - 3.99
-     - 1.16
-     - -2.94
-     - 4.10
+     - -3.20
+     - 2.06
    * - ss_cold
      - 0.59
+     - -1.98
      - -4.92
-     - 5.51
-     - 0.73
-     - -3.46
-     - 4.19
+     - -4.78
+     - 2.80
    * - ss_hot
      - 1.22
+     - -1.09
      - -3.73
-     - 4.95
-     - 1.33
-     - -3.15
-     - 4.48
+     - -3.22
+     - 2.13
    * - ff_hot
-     - 1.37
+     - 1.36
+     - -0.40
      - -2.13
-     - 3.50
-     - 1.49
-     - -1.02
-     - 2.51
+     - -0.79
+     - 0.39
 
-At ss_cold the extracted core's two-tone gives -4.78 dBm in LP and -4.20 dBm in LN (Two-tone records, section On the extracted core), so the gaps there are 5.37 and 4.93 dB against the extracted core. Eq. 14 reads 2.5 to 5.5 dB above the transistors. The model does not explain the gap, and it stands in ``signoff/pending`` as ``model_iip3_gap``. Two parts of it are known from the scratch runs of the Two-tone records (section What sets the IIP3): the LO rate and the edge rate don't set it, and about 1.6 dB at ss_cold came from the IF swing on the units' drains, which eq. 14 leaves out because it holds the drains at a fixed voltage. The model's iip3_lp and iip3_ln rows are met, and so are the two-tone figures against the specification's -6 dBm at every locked corner (worst -4.92 dBm, LP at ss_cold), so you should read the transistors' figure where the margin matters.
+Low-noise mode:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Eq. 14 alone (dBm)
+     - Model (dBm)
+     - Two-tone, schematic (dBm)
+     - Two-tone, extracted (dBm)
+     - Gap (dB)
+   * - tt
+     - 1.16
+     - -1.16
+     - -2.94
+     - -2.80
+     - 1.64
+   * - ss_cold
+     - 0.72
+     - -2.07
+     - -3.46
+     - -4.20
+     - 2.13
+   * - ss_hot
+     - 1.33
+     - -1.11
+     - -3.15
+     - -2.29
+     - 1.18
+   * - ff_hot
+     - 1.49
+     - -0.36
+     - -1.02
+     - -1.87
+     - 1.51
+
+Against the extracted core the gap is 0.39 to 2.80 dB, and more than 1 dB at seven of the eight corners and modes (all but ff_hot in LP), so it stands in ``signoff/pending`` as ``model_iip3_gap``. Three attempts to explain it are recorded:
+
+1. Eq. 14 alone (CI run 3) read 2.5 to 5.5 dB above the two-tone on the schematic.
+2. Weighting g1 and a3 through the source nodes' edges, as the conversion gain is weighted: a scratch version of the model bench held each source switch's input at each step of its edge (a source on ``xcore.na``), fitted the pair's differential g1 and a3 there, and weighted both by the LO's fundamental along the source nodes of the 20 ns transient. It read 0.44 dB (ff_hot, 51 ps edges) to 2.73 dB (ss_cold, 109 ps edges) below eq. 14. It was not kept, because the transistors do not follow it: with ideal source switches, 20 and 100 ps edges gave two-tone figures 0.04 dB apart (Two-tone records, section What sets the IIP3), and a scratch copy of run a8's ss_cold deck with a 100 MHz LO and tones at 105 and 106 MHz read -6.54 dBm in LP, 1.6 dB lower than at 900 MHz with the IF tones 0.2 dB larger, where edges nine times rarer would lift the weighted figure by about 2.4 dB. The quasi-static weighting lets the source node follow the g2^2 R_sw term through each edge, which its capacitance does not allow.
+3. The drain terms above (kept): they bring the model 1.8 to 2.8 dB down, and the gap against the schematic's two-tone from 2.5 to 5.5 dB to 0.7 to 2.9 dB, and against the extracted core's to 0.4 to 2.8 dB.
+
+Part of what is left is in the two-tone itself. Its IM3 slopes of 3.14 to 3.72 show higher orders adding at -34 dBm. Taking each slope as a fifth-order term in phase with the third, the schematic's cubic intercept lies 0.15 dB (ff_hot, LP) to 1.06 dB (ss_cold, LN) above its reading, which leaves 0.3 to 2.5 dB between the model and the cubic part. The rest is not explained.
+
+The model's iip3_lp and iip3_ln rows are met at every corner, and so are the two-tone figures against the specification's -6 dBm (worst -4.92 dBm, LP at ss_cold, schematic). The stretch rows of 0 dBm are missed with the drain terms. The model still reads above the transistors, so you should read the two-tone figures where the margin matters.
 
 Gain against the transistors
 ----------------------------

@@ -148,4 +148,46 @@ Run a8 is the design. Its slopes lie between 3.14 and 3.72, and at ss_cold, the 
 On the extracted core
 ---------------------
 
-The same bench on the core extracted as in CI (``signoff sim records/extracted.toml two_tone --corner ss_cold --out build/records/two_tone_extracted_ss_cold``) took 67 minutes of one core at ss_cold, about five times the schematic. It gave -4.78 dBm in LP and -4.20 dBm in LN at -34 dBm a tone, with slopes of 3.09 and 3.19, against -4.92 and -3.46 dBm on the schematic (run a8). The other three locked corners have not been run on the extracted core, for their CPU time, and they stand in ``signoff/pending``.
+The same bench ran on the core extracted as in CI, with capacitance only, and the other blocks as schematics:
+
+.. code-block:: sh
+
+   make two-tone-extracted
+
+which runs ``signoff sim records/extracted.toml two_tone --corner tt,ss_cold,ss_hot,ff_hot -j 4 --out build/records/two_tone_extracted``. The figures below came from that configuration one or two corners at a time, for memory: each run holds about 8 GB and takes 60 to 70 minutes of one core, about five times the schematic. ss_cold ran with ``--out build/records/two_tone_extracted_ss_cold``, tt and ss_hot with ``--corner tt,ss_hot -j 2 --out build/records/two_tone_extracted_rest``, and ff_hot with ``--out build/records/two_tone_extracted_ff_hot`` (a first ff_hot run was ended by the machine running out of memory beside CI, and gave no figure). The design is run a8's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - IIP3 LP (dBm)
+     - Slope LP
+     - IIP3 LN (dBm)
+     - Slope LN
+     - Schematic, run a8, LP / LN (dBm)
+   * - tt
+     - -3.20
+     - 3.18
+     - -2.80
+     - 3.03
+     - -2.95 / -2.94
+   * - ss_cold
+     - -4.78
+     - 3.09
+     - -4.20
+     - 3.19
+     - -4.92 / -3.46
+   * - ss_hot
+     - -3.22
+     - 3.12
+     - -2.29
+     - 3.30
+     - -3.73 / -3.15
+   * - ff_hot
+     - -0.79
+     - 3.46
+     - -1.87
+     - 2.72
+     - -2.13 / -1.02
+
+Every figure meets the project's target of -5 dBm and the specification's -6 dBm, and the worst is LP at ss_cold, as on the schematic. The extracted core reads from 0.85 dB below the schematic (ff_hot, LN) to 1.34 dB above it (ff_hot, LP). At ff_hot in LN the slope of 2.72 and the higher reading at -28 dBm (-1.05 dBm) show higher orders working against the third, so that reading is the least certain of the table. The model's figures at the same corners are in the Model records, section IIP3 against the two-tone.

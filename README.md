@@ -121,6 +121,7 @@ You need these tools on the PATH:
 | `make two-tone-extracted` | Runs the two-tone at the four locked corners on the core extracted as in CI, outside CI (Two-tone records) |
 | `make crossings` | Runs the benches at the crossings on the schematic, outside CI (Crossing records) |
 | `make resistance` | Runs the core extracted with resistance against the capacitance-only core, outside CI (Design notes) |
+| `make resistance-conversion` | Runs the low-power conversion on the core extracted with resistance at ss_hot, outside CI, in about 95 minutes (Design notes) |
 | `make lo-sweep` | Runs gain against LO frequency and a MODE change at the locked corners on the schematic, outside CI (LO frequency and mode change records) |
 | `make abnormal` | Runs the LO stopped, IREF absent and the compression sweep at the locked corners on the schematic, outside CI (Abnormal-condition records) |
 
