@@ -127,7 +127,31 @@ Scratch copies of that resistive netlist, each with one group of nets' resistors
      - 8.79
      - 1.075
 
-So the supplies cost 0.54 dB, the LO path 0.2 dB, and the signal nets nothing. The resistive netlist's DC supply current is 263 uA against 281 uA on the capacitance-only core, and the model bench run on it reads R_sw,on 114 ohm against 84 ohm and tau_sw 114 ps against 95 ps: the switches lose drive through their supply returns. A hand solve of the extracted mesh puts 22 ohm between the NMOS switches' sources and the VSS pins and 41 ohm between the PMOS switches and VDD. By the tech file's rates (via1 4.5 ohm, via2 3.4 ohm a cut) about 12 ohm of the 22 is the single via1 and via2 where each supply column lands on a rail, and about 5 ohm is the switch's own source contacts. The kit's LVT NMOS model already holds a source and drain series resistance (rdsw), so Magic's licon resistance may count part of it twice; that is not checked. Fingers of 2 um would not help, because the licons are set by their pitch along the finger, three per um of width either way.
+So the supplies cost 0.54 dB, the LO path 0.2 dB, and the signal nets nothing. The resistive netlist's DC supply current is 263 uA against 281 uA on the capacitance-only core, and the model bench run on it reads R_sw,on 114 ohm against 84 ohm and tau_sw 114 ps against 95 ps: the switches lose drive through their supply returns. A scratch solve of the extracted mesh (numpy and scipy, with the terminals of one switch's fingers tied together and driven against the port) puts 12.7 ohm between the base NMOS switch's sources and the VSS pin and 29.0 ohm between the base PMOS switch's sources and the VDD pin. By the tech file's rates (via1 4.5 ohm, via2 3.4 ohm a cut) about 8 ohm of a supply path is the single via1 and via2 where each supply column lands on a rail. The kit's LVT NMOS model already holds a source and drain series resistance (rdsw), so Magic's licon resistance may count part of it twice; that is not checked. Fingers of 2 um would not help, because the licons are set by their pitch along the finger, three per um of width either way.
+
+Two layout changes then went after the supplies, each run on the same deck at ss_hot (``make resistance-conversion``, about 75 minutes of one core each):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Layout
+     - gain_lp (dB)
+     - Power (mW)
+   * - the 0.5 dB raise of the load alone
+     - 7.83
+     - 1.009
+   * - via arrays where the supply columns land: the VSS and VDD columns widened from 0.4 to 1.0 um, with 3 by 2 via1 and 2 by 2 via2 on each local rail and 3 by 6 via1 and 2 by 5 via2 on each outer VSS rail
+     - 7.99
+     - 1.021
+   * - the via arrays, and the VDD line from the pin to both columns widened from 0.6 to 2.0 um of met2
+     - 8.06
+     - 1.027
+
+The same solve of the mesh showed why the VDD line mattered. Magic puts the VDD port at the middle pin, so every block's supply ran about 75 um along the 0.6 um line, 17 and 27 ohm each way. With both changes the base NMOS switches see 6.6 ohm to the VSS pin (12.7 before) and the base PMOS switches 11.0 ohm to the VDD pin (29.0), the final LO inverters 11.4 and 20.2 ohm (17.5 and 38.2). The model bench on the resistive netlist reads R_sw,on 105 ohm (114 before) and tau_sw 108 ps (114). The capacitance-only core still reads 8.79 dB at ss_hot, and the core grew from 36.08 to 37.43 um in height. With capacitance only the extraction has no via or wire resistance, so CI's figures barely move.
+
+What is left of the loss sits in the source path and the switches' gates, which neither change touched. Between the base switch's drains and the base units' sources the mesh has 18.8 ohm, nearly all of it in licons, and between the base LO inverter's drains and its switch gates 56.6 ohm. The units' DC current is 266.6 uA with resistance against 281.0 uA with capacitance only (static gain bench at ss_hot), because the V_B replica does not see the source path's resistance. That costs 0.33 dB of static gain in low-power mode and 0.38 dB in low-noise mode at ss_hot (0.38 and 0.50 dB before). A scratch copy of the V_B replica and the tail copy, each with a 600 ohm res_generic_po in its source (24 times the source path's 25 ohm), brought the current back to 278.2 uA and half of the static gain, but raised the current of the capacitance-only core by 4.5 % and moved the offset of one mismatch sample at ss_cold past the cmfb bench's 0.1 V check. It is not kept, because it would change the bias under every record that has been run.
+
+The conversion with resistance is now met at ss_hot with 0.06 dB to spare. gain_ln with resistance is not measured, because the record's deck is the low-power half of the conversion bench.
 
 A model fault that the model can't see
 --------------------------------------

@@ -82,6 +82,8 @@ TAP_HEIGHT = 500
 RAIL_GAP = 800           # last track to rail, centre to centre
 COLUMN_WIDTH = 400       # met3 column
 COLUMN_PITCH = 800
+VDD_LINE_WIDTH = 2000    # met2 from the middle vdd pin to both blocks' columns; 0.6 um put 17 to 27 ohm there
+SUPPLY_COLUMN_WIDTH = 1000  # vss and vdd columns, wide enough for via arrays at their rails
 DEVICE_GAP = 500         # diffusion to diffusion inside a group
 GROUP_GAP = 1200         # NMOS group to PMOS group
 NWELL_ENCLOSURE = 200
@@ -280,25 +282,58 @@ class Core:
                 self.via1(x, track.y)
                 track.xs.append(x)
 
-    def column(self, net, x, tracks, pin=None):
-        """Met3 from the lowest to the highest of its tracks, with a via2 (and via1 on a rail) at each."""
+    def column(self, net, x, tracks, pin=None, width=COLUMN_WIDTH):
+        """Met3 from the lowest to the highest of its tracks, with via2 (and via1 on a rail) at each.
+
+        A column wider than COLUMN_WIDTH lands through via arrays on a met2 pad,
+        so a supply column does not funnel its current through one cut.
+        """
         ys = [t.y for t in tracks]
-        low, high = min(ys) - 300, max(ys) + 300
-        self.canvas.rect(MET3, x - COLUMN_WIDTH // 2, low, x + COLUMN_WIDTH // 2, high)
-        for track in tracks:
+        landing = [self.landing(t, width) for t in tracks]
+        end = max([300] + [rows_extent + 85 for _, rows_extent in landing])
+        low, high = min(ys) - end, max(ys) + end
+        self.canvas.rect(MET3, x - width // 2, low, x + width // 2, high)
+        for track, (pad_h, _) in zip(tracks, landing):
             if track.net != net:
                 raise ValueError(f"column {net} lands on track {track.net}")
             if track.kind == "rail":
-                if not (track.x1 <= x - 300 and x + 300 <= track.x2):
+                if not (track.x1 <= x - max(300, width // 2) and x + max(300, width // 2) <= track.x2):
                     raise ValueError(f"column {net} at {x} misses its rail")
-                self.via1(x, track.y)
-                self.canvas.square(MET2, x, track.y, 400)
+                self.via_array(VIA1, VIA_SIZE, 320, x, track.y, width - 320, min(pad_h, track.width) - 260)
+                self.canvas.rect(MET2, x - max(200, width // 2), track.y - pad_h // 2,
+                                 x + max(200, width // 2), track.y + pad_h // 2)
             else:
-                track.xs.append(x)
-            self.canvas.square(VIA2, x, track.y, VIA2_SIZE)
+                reach = max(0, self.via2_extent(width - 370) + 85 - 200)
+                track.xs.extend([x - reach, x + reach])
+            self.via_array(VIA2, VIA2_SIZE, 400, x, track.y, width - 370, pad_h - 280)
         if pin:
             y = (low + high) // 2
-            self.pin(MET3, pin, x, y, COLUMN_WIDTH)
+            self.pin(MET3, pin, x, y, width)
+
+    @staticmethod
+    def via2_extent(room):
+        """Half the span of a via2 row that fits in room."""
+        count = room // 400 + 1
+        return ((count - 1) * 400 + VIA2_SIZE) // 2
+
+    def landing(self, track, width):
+        """Height of the met2 under a column at a track, and the half span of its via2 rows."""
+        if width == COLUMN_WIDTH:
+            pad_h = 400
+        elif track.kind == "rail":
+            pad_h = max(700, track.width)
+        else:
+            pad_h = track.width
+        return pad_h, self.via2_extent(pad_h - 280)
+
+    def via_array(self, layer, size, pitch, x, y, room_x, room_y):
+        """Cuts on a pitch, as many as fit in the room, centred on (x, y)."""
+        columns, rows = max(1, room_x // pitch + 1), max(1, room_y // pitch + 1)
+        for i in range(columns):
+            for j in range(rows):
+                cx = x + (2 * i - (columns - 1)) * pitch // 2
+                cy = y + (2 * j - (rows - 1)) * pitch // 2
+                self.canvas.square(layer, cx, cy, size)
 
     def pin(self, layer, name, x, y, size):
         """Port label and pin shape on the same metal."""
@@ -525,13 +560,15 @@ def connect_block(core, block, pair, top_vss, bottom_vss, vdd_line, mode_b_line)
     """Met3 columns: supplies, LO input and MODE_B."""
     x = lambda local: block["ox"] + block["sx"] * local
     base, segment = block["base"], block["segment"]
-    core.column("vss", x(-800), [top_vss, bottom_vss, base["vss"], segment["vss"]])
+    # Widen the supply columns to 1 um, so that via arrays replace the
+    # single via1 and via2 that each landing had, about 8 ohm in series.
+    core.column("vss", x(-800), [top_vss, bottom_vss, base["vss"], segment["vss"]], width=SUPPLY_COLUMN_WIDTH)
     # LO input beside the driver columns, over the first PMOS
     core.column("d" + pair, x(block["p_start"] - GROUP_GAP + 600 + COLUMN_PITCH),
                 [base["plus"]["d" + pair], segment["plus"]["d" + pair]], pin="d" + pair)
     first = block["x_end"] + 800
-    core.column("vdd", x(first), [vdd_line, base["vdd"], segment["vdd"]])
-    core.column("mode_b", x(first + COLUMN_PITCH), [segment["plus"]["mode_b"], mode_b_line])
+    core.column("vdd", x(first), [vdd_line, base["vdd"], segment["vdd"]], width=SUPPLY_COLUMN_WIDTH)
+    core.column("mode_b", x(first + SUPPLY_COLUMN_WIDTH // 2 + 300 + COLUMN_WIDTH // 2), [segment["plus"]["mode_b"], mode_b_line])
 
 
 def array_items():
@@ -629,8 +666,9 @@ def main():
     y_bottom = min(left["bottom"], right["bottom"], array_bottom - BUS_PITCH) - RAIL_WIDTH // 2 - OUTER_RAIL_WIDTH // 2
     top_vss = rail(core, "vss", y_top, x_left, x_right, x_left + 300, x_right - 300, "p", OUTER_RAIL_WIDTH)
     bottom_vss = rail(core, "vss", y_bottom, x_left, x_right, x_left + 300, x_right - 300, "p", OUTER_RAIL_WIDTH)
-    vdd_line = core.track("vdd", y_top + OUTER_RAIL_WIDTH // 2 + BUS_PITCH - RAIL_WIDTH // 2, BUS_WIDTH, x1=x_left, x2=x_right)
-    mode_b_line = core.track("mode_b", vdd_line.y + BUS_PITCH, TRACK_WIDTH)
+    vdd_line = core.track("vdd", y_top + OUTER_RAIL_WIDTH // 2 + 400 + VDD_LINE_WIDTH // 2, VDD_LINE_WIDTH,
+                          x1=x_left, x2=x_right)
+    mode_b_line = core.track("mode_b", vdd_line.y + VDD_LINE_WIDTH // 2 + 300 + TRACK_WIDTH // 2, TRACK_WIDTH)
 
     # array rows: sources to the channel, drains and gates to the buses, dummies to the rails
     rows[0].route(list(buses[0].values()) + [top_vss], list(channels.values()), cells)

@@ -78,11 +78,11 @@ The extracted column is run 3: `.ci/run` on a clean clone on 2026-12-24, in whic
 | pm_ln_mismatch, 30 samples at ff_hot and 0 C (project) | at least 50 deg |  |  |  | 76.1 deg, sample 5 | met |
 | gain_lp in signoff/jujam_core.toml (extracted core) | at least 8 dB |  |  | 11.30 dB | 8.79 dB, ss_hot | met |
 
-The planted faults were caught in the same run: the CMFB amplifier's inputs swapped (`tests/faults/cmfb_inputs_swapped.patch`) by vcm_lp, the V_B replica's finger typed 10 um wide (`tests/faults/replica_finger_ten_wide.patch`) by the model's iip3_lp, and two segment units' drains swapped in the layout script (`tests/faults/unit_drains_swapped.patch`) by lvs. The model's IIP3 reads 2.5 to 5.5 dB above the two-tone on transistors (Model records), so use the two-tone figures below for linearity.
+The planted faults were caught in the same run: the CMFB amplifier's inputs swapped (`tests/faults/cmfb_inputs_swapped.patch`) by vcm_lp, the V_B replica's finger typed 10 um wide (`tests/faults/replica_finger_ten_wide.patch`) by the model's iip3_lp, and two segment units' drains swapped in the layout script (`tests/faults/unit_drains_swapped.patch`) by lvs. The model's IIP3 reads 0.4 to 2.8 dB above the two-tone on the extracted core (Model records), so use the two-tone figures below for linearity.
 
 The transistors' IIP3 comes from a two-tone run outside CI on the schematic (`make two-tone`, Two-tone records): the worst is -4.92 dBm in low-power mode at ss_cold (run a8), at -34 dBm a tone, against the project's target of -5 dBm. The gain over mismatch, where the gain is lowest, was read outside CI as well: 8.41 to 9.08 dB over 30 samples at ss_hot on the schematic before the PMOS degeneration (design review R20). Every locked row of the conversion, cmfb, noise and start-up benches is also met at the crossings, on the schematic (`make crossings`, Crossing records).
 
-What is open stands in `signoff/pending`: the gap between the model's IIP3 and the two-tone, the conversion transient of the core extracted with resistance (design review R22), the two-tone on the extracted core at three corners, and four findings of the records outside CI (the common mode's excursion after a MODE step, no conversion at ss_cold with a 2 GHz LO, the common mode's dip when the LO stops, and the 1 dB compression point). The datasheet is `doc/datasheet.rst`.
+What is open stands in `signoff/pending`, each with its best figure: the gap between the model's IIP3 and the two-tone (three attempts recorded), the CI time, and three findings of the records outside CI that no row of the specification covers (no conversion at ss_cold with a 2 GHz LO, the common mode's dip when the LO stops, and the 1 dB compression point). The datasheet is `doc/datasheet.rst`.
 
 JUJAM has no logic: MODE and the LO drive transistors directly, and nothing is clocked or stored. So it has no logic bench, no synthesis or place-and-route flow, and no logic fault.
 
@@ -95,13 +95,13 @@ The script `layout/jujam_core.py` draws the core with klayout.db alone: no PCell
 
 | Item | Value |
 |---|---|
-| Size | 149.20 um x 36.08 um, 5383 um2 (`python3 layout/jujam_core.py`; the figure jujam_core.area_um2 of `signoff run signoff/jujam_core.toml`) |
+| Size | 149.20 um x 37.43 um, 5585 um2 (`python3 layout/jujam_core.py`; the figure jujam_core.area_um2 of `signoff run signoff/jujam_core.toml`) |
 | Array | 24 half-units (6 fingers of 1 um each) in two rows; row 2 is row 1 reversed, so all twelve units share the array centre. Dummy fingers at each row end. |
-| Buses | Source buses of 1.0 um between the rows, in the order SA, SAS, SBS, SB; OUTP, OUTN, GP and GN outside each row; VSS rails of 2.0 um above and below |
+| Buses | Source buses of 1.0 um between the rows, in the order SA, SAS, SBS, SB; OUTP, OUTN, GP and GN outside each row; VSS rails of 2.0 um above and below, and a VDD line of 2.0 um on met2 above |
 | Side blocks | Pair A's switches and LO paths on the left, pair B's on the right, mirrored through the centre |
 | Checks | DRC clean in KLayout's and Magic's decks, LVS matched (`signoff run signoff/jujam_core.toml`) |
 
-CI simulates the core extracted with capacitance only. Extracted with resistance as well (`make resistance`), the core loses 0.38 dB of static gain in low-power mode and 0.50 dB in low-noise mode at ss_hot, nearly all of it in the licon contacts of the fingers. The load carries 0.5 dB of gain to cover it (Design notes, section Contact resistance of the drawn core).
+CI simulates the core extracted with capacitance only. Extracted with resistance as well, the core loses 0.33 dB of static gain in low-power mode and 0.38 dB in low-noise mode at ss_hot, most of it in the licon contacts of the fingers (`make resistance`). Its low-power conversion there reads 8.06 dB against the specification's 8 dB, and 8.79 dB with capacitance only (`make resistance-conversion`). The load carries 0.5 dB of gain for the contacts, and the supply columns land through via arrays on the rails (Design notes, section Contact resistance of the drawn core).
 
 ## Using it
 
@@ -121,7 +121,7 @@ You need these tools on the PATH:
 | `make two-tone-extracted` | Runs the two-tone at the four locked corners on the core extracted as in CI, outside CI (Two-tone records) |
 | `make crossings` | Runs the benches at the crossings on the schematic, outside CI (Crossing records) |
 | `make resistance` | Runs the core extracted with resistance against the capacitance-only core, outside CI (Design notes) |
-| `make resistance-conversion` | Runs the low-power conversion on the core extracted with resistance at ss_hot, outside CI, in about 95 minutes (Design notes) |
+| `make resistance-conversion` | Runs the low-power conversion on the core extracted with resistance at ss_hot, outside CI, in 75 to 95 minutes (Design notes) |
 | `make lo-sweep` | Runs gain against LO frequency and a MODE change at the locked corners on the schematic, outside CI (LO frequency and mode change records) |
 | `make abnormal` | Runs the LO stopped, IREF absent and the compression sweep at the locked corners on the schematic, outside CI (Abnormal-condition records) |
 
