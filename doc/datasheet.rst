@@ -81,7 +81,7 @@ Operating conditions
 Results by corner
 -----------------
 
-The corners are tt (1.35 V, 27 C), ss_cold (1.25 V, 0 C, res high, cap low), ss_hot (1.25 V, 70 C, res and cap low) and ff_hot (1.45 V, 70 C, res and cap low). Figures marked "extracted" come from CI run 3 (``.ci/run`` on a clean clone on 2026-12-24, ``signoff run signoff/jujam.toml``), with the core extracted and the other blocks as schematics. The two-tone figures come from the schematic (run a8 of the Two-tone records).
+The corners are tt (1.35 V, 27 C), ss_cold (1.25 V, 0 C, res high, cap low), ss_hot (1.25 V, 70 C, res and cap low) and ff_hot (1.45 V, 70 C, res and cap low). Figures marked "extracted" come from CI run 5 (``.ci/run`` on a clean clone on 2026-12-25, ``signoff run signoff/jujam.toml``), with the core extracted and the other blocks as schematics. The two-tone figures come from the schematic (run a8 of the Two-tone records).
 
 .. list-table::
    :header-rows: 1
@@ -96,23 +96,23 @@ The corners are tt (1.35 V, 27 C), ss_cold (1.25 V, 0 C, res high, cap low), ss_
    * - Conversion gain LP (dB)
      - at least 8
      - 11.30
-     - 11.43
+     - 11.44
      - 8.79
-     - 10.15
+     - 10.13
      - extracted
    * - Conversion gain LN (dB)
      - at least 8
-     - 11.77
-     - 12.03
+     - 11.72
+     - 12.09
      - 9.28
-     - 10.49
+     - 10.44
      - extracted
    * - Gain step (dB)
      - at most 1
-     - 0.47
-     - 0.60
+     - 0.43
+     - 0.64
      - 0.49
-     - 0.33
+     - 0.31
      - extracted
    * - SSB NF LP, estimate from .noise (dB)
      - at most 20
@@ -130,17 +130,17 @@ The corners are tt (1.35 V, 27 C), ss_cold (1.25 V, 0 C, res high, cap low), ss_
      - extracted
    * - IIP3 LP, model (dBm)
      - at least -6
-     - 1.04
-     - 0.59
-     - 1.22
-     - 1.37
+     - -1.14
+     - -1.98
+     - -1.09
+     - -0.40
      - model, on the extracted core
    * - IIP3 LN, model (dBm)
      - at least -6
-     - 1.16
-     - 0.73
-     - 1.33
-     - 1.49
+     - -1.16
+     - -2.07
+     - -1.11
+     - -0.36
      - model, on the extracted core
    * - IIP3 LP, two-tone (dBm)
      - none (project target -5)
@@ -186,13 +186,13 @@ The corners are tt (1.35 V, 27 C), ss_cold (1.25 V, 0 C, res high, cap low), ss_
      - extracted
    * - Power LP / LN (mW)
      - at most 1.6 / 4.0, at tt
-     - 1.27 / 3.32
+     - 1.27 / 3.31
      -
      -
      -
      - extracted
 
-Over 30 fixed-seed mismatch samples the CMFB phase margin is at least 65.8 degrees (LP) at ff, 1.45 V, 0 C, and the common mode stays within 0.645 to 0.672 V at tt (CI run 3). The two-tone on the extracted core (``make two-tone-extracted``, Two-tone records, section On the extracted core) gives, at tt, ss_cold, ss_hot and ff_hot, -3.20, -4.78, -3.22 and -0.79 dBm in LP, and -2.80, -4.20, -2.29 and -1.87 dBm in LN.
+Over 30 fixed-seed mismatch samples the CMFB phase margin is at least 65.8 degrees (LP) at ff, 1.45 V, 0 C, and the common mode stays within 0.645 to 0.672 V at tt (CI run 5). The two-tone on the extracted core (``make two-tone-extracted``, Two-tone records, section On the extracted core) gives, at tt, ss_cold, ss_hot and ff_hot, -3.20, -4.78, -3.22 and -0.79 dBm in LP, and -2.80, -4.20, -2.29 and -1.87 dBm in LN.
 
 CI extracts the core with capacitance only. Extracted with resistance too, the core reads gain_lp 8.06 dB at ss_hot in the conversion bench's low-power deck (``make resistance-conversion``), 0.06 dB above the specification's 8 dB, against 8.79 dB with capacitance only. If your design has no gain to spare at the slow, hot, low-supply end, allow 0.75 dB less than the table's gain_lp at ss_hot. gain_ln with resistance is not measured.
 

@@ -86,7 +86,7 @@ The plan of JUJAM was reviewed before design work by reviewers who had no part i
      - The gap between the two-tone and eq. 14 was not known, so sizing by eq. 14 alone could miss.
      - blocks R13's target
      - Found in scratch runs: the LO rate and the edge rate don't set it; about 1.6 dB of it is the output swing acting through the units' drains, which eq. 14 leaves out, and R_sw,on has an optimum. Every lever that keeps the output swing trades about 1.1 to 1.3 dB of IIP3 for each dB of gain. The model now carries the output swing as two drain terms, which lower its IIP3 by 1.8 to 2.8 dB.
-     - Two-tone records, section What sets the IIP3; Model records, section Drain terms (CI run 4)
+     - Two-tone records, section What sets the IIP3; Model records, section Drain terms (CI run 5)
    * - R15
      - A model step that reads device currents fails on the extracted core, a model fault in the core never reaches a bench once the core is extracted, and a layout fault without a build leaves the clean GDS.
      - blocks the model bench and two faults
@@ -121,7 +121,7 @@ The plan of JUJAM was reviewed before design work by reviewers who had no part i
      - The plan's power lines still had the first cut's switch and core figures, and the schematic may miss junction and wiring capacitance.
      - margin on power_ln
      - The extracted core gives the wiring; power_lp and power_ln are read on it.
-     - power_lp and power_ln at tt on the extracted core (1.27 mW and 3.32 mW in CI run 3, against 0.97 mW and 2.63 mW on the schematic)
+     - power_lp and power_ln at tt on the extracted core (1.27 mW and 3.31 mW in CI run 5, against 0.97 mW and 2.63 mW on the schematic)
    * - R22
      - The base units can't share one centroid as four 12-finger blocks, and the long source buses add resistance that a capacitance-only extraction doesn't show, which could cost about 1 dB of IIP3.
      - margin on IIP3; the layout

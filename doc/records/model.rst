@@ -218,7 +218,7 @@ The model's iip3_lp and iip3_ln rows are met at every corner, and so are the two
 Gain against the transistors
 ----------------------------
 
-The model_check bench runs the model and its own conversion transients (``python3 -m jujam.model_bench --check``), the conversion bench's deck with at most 20 ps steps. In CI run 3 the conversion bench still stepped 5 ps, and the two read the gain within 0.06 dB of each other at every locked corner in both modes, so the conversion bench now steps 20 ps as well. The table is from CI run 3 (``.ci/run`` on a clean clone on 2026-12-24), on the final design with the core extracted.
+The model_check bench runs the model and its own conversion transients (``python3 -m jujam.model_bench --check``), the conversion bench's deck with at most 20 ps steps. In CI run 3 the conversion bench still stepped 5 ps, and the two read the gain within 0.06 dB of each other at every locked corner in both modes, so the conversion bench now steps 20 ps as well. The table is from CI run 5 (``.ci/run`` on a clean clone on 2026-12-25), on the final design with the core extracted. CI run 3 read the same figures to 0.01 dB.
 
 .. list-table::
    :header-rows: 1

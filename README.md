@@ -41,21 +41,21 @@ The core (`jujam_core`) is drawn with a klayout.db script, passes DRC and LVS, a
 
 ## Results
 
-The extracted column is run 3: `.ci/run` on a clean clone on 2026-12-24, in which `signoff run` ended SIGNOFF PASS on both `signoff/jujam.toml` and `signoff/jujam_core.toml`. There the core is simulated from its layout, extracted by Magic with capacitance only, and the other blocks from their SPICE schematics. The schematic column is `signoff sim signoff/jujam.toml conversion noise cmfb startup --corner tt,ss_cold,ss_hot,ff_hot --schematic --samples 0` on the same design and day, where every block is a schematic. The model rows come from the model on the extracted core. The corners are tt (1.35 V, 27 C), ss_cold (1.25 V, 0 C, res high, cap low), ss_hot (1.25 V, 70 C, res and cap low) and ff_hot (1.45 V, 70 C, res and cap low). The worst value is the one nearest its limit over the corners that the row names, or over its 30 fixed-seed mismatch samples. Noise figures are estimates from `.noise`, weighted by alpha = 1 - (4/3) tau_sw f_LO.
+The extracted column is run 5: `.ci/run` on a clean clone on 2026-12-25, in which `signoff run` ended SIGNOFF PASS on both `signoff/jujam.toml` and `signoff/jujam_core.toml`. There the core is simulated from its layout, extracted by Magic with capacitance only, and the other blocks from their SPICE schematics. The schematic column is `signoff sim signoff/jujam.toml conversion noise cmfb startup --corner tt,ss_cold,ss_hot,ff_hot --schematic --samples 0 -j 4` on the same design and day, where every block is a schematic. The model rows come from the model on the extracted core. The corners are tt (1.35 V, 27 C), ss_cold (1.25 V, 0 C, res high, cap low), ss_hot (1.25 V, 70 C, res and cap low) and ff_hot (1.45 V, 70 C, res and cap low). The worst value is the one nearest its limit over the corners that the row names, or over its 30 fixed-seed mismatch samples. Noise figures are estimates from `.noise`, weighted by alpha = 1 - (4/3) tau_sw f_LO.
 
 | Row | Limit | Schematic, tt | Schematic, worst | Extracted core, tt | Extracted core, worst | Status |
 |---|---|---|---|---|---|---|
-| function_tt, conversion gain LP | at least 8 dB | 11.67 dB |  | 11.30 dB |  | met |
-| gain_lp, conversion gain LP | at least 8 dB | 11.67 dB | 9.43 dB, ss_hot | 11.30 dB | 8.79 dB, ss_hot | met |
-| gain_ln, conversion gain LN | at least 8 dB | 12.01 dB | 9.89 dB, ss_hot | 11.77 dB | 9.28 dB, ss_hot | met |
-| gain_step | at most 1 dB | 0.33 dB | 0.56 dB, ss_cold | 0.47 dB | 0.60 dB, ss_cold | met |
+| function_tt, conversion gain LP | at least 8 dB | 11.66 dB |  | 11.30 dB |  | met |
+| gain_lp, conversion gain LP | at least 8 dB | 11.66 dB | 9.42 dB, ss_hot | 11.30 dB | 8.79 dB, ss_hot | met |
+| gain_ln, conversion gain LN | at least 8 dB | 12.00 dB | 9.87 dB, ss_hot | 11.72 dB | 9.28 dB, ss_hot | met |
+| gain_step | at most 1 dB | 0.34 dB | 0.53 dB, ss_cold | 0.43 dB | 0.64 dB, ss_cold | met |
 | nf_lp, SSB NF estimate from .noise | at most 20 dB | 17.87 dB | 19.16 dB, ss_hot | 17.96 dB | 19.36 dB, ss_hot | met |
 | nf_ln, SSB NF estimate from .noise | at most 16 dB | 13.52 dB | 14.74 dB, ss_hot | 13.63 dB | 14.95 dB, ss_hot | met |
 | nf_ln_stretch (stretch) | at most 13 dB | 13.52 dB | 14.74 dB, ss_hot | 13.63 dB | 14.95 dB, ss_hot | missed, gates nothing |
-| iip3_lp, model | at least -6 dBm |  |  | 1.04 dBm | 0.59 dBm, ss_cold | met |
-| iip3_ln, model | at least -6 dBm |  |  | 1.16 dBm | 0.72 dBm, ss_cold | met |
-| iip3_lp_stretch (model, stretch) | at least 0 dBm |  |  | 1.04 dBm | 0.59 dBm, ss_cold | met, gates nothing |
-| iip3_ln_stretch (model, stretch) | at least 0 dBm |  |  | 1.16 dBm | 0.72 dBm, ss_cold | met, gates nothing |
+| iip3_lp, model | at least -6 dBm |  |  | -1.14 dBm | -1.98 dBm, ss_cold | met |
+| iip3_ln, model | at least -6 dBm |  |  | -1.16 dBm | -2.07 dBm, ss_cold | met |
+| iip3_lp_stretch (model, stretch) | at least 0 dBm |  |  | -1.14 dBm | -1.98 dBm, ss_cold | missed, gates nothing |
+| iip3_ln_stretch (model, stretch) | at least 0 dBm |  |  | -1.16 dBm | -2.07 dBm, ss_cold | missed, gates nothing |
 | model_gain_lp, model against transistors | at most 1 dB |  |  | 0.13 dB | 0.37 dB, ss_cold | met |
 | model_gain_ln, model against transistors | at most 1 dB |  |  | 0.16 dB | 0.28 dB, ss_cold | met |
 | pm_lp, CMFB phase margin | at least 50 deg | 72.5 deg | 69.2 deg, ff_hot | 72.4 deg | 69.6 deg, ff_hot | met |
@@ -65,7 +65,7 @@ The extracted column is run 3: `.ci/run` on a clean clone on 2026-12-24, in whic
 | startup_lp, common mode after power-up | 0.5 to 0.8 V | 0.666 V | 0.716 V, ff_hot | 0.666 V | 0.715 V, ff_hot | met |
 | startup_ln, common mode after power-up | 0.5 to 0.8 V | 0.665 V | 0.715 V, ff_hot | 0.665 V | 0.715 V, ff_hot | met |
 | power_lp, at tt only | at most 1.6 mW | 0.97 mW |  | 1.27 mW |  | met |
-| power_ln, at tt only | at most 4.0 mW | 2.63 mW |  | 3.32 mW |  | met |
+| power_ln, at tt only | at most 4.0 mW | 2.63 mW |  | 3.31 mW |  | met |
 | power_lp_stretch (project, stretch) | at most 0.8 mW | 0.97 mW |  | 1.27 mW |  | missed, gates nothing |
 | load_ratio (project) | 2.7 to 3.3 | 2.96 | 2.92, ss_hot | 2.96 | 2.92, ss_hot | met |
 | tail_vds_lp (project) | at least 0.1 V | 0.236 V | 0.150 V, ss_cold | 0.236 V | 0.150 V, ss_cold | met |
@@ -125,7 +125,7 @@ You need these tools on the PATH:
 | `make lo-sweep` | Runs gain against LO frequency and a MODE change at the locked corners on the schematic, outside CI (LO frequency and mode change records) |
 | `make abnormal` | Runs the LO stopped, IREF absent and the compression sweep at the locked corners on the schematic, outside CI (Abnormal-condition records) |
 
-CI runs `.ci/run`, which installs the Python packages and calls `make test`. In run 3 it took 40 minutes of wall time and 183 CPU-minutes on 8 cores, with other simulations running on the machine at the same time: 1591 s for `signoff/jujam.toml` and 639 s for `signoff/jujam_core.toml`. That is over the budget of 150 CPU-minutes, and it stands in `signoff/pending` as `ci_time`. The model check repeats the two conversion transients at every corner, at 20 ps steps.
+CI runs `.ci/run`, which installs the Python packages and calls `make test`. In run 5 it took 18 minutes of wall time and 79 CPU-minutes on 8 cores, with one single-core simulation running beside it: 731 s for `signoff/jujam.toml` and 170 s for `signoff/jujam_core.toml`. The model check repeats the two conversion transients at every corner, at 20 ps steps.
 
 ## Benches
 
