@@ -388,7 +388,7 @@ Failures
 
 lo_stopped_vcm is missed at ss_cold and ss_hot. When the LO stops, the common mode falls to 0.380 V at ss_cold and 0.440 V at ss_hot in low-noise mode, and to 0.469 V at ss_cold in low-power mode, against the specification's 0.5 V. It is a dip below 0.5 V of at most 40 ns at each stop, not a new steady state: the common mode then holds within 4 mV of its running value until the restart, and the gain after the restart is unchanged.
 
-A scratch copy of the ss_cold deck in low-noise mode, with 0 V sources in the core's output leads and a 20 ps step to 100 ns after the first stop, shows why. While the LO runs, the source nodes spend part of each period in their edges and sit at 0.66 V on average, and the core draws 556 uA. Held with pair A on, it draws 734 uA within 1 ns. The PMOS sources still give what PG set for the running mixer, so the outputs lose about 180 uA until the CMFB loop lowers PG from 0.296 to 0.233 V. The common mode falls to 0.387 V in 5 ns and climbs back at the loop's rate, to 0.504 V 40 ns after the stop. At the restart the core's current falls again by the same amount, which is the rise to 0.851 V. A faster CMFB loop or sharper source-node edges would shrink both; neither is tried, and the row stays missed.
+A scratch copy of the ss_cold deck in low-noise mode, with 0 V sources in the core's output leads and a 20 ps step to 100 ns after the first stop, shows why. While the LO runs, the source nodes spend part of each period in their edges and sit at 0.66 V on average, and the core draws 556 uA. Held with pair A on, it draws 734 uA within 1 ns. The PMOS sources still give what PG set for the running mixer, so the outputs lose about 180 uA until the CMFB loop lowers PG from 0.296 to 0.233 V. The common mode falls to 0.387 V in 5 ns and climbs back at the loop's rate, to 0.504 V 40 ns after the stop. At the restart the core's current falls again by the same amount, which is the rise to 0.851 V. A faster CMFB loop or sharper source-node edges would shrink both; neither is tried, and the row stays missed. A hand estimate bounds the first. The outputs hold about 1.2 pF of common-mode capacitance, so the 180 uA step spends the 0.11 V of margin at ss_cold in under 1 ns, while the CMFB loop drives about 7 pF of PMOS gate area on PG and crosses near 5 MHz there. Holding the dip with capacitance alone would take tens of pF. So the dip can be removed only in the core, by keeping its current the same with the LO running and stopped.
 
 p1db is missed at tt and ss_cold: -15.94 dBm at tt in low-power mode, -16.99 and -16.75 dBm at ss_cold, against -15.6 dBm. The limit is what the specification's IIP3 implies for a cubic, and the mixer compresses earlier than a cubic, as the Large RF input section shows. The specification itself sets no compression point.
 
