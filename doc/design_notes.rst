@@ -151,7 +151,7 @@ The same solve of the mesh showed why the VDD line mattered. Magic puts the VDD 
 
 What is left of the loss sits in the source path and the switches' gates, which neither change touched. Between the base switch's drains and the base units' sources the mesh has 18.8 ohm, nearly all of it in licons, and between the base LO inverter's drains and its switch gates 56.6 ohm. The units' DC current is 266.6 uA with resistance against 281.0 uA with capacitance only (static gain bench at ss_hot), because the V_B replica does not see the source path's resistance. That costs 0.33 dB of static gain in low-power mode and 0.38 dB in low-noise mode at ss_hot (0.38 and 0.50 dB before), and 0.38 and 0.43 dB at ss_cold (``make resistance``). A scratch copy of the V_B replica and the tail copy, each with a 600 ohm res_generic_po in its source (24 times the source path's 25 ohm), brought the current back to 278.2 uA and half of the static gain, and the conversion with resistance to 8.24 dB at ss_hot (one run), but raised the current of the capacitance-only core by 4.5 % and moved the offset of one mismatch sample at ss_cold past the cmfb bench's 0.1 V check. It is not kept, because it would change the bias under every record that has been run.
 
-The conversion with resistance is now met at ss_hot with 0.06 dB to spare. gain_ln with resistance is not measured, because the record's deck is the low-power half of the conversion bench.
+The conversion with resistance is now met at ss_hot with 0.06 dB to spare in low-power mode. The record's deck is the low-power half of the conversion bench, so low-noise mode ran from a scratch copy of it with MODE high: 8.43 dB and 2.621 mW with resistance at ss_hot, against 9.28 dB with capacitance only, which matches CI's gain_ln there (one run each).
 
 A model fault that the model can't see
 --------------------------------------

@@ -126,7 +126,7 @@ The plan of JUJAM was reviewed before design work by reviewers who had no part i
      - The base units can't share one centroid as four 12-finger blocks, and the long source buses add resistance that a capacitance-only extraction doesn't show, which could cost about 1 dB of IIP3.
      - margin on IIP3; the layout
      - Each unit is drawn as two half-units in a two-row array whose second row is the first reversed, so all twelve units share the array centre. The first layout, extracted with resistance, lost 0.47 dB (LP) and 0.66 dB (LN) of static gain at ss_hot in scratch AC runs, most of it in the licon contacts at each finger, not in the buses. The source buses went to 1.0 um and the outer VSS rails to 2.0 um, and the load units to 3.3 kohm, which adds 0.5 dB of gain. The conversion with resistance still missed, so the supply columns got via arrays where they land, and the VDD line from the pin went from 0.6 to 2.0 um (Design notes, section Contact resistance of the drawn core).
-     - ``make resistance``: the static gain with resistance is 0.38 dB (LP) and 0.50 dB (LN) below the capacitance-only core at ss_hot, and on the final layout 0.33 and 0.38 dB at ss_hot and 0.38 and 0.43 dB at ss_cold, and gain_lp on the capacitance-only core is 8.79 dB there (``signoff sim signoff/jujam.toml conversion --corner ss_hot``). ``make resistance-conversion``: the conversion bench's low-power deck on the core extracted with resistance reads gain_lp 7.83 dB at ss_hot with the load raise alone, 7.99 dB with the via arrays, and 8.06 dB with the wider VDD line as well, against the specification's 8 dB, where the capacitance-only core reads 8.79 dB (``signoff sim signoff/jujam_core.toml conversion --corner ss_hot``). gain_ln and the IIP3 with resistance are not measured.
+     - ``make resistance``: the static gain with resistance is 0.38 dB (LP) and 0.50 dB (LN) below the capacitance-only core at ss_hot, and on the final layout 0.33 and 0.38 dB at ss_hot and 0.38 and 0.43 dB at ss_cold, and gain_lp on the capacitance-only core is 8.79 dB there (``signoff sim signoff/jujam.toml conversion --corner ss_hot``). ``make resistance-conversion``: the conversion bench's low-power deck on the core extracted with resistance reads gain_lp 7.83 dB at ss_hot with the load raise alone, 7.99 dB with the via arrays, and 8.06 dB with the wider VDD line as well, against the specification's 8 dB, where the capacitance-only core reads 8.79 dB (``signoff sim signoff/jujam_core.toml conversion --corner ss_hot``). A scratch copy of that deck with MODE high reads gain_ln 8.43 dB with resistance at ss_hot. The IIP3 with resistance is not measured.
    * - R23
      - The CMFB break at CMFB-PG leaves a local loop through the PMOS gates closed, which by hand has a complex pole pair near 90 MHz with a damping factor near 0.5.
      - margin, seen by no row

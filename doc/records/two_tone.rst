@@ -154,7 +154,7 @@ The same bench ran on the core extracted as in CI, with capacitance only, and th
 
    make two-tone-extracted
 
-which runs ``signoff sim records/extracted.toml two_tone --corner tt,ss_cold,ss_hot,ff_hot -j 4 --out build/records/two_tone_extracted``. The figures below came from that configuration one or two corners at a time, for memory: each run holds about 8 GB and takes 60 to 70 minutes of one core, about five times the schematic. ss_cold ran with ``--out build/records/two_tone_extracted_ss_cold``, tt and ss_hot with ``--corner tt,ss_hot -j 2 --out build/records/two_tone_extracted_rest``, and ff_hot with ``--out build/records/two_tone_extracted_ff_hot`` (a first ff_hot run was ended by the machine running out of memory beside CI, and gave no figure). The design is run a8's. These runs came before the supply columns' via arrays and the wider VDD line of the final layout (Design notes, section Contact resistance of the drawn core). Those change the supply wiring and move the MODE_B column, so with capacitance only they touch little of any signal net, and the conversion bench read gain_lp 8.79 dB at ss_hot on both layouts.
+which runs ``signoff sim records/extracted.toml two_tone --corner tt,ss_cold,ss_hot,ff_hot -j 4 --out build/records/two_tone_extracted``. The figures below came from that configuration one or two corners at a time, for memory: each run holds about 8 GB and takes 60 to 70 minutes of one core, about five times the schematic. ss_cold ran with ``--out build/records/two_tone_extracted_ss_cold``, tt and ss_hot with ``--corner tt,ss_hot -j 2 --out build/records/two_tone_extracted_rest``, and ff_hot with ``--out build/records/two_tone_extracted_ff_hot`` (a first ff_hot run was ended by the machine running out of memory beside CI, and gave no figure). The design is run a8's. These runs came before the supply columns' via arrays and the wider VDD line of the final layout (Design notes, section Contact resistance of the drawn core). Those change the supply wiring and move the MODE_B column, so with capacitance only they touch little of any signal net, and the conversion bench read gain_lp 8.79 dB at ss_hot on both layouts. The ss_cold run was repeated on the final layout (``signoff sim records/extracted.toml two_tone --corner ss_cold --out build/records/two_tone_extracted_final_ss_cold``): -4.78 dBm in LP with a slope of 3.08, and -4.18 dBm in LN with a slope of 3.19, within 0.02 dB of the table.
 
 .. list-table::
    :header-rows: 1

@@ -101,7 +101,7 @@ The script `layout/jujam_core.py` draws the core with klayout.db alone: no PCell
 | Side blocks | Pair A's switches and LO paths on the left, pair B's on the right, mirrored through the centre |
 | Checks | DRC clean in KLayout's and Magic's decks, LVS matched (`signoff run signoff/jujam_core.toml`) |
 
-CI simulates the core extracted with capacitance only. Extracted with resistance as well, the core loses 0.33 dB of static gain in low-power mode and 0.38 dB in low-noise mode at ss_hot, most of it in the licon contacts of the fingers (`make resistance`). Its low-power conversion there reads 8.06 dB against the specification's 8 dB, and 8.79 dB with capacitance only (`make resistance-conversion`). The load carries 0.5 dB of gain for the contacts, and the supply columns land through via arrays on the rails (Design notes, section Contact resistance of the drawn core).
+CI simulates the core extracted with capacitance only. Extracted with resistance as well, the core loses 0.33 dB of static gain in low-power mode and 0.38 dB in low-noise mode at ss_hot, most of it in the licon contacts of the fingers (`make resistance`). Its low-power conversion there reads 8.06 dB against the specification's 8 dB, and 8.79 dB with capacitance only (`make resistance-conversion`). Low-noise mode, run from a scratch copy of that deck, reads 8.43 dB. The load carries 0.5 dB of gain for the contacts, and the supply columns land through via arrays on the rails (Design notes, section Contact resistance of the drawn core).
 
 ## Using it
 
