@@ -69,6 +69,11 @@ M1_WIDTH = 260           # met1 strip, encloses a via by 55
 VIA_SIZE = 150
 VIA_END = 85             # met1 and met2 past a via at a wire end
 VIA2_SIZE = 200
+VIA1_PITCH = 320         # via1 at its 170 spacing
+VIA2_PITCH = 400         # via2 at its 200 spacing
+VIA1_ROOM = 260          # met1 or met2 width that one via1 needs, 55 each side
+VIA2_ROOM_X = 370        # met3 width that one via2 needs, 85 each side
+VIA2_ROOM_Y = 280        # met2 height that one via2 needs, 40 each side
 TRACK_WIDTH = 300        # met2 logic track
 TRACK_PITCH = 500
 BUS_WIDTH = 600          # met2 bus to the outputs and inputs
@@ -299,22 +304,27 @@ class Core:
             if track.kind == "rail":
                 if not (track.x1 <= x - max(300, width // 2) and x + max(300, width // 2) <= track.x2):
                     raise ValueError(f"column {net} at {x} misses its rail")
-                self.via_array(VIA1, VIA_SIZE, 320, x, track.y, width - 320, min(pad_h, track.width) - 260)
+                self.via_array(VIA1, VIA_SIZE, VIA1_PITCH, x, track.y, width - VIA1_PITCH,
+                               min(pad_h, track.width) - VIA1_ROOM)
                 self.canvas.rect(MET2, x - max(200, width // 2), track.y - pad_h // 2,
                                  x + max(200, width // 2), track.y + pad_h // 2)
             else:
-                reach = max(0, self.via2_extent(width - 370) + 85 - 200)
+                reach = max(0, self.via2_extent(width - VIA2_ROOM_X) + 85 - 200)
                 track.xs.extend([x - reach, x + reach])
-            self.via_array(VIA2, VIA2_SIZE, 400, x, track.y, width - 370, pad_h - 280)
+            self.via_array(VIA2, VIA2_SIZE, VIA2_PITCH, x, track.y, width - VIA2_ROOM_X, pad_h - VIA2_ROOM_Y)
         if pin:
             y = (low + high) // 2
             self.pin(MET3, pin, x, y, width)
 
     @staticmethod
+    def cuts(room, pitch):
+        """How many cuts on a pitch fit in room, at least one."""
+        return max(1, room // pitch + 1)
+
+    @staticmethod
     def via2_extent(room):
         """Half the span of a via2 row that fits in room."""
-        count = room // 400 + 1
-        return ((count - 1) * 400 + VIA2_SIZE) // 2
+        return ((Core.cuts(room, VIA2_PITCH) - 1) * VIA2_PITCH + VIA2_SIZE) // 2
 
     def landing(self, track, width):
         """Height of the met2 under a column at a track, and the half span of its via2 rows."""
@@ -324,11 +334,11 @@ class Core:
             pad_h = max(700, track.width)
         else:
             pad_h = track.width
-        return pad_h, self.via2_extent(pad_h - 280)
+        return pad_h, self.via2_extent(pad_h - VIA2_ROOM_Y)
 
     def via_array(self, layer, size, pitch, x, y, room_x, room_y):
         """Cuts on a pitch, as many as fit in the room, centred on (x, y)."""
-        columns, rows = max(1, room_x // pitch + 1), max(1, room_y // pitch + 1)
+        columns, rows = self.cuts(room_x, pitch), self.cuts(room_y, pitch)
         for i in range(columns):
             for j in range(rows):
                 cx = x + (2 * i - (columns - 1)) * pitch // 2
