@@ -42,7 +42,7 @@ resistance: layout
 	signoff sim records/resistance.toml static_gain --corner ss_hot,ss_cold -j 2 --out build/records/resistance_rc
 	signoff sim records/resistance.toml static_gain -D parasitics=c --corner ss_hot,ss_cold -j 2 --out build/records/resistance_c
 
-# run the low-power conversion on the core extracted with resistance at ss_hot, outside CI; it takes about 95 minutes
+# run the low-power conversion on the core extracted with resistance at ss_hot, outside CI; it takes 75 to 95 minutes of one core
 resistance-conversion: layout
 	signoff sim records/resistance.toml conversion --corner ss_hot --out build/records/resistance_conversion
 

@@ -147,7 +147,7 @@ Two layout changes then went after the supplies, each run on the same deck at ss
      - 8.06
      - 1.027
 
-The same solve of the mesh showed why the VDD line mattered. Magic puts the VDD port at the middle pin, so every block's supply ran about 75 um along the 0.6 um line, 17 and 27 ohm each way. With both changes the base NMOS switch sees 6.6 ohm to the VSS pin (12.7 before), the base PMOS switch 11.0 ohm to the VDD pin (29.0), and the base path's final LO inverter 11.4 ohm to VSS and 20.2 ohm to VDD (17.5 and 38.2). The model bench, run on the resistive netlist from a scratch configuration, reads R_sw,on 105 ohm (114 before) and tau_sw 108 ps (114). The capacitance-only core still reads 8.79 dB at ss_hot, and the core grew from 36.08 to 37.43 um in height. With capacitance only the extraction has no via or wire resistance, so CI's figures barely move.
+The same solve of the mesh showed why the VDD line mattered. Magic puts the VDD port at the middle pin, so every block's supply ran about 75 um along the 0.6 um line, 17 and 27 ohm each way. With both changes the base NMOS switch sees 6.6 ohm to the VSS pin (12.7 before), the base PMOS switch 11.0 ohm to the VDD pin (29.0), and the base path's final LO inverter 11.4 ohm to VSS and 20.2 ohm to VDD (17.5 and 38.2). The model bench, run on the resistive netlist from a scratch configuration, reads R_sw,on 105 ohm (114 before) and tau_sw 108 ps (114). The capacitance-only core still reads 8.79 dB at ss_hot (``signoff sim signoff/jujam_core.toml conversion --corner ss_hot``, and CI run 5), and the core grew from 36.08 to 37.43 um in height. With capacitance only the extraction has no via or wire resistance, so CI's figures barely move.
 
 What is left of the loss sits in the source path and the switches' gates, which neither change touched. Between the base switch's drains and the base units' sources the mesh has 18.8 ohm, nearly all of it in licons, and between the base LO inverter's drains and its switch gates 56.6 ohm. The units' DC current is 266.6 uA with resistance against 281.0 uA with capacitance only (static gain bench at ss_hot), because the V_B replica does not see the source path's resistance. That costs 0.33 dB of static gain in low-power mode and 0.38 dB in low-noise mode at ss_hot (0.38 and 0.50 dB before), and 0.38 and 0.43 dB at ss_cold (``make resistance``). A scratch copy of the V_B replica and the tail copy, each with a 600 ohm res_generic_po in its source (24 times the source path's 25 ohm), brought the current back to 278.2 uA and half of the static gain, and the conversion with resistance to 8.24 dB at ss_hot (one run), but raised the current of the capacitance-only core by 4.5 % and moved the offset of one mismatch sample at ss_cold past the cmfb bench's 0.1 V check. It is not kept, because it would change the bias under every record that has been run.
 
