@@ -8,12 +8,12 @@ import sys
 import numpy as np
 
 from jujam import model
-from jujam.post_conversion import PostError as ConversionError
 from jujam.post_conversion import measure as conversion_measure
 from jujam.spectrum import MeasurementError
 from jujam.noise import NoiseError, switching_time
-from jujam.post_noise import PostError, split
-from jujam.waveform import WaveformError, read_plot, read_wrdata
+from jujam.post_common import PostError
+from jujam.post_noise import split
+from jujam.waveform import WaveformError, read_wrdata
 
 LO_FREQUENCY = 900e6
 RF_FREQUENCY = 910e6
@@ -356,8 +356,7 @@ def main():
             check(env, root, results)
         else:
             report(results)
-    except (BenchError, PostError, NoiseError, WaveformError, model.ModelError, ConversionError,
-            MeasurementError) as error:
+    except (BenchError, PostError, NoiseError, WaveformError, model.ModelError, MeasurementError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     return 0

@@ -6,15 +6,12 @@ import sys
 import numpy as np
 
 from jujam.loop import LoopError, NoCrossing, gain_margin, middlebrook, phase_margin, unity_crossings
+from jujam.post_common import PostError, read_directory, run
 from jujam.waveform import WaveformError, read_wrdata
 
 MODES = ("lp", "ln")
 LOAD_FREQUENCY = 1e3
 LOAD_PHASE_LIMIT = 0.01
-
-
-class PostError(Exception):
-    pass
 
 
 def loop_gain(directory, mode):
@@ -48,45 +45,36 @@ def load_resistance(directory, mode):
     return impedance.real
 
 
-def main():
-    directory = os.environ.get("SIGNOFF_DIR")
-    if not directory:
-        print("error: SIGNOFF_DIR must be set", file=sys.stderr)
-        return 2
+def measure_mode(directory, mode):
+    """(ugf, phase margin, gain margin, load resistance) of one mode, the first three None if the loop latches."""
+    print(f"reading the {mode} injections")
+    frequency, t = loop_gain(directory, mode)
+    resistance = load_resistance(directory, mode)
 
-    # measure both modes before printing any figure
-    figures = {}
+    # A latched loop has no margin: leave its figures out, so that its rows read as not measured
+    # while the deck's common-mode figures still stand.
     try:
-        for mode in MODES:
-            print(f"reading the {mode} injections")
-            frequency, t = loop_gain(directory, mode)
-            resistance = load_resistance(directory, mode)
+        ugf, margin = phase_margin(frequency, t)
+    except NoCrossing as miss:
+        print(f"{mode}: no margins, so pm_{mode}_deg, gm_{mode}_db and ugf_{mode}_mhz are not printed: {miss}")
+        return None, None, None, resistance
+    crossings = len(unity_crossings(frequency, t))
+    print(f"{mode}: |T| {abs(t[0]):.4g} at {frequency[0]:.3g} Hz, unity at {ugf / 1e6:.3f} MHz "
+          f"({crossings} crossing{'s' if crossings > 1 else ''}), margin {margin:.2f} degrees, "
+          f"load {resistance:.1f} ohm")
 
-            # A latched loop has no margin: leave its figures out, so that its rows read as not measured
-            # while the deck's common-mode figures still stand.
-            try:
-                ugf, margin = phase_margin(frequency, t)
-            except NoCrossing as miss:
-                print(f"{mode}: no margins, so pm_{mode}_deg, gm_{mode}_db and ugf_{mode}_mhz are not printed: {miss}")
-                figures[mode] = (None, None, None, resistance)
-                continue
-            crossings = len(unity_crossings(frequency, t))
-            print(f"{mode}: |T| {abs(t[0]):.4g} at {frequency[0]:.3g} Hz, unity at {ugf / 1e6:.3f} MHz "
-                  f"({crossings} crossing{'s' if crossings > 1 else ''}), margin {margin:.2f} degrees, "
-                  f"load {resistance:.1f} ohm")
+    # A phase that never reaches -180 degrees gets the attenuation at the top of the sweep, a lower bound.
+    phase_crossing, decibels = gain_margin(frequency, t)
+    if phase_crossing is None:
+        print(f"{mode}: the phase stays above -180 degrees up to {frequency[-1]:.3g} Hz, "
+              f"so the gain margin is at least {decibels:.2f} dB, the attenuation there")
+    else:
+        print(f"{mode}: phase -180 degrees at {phase_crossing / 1e6:.3f} MHz, gain margin {decibels:.2f} dB")
+    return ugf, margin, decibels, resistance
 
-            # A phase that never reaches -180 degrees gets the attenuation at the top of the sweep, a lower bound.
-            phase_crossing, decibels = gain_margin(frequency, t)
-            if phase_crossing is None:
-                print(f"{mode}: the phase stays above -180 degrees up to {frequency[-1]:.3g} Hz, "
-                      f"so the gain margin is at least {decibels:.2f} dB, the attenuation there")
-            else:
-                print(f"{mode}: phase -180 degrees at {phase_crossing / 1e6:.3f} MHz, gain margin {decibels:.2f} dB")
-            figures[mode] = (ugf, margin, decibels, resistance)
-    except (PostError, LoopError, WaveformError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
 
+def report(figures):
+    """Print the margins of each mode that has them, and the ratio of the loads."""
     for mode in MODES:
         if figures[mode][1] is not None:
             print(f"pm_{mode}_deg = {figures[mode][1]:.3f}")
@@ -97,7 +85,10 @@ def main():
         if figures[mode][0] is not None:
             print(f"ugf_{mode}_mhz = {figures[mode][0] / 1e6:.4f}")
     print(f"load_ratio = {figures['lp'][3] / figures['ln'][3]:.5f}")
-    return 0
+
+
+def main():
+    return run(read_directory, measure_mode, MODES, report, (PostError, LoopError, WaveformError))
 
 
 if __name__ == "__main__":

@@ -4,12 +4,13 @@ import math
 import os
 import sys
 
-from jujam.post_conversion import PostError, check_settled
+from jujam.post_common import PostError, measure_file, read_directory, run
+from jujam.post_conversion import check_settled
 from jujam.recovery import (compression_point, farthest, largest_change, moving_mean, settle_time, window_amplitude,
                             window_drift)
 from jujam.spectrum import MeasurementError, mean
 from jujam.two_tone import available_dbm
-from jujam.waveform import WaveformError, check_sampling, read_wrdata
+from jujam.waveform import check_sampling, read_wrdata
 
 LO_FREQUENCY = 900e6
 RF_FREQUENCY = 910e6
@@ -116,23 +117,13 @@ def measure(path):
             "recovery": recovered - small_gain, "spread": max(ratios) - min(ratios)}
 
 
-def main():
-    directory = os.environ.get("SIGNOFF_DIR")
-    if not directory:
-        print("error: SIGNOFF_DIR must be set", file=sys.stderr)
-        return 2
+def measure_mode(directory, mode):
+    """Figures of one mode, from its file in the run's folder."""
+    return measure_file(measure, directory, f"compression_{mode}.txt")
 
-    # measure both modes before printing any figure
-    results = {}
-    try:
-        for mode in MODES:
-            name = f"compression_{mode}.txt"
-            print(f"reading {name}")
-            results[mode] = measure(os.path.join(directory, name))
-    except (PostError, WaveformError, MeasurementError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
 
+def report(results):
+    """Print the figures of each mode, then the worst over the modes."""
     # figures of each mode
     for mode in MODES:
         figures = results[mode]
@@ -147,7 +138,10 @@ def main():
     # worst over the modes
     print(f"p1db_dbm = {min(results[mode]['p1db'] for mode in MODES):.3f}")
     print(f"recovery_db = {largest_change([results[mode]['recovery'] for mode in MODES]):.4f}")
-    return 0
+
+
+def main():
+    return run(read_directory, measure_mode, MODES, report)
 
 
 if __name__ == "__main__":

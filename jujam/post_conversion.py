@@ -1,12 +1,12 @@
 # Conversion gain and power from the conversion transients
 
-import math
 import os
 import sys
 
+from jujam.post_common import PostError, measure_file, read_environment, run
 from jujam.recovery import window_drift, window_gain
-from jujam.spectrum import MeasurementError, drift, gain_db, supply_power
-from jujam.waveform import WaveformError, check_sampling, read_wrdata
+from jujam.spectrum import drift, gain_db, supply_power
+from jujam.waveform import check_sampling, read_wrdata
 
 RF_FREQUENCY = 910e6
 IF_FREQUENCY = 10e6
@@ -15,26 +15,7 @@ WINDOW_TOLERANCE = 0.01
 DRIFT_LIMIT = 2e-3
 LONGEST_STEP = 50e-12
 VECTORS = ("time", "v(outp)", "v(outn)", "v(rfp)", "v(rfn)", "i(vdd)")
-MODES = (("lp", "conversion_lp.txt"), ("ln", "conversion_ln.txt"))
-
-
-class PostError(Exception):
-    pass
-
-
-def read_environment():
-    """(SIGNOFF_DIR, SIGNOFF_VDD as a number); PostError if either is unset or the supply is no voltage."""
-    directory = os.environ.get("SIGNOFF_DIR")
-    vdd_text = os.environ.get("SIGNOFF_VDD")
-    if not directory or not vdd_text:
-        raise PostError("SIGNOFF_DIR and SIGNOFF_VDD must be set")
-    try:
-        vdd = float(vdd_text)
-    except ValueError:
-        vdd = math.nan
-    if not math.isfinite(vdd) or vdd <= 0:
-        raise PostError(f"SIGNOFF_VDD is '{vdd_text}', not a supply voltage")
-    return directory, vdd
+MODES = {"lp": "conversion_lp.txt", "ln": "conversion_ln.txt"}
 
 
 def check_settled(path, moved, start=None):
@@ -80,31 +61,25 @@ def measure(path, vdd):
     return gain, power
 
 
-def main():
-    try:
-        directory, vdd = read_environment()
-    except PostError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 2
+def measure_mode(settings, mode):
+    """Gain in dB and power in mW of one mode, from its file in the run's folder."""
+    directory, vdd = settings
+    return measure_file(measure, directory, MODES[mode], vdd)
 
-    # measure both modes before printing any figure
-    figures = {}
-    try:
-        for mode, name in MODES:
-            print(f"reading {name}")
-            figures[mode] = measure(os.path.join(directory, name), vdd)
-    except (PostError, WaveformError, MeasurementError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
 
-    gain_lp, power_lp = figures["lp"]
-    gain_ln, power_ln = figures["ln"]
+def report(results):
+    """Print the gain and power of both modes, and the gain step between them."""
+    gain_lp, power_lp = results["lp"]
+    gain_ln, power_ln = results["ln"]
     print(f"gain_lp_db = {gain_lp:.4f}")
     print(f"gain_ln_db = {gain_ln:.4f}")
     print(f"gain_step_db = {abs(gain_ln - gain_lp):.4f}")
     print(f"power_lp_mw = {power_lp:.5f}")
     print(f"power_ln_mw = {power_ln:.5f}")
-    return 0
+
+
+def main():
+    return run(read_environment, measure_mode, MODES, report)
 
 
 if __name__ == "__main__":

@@ -3,10 +3,11 @@
 import os
 import sys
 
-from jujam.post_conversion import PostError, span_gain
+from jujam.post_common import PostError, read_directory, run
+from jujam.post_conversion import span_gain
 from jujam.recovery import first_crossing, largest_change, moving_mean, settle_time
 from jujam.spectrum import MeasurementError, mean
-from jujam.waveform import WaveformError, check_sampling, read_wrdata
+from jujam.waveform import check_sampling, read_wrdata
 
 LO_FREQUENCY = 900e6
 RECORD = 6.5e-6
@@ -100,24 +101,17 @@ def restored(path, final_common, final_gain):
     }
 
 
-def main():
-    directory = os.environ.get("SIGNOFF_DIR")
-    if not directory:
-        print("error: SIGNOFF_DIR must be set", file=sys.stderr)
-        return 2
+def measure_mode(directory, mode):
+    """Figures of one mode, from its runs with IREF present and absent."""
+    print(f"reading iref_present_{mode}.txt and iref_absent_{mode}.txt")
+    final_common, final_gain = reference(os.path.join(directory, f"iref_present_{mode}.txt"))
+    figures = restored(os.path.join(directory, f"iref_absent_{mode}.txt"), final_common, final_gain)
+    figures.update(vcm_final=final_common, gain=final_gain)
+    return figures
 
-    # measure both modes before printing any figure
-    results = {}
-    try:
-        for mode in MODES:
-            print(f"reading iref_present_{mode}.txt and iref_absent_{mode}.txt")
-            final_common, final_gain = reference(os.path.join(directory, f"iref_present_{mode}.txt"))
-            results[mode] = restored(os.path.join(directory, f"iref_absent_{mode}.txt"), final_common, final_gain)
-            results[mode].update(vcm_final=final_common, gain=final_gain)
-    except (PostError, WaveformError, MeasurementError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
 
+def report(results):
+    """Print the figures of each mode, then the worst over the modes."""
     # figures of each mode
     for mode in MODES:
         figures = results[mode]
@@ -136,7 +130,10 @@ def main():
     print(f"settle_us = {max(results[mode]['settle'] for mode in MODES) * 1e6:.4f}")
     print(f"gain_after_db = {min(results[mode]['gain_after'] for mode in MODES):.4f}")
     print(f"gain_change_db = {largest_change([results[mode]['gain_change'] for mode in MODES]):.4f}")
-    return 0
+
+
+def main():
+    return run(read_directory, measure_mode, MODES, report)
 
 
 if __name__ == "__main__":

@@ -5,10 +5,11 @@ import sys
 
 import numpy as np
 
-from jujam.post_conversion import PostError, read_environment, span_gain
+from jujam.post_common import PostError, measure_file, read_environment, run
+from jujam.post_conversion import span_gain
 from jujam.recovery import farthest, gated_spans, largest_change, moving_mean, settle_time
 from jujam.spectrum import MeasurementError, mean
-from jujam.waveform import WaveformError, check_sampling, read_wrdata
+from jujam.waveform import check_sampling, read_wrdata
 
 LO_FREQUENCY = 900e6
 RECORD = 7e-6
@@ -23,7 +24,7 @@ SETTLE_SPAN = 20 / LO_FREQUENCY
 CENTRE = 0.65
 STATES = ("lop_high", "lop_low")
 VECTORS = ("time", "v(outp)", "v(outn)", "v(rfp)", "v(rfn)", "v(lop)", "v(lon)", "v(lo_run)")
-MODES = (("lp", "lo_stopped_lp.txt"), ("ln", "lo_stopped_ln.txt"))
+MODES = {"lp": "lo_stopped_lp.txt", "ln": "lo_stopped_ln.txt"}
 
 
 def held_state(path, time, vectors, stop, restart, vdd):
@@ -93,26 +94,17 @@ def measure(path, vdd):
     return figures
 
 
-def main():
-    try:
-        directory, vdd = read_environment()
-    except PostError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 2
+def measure_mode(settings, mode):
+    """Figures of one mode, from its file in the run's folder."""
+    directory, vdd = settings
+    return measure_file(measure, directory, MODES[mode], vdd)
 
-    # measure both modes before printing any figure
-    results = {}
-    try:
-        for mode, name in MODES:
-            print(f"reading {name}")
-            results[mode] = measure(os.path.join(directory, name), vdd)
-    except (PostError, WaveformError, MeasurementError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
 
+def report(results):
+    """Print the figures of each mode and stop, then the worst over them."""
     # figures of each mode and stop
     extremes, settles, changes = [], [], []
-    for mode, _ in MODES:
+    for mode in MODES:
         figures = results[mode]
         print(f"gain_{mode}_db = {figures['gain']:.4f}")
         print(f"vcm_running_{mode}_v = {figures['running']:.5f}")
@@ -131,7 +123,10 @@ def main():
     print(f"vcm_stopped_v = {farthest(extremes, CENTRE):.5f}")
     print(f"settle_ns = {max(settles) * 1e9:.2f}")
     print(f"gain_change_db = {largest_change(changes):.4f}")
-    return 0
+
+
+def main():
+    return run(read_environment, measure_mode, MODES, report)
 
 
 if __name__ == "__main__":

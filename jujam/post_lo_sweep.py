@@ -3,9 +3,9 @@
 import os
 import sys
 
-from jujam.post_conversion import IF_FREQUENCY, PostError, settled_gain
-from jujam.spectrum import MeasurementError
-from jujam.waveform import WaveformError, read_wrdata
+from jujam.post_common import MEASUREMENT_ERRORS, PostError, measure_file, read_directory, read_settings
+from jujam.post_conversion import IF_FREQUENCY, settled_gain
+from jujam.waveform import read_wrdata
 
 LO_FREQUENCIES_MHZ = (300, 500, 700, 900, 1100, 1400, 1700, 2000)
 POINTS_PER_PERIOD = 100
@@ -39,9 +39,8 @@ def measure(path, rf_frequency):
 
 
 def main():
-    directory = os.environ.get("SIGNOFF_DIR")
-    if not directory:
-        print("error: SIGNOFF_DIR must be set", file=sys.stderr)
+    directory = read_settings(read_directory)
+    if directory is None:
         return 2
 
     # measure every point, going on past a failed one
@@ -50,11 +49,9 @@ def main():
     for mode in MODES:
         for lo_mhz in LO_FREQUENCIES_MHZ:
             name = file_name(mode, lo_mhz)
-            print(f"reading {name}")
-            rf_frequency = lo_mhz * 1e6 + IF_FREQUENCY
             try:
-                gains[mode, lo_mhz] = measure(os.path.join(directory, name), rf_frequency)
-            except (PostError, WaveformError, MeasurementError) as error:
+                gains[mode, lo_mhz] = measure_file(measure, directory, name, lo_mhz * 1e6 + IF_FREQUENCY)
+            except MEASUREMENT_ERRORS as error:
                 print(f"{name}: no figure")
                 failures.append(str(error))
 

@@ -5,9 +5,10 @@ import sys
 
 import numpy as np
 
-from jujam.post_conversion import WINDOW, PostError, read_environment, settled_gain
-from jujam.spectrum import MeasurementError
-from jujam.waveform import WaveformError, read_wrdata
+from jujam.post_common import MEASUREMENT_ERRORS, PostError, measure_file, read_environment, read_settings
+from jujam.post_conversion import WINDOW, settled_gain
+from jujam.spectrum import span_points
+from jujam.waveform import read_wrdata
 
 EDGE_TOLERANCE = 1e-12
 SETTLE_BAND = 2e-3
@@ -84,8 +85,7 @@ def cut_window(path, vectors, start, stop):
     if time[0] > start + EDGE_TOLERANCE or time[-1] < stop - EDGE_TOLERANCE:
         raise PostError(f"{path}: covers {time[0] * 1e6:.4f} to {time[-1] * 1e6:.4f} us, "
                         f"not the window {start * 1e6:.4f} to {stop * 1e6:.4f} us")
-    inside = (time > start) & (time < stop)
-    cut_time = np.concatenate(([start], time[inside], [stop]))
+    cut_time = span_points(time, start, stop)
     return {name: cut_time if name == "time" else np.interp(cut_time, time, values)
             for name, values in vectors.items()}
 
@@ -101,17 +101,15 @@ def window_gain(path, start, stop):
 
 
 def main():
-    try:
-        directory, vdd = read_environment()
-    except PostError as error:
-        print(f"error: {error}", file=sys.stderr)
+    settings = read_settings(read_environment)
+    if settings is None:
         return 2
+    directory, vdd = settings
 
     # steps, which every figure needs
     try:
-        print(f"reading {COMMON_FILE}")
-        time, area, means, (to_ln, to_lp) = read_common(os.path.join(directory, COMMON_FILE), vdd)
-    except (PostError, WaveformError, MeasurementError) as error:
+        time, area, means, (to_ln, to_lp) = measure_file(read_common, directory, COMMON_FILE, vdd)
+    except MEASUREMENT_ERRORS as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     end = time[-1]
@@ -134,12 +132,11 @@ def main():
     # gain before each step and at the end
     gains = {}
     for name, stop in (("lp_before", to_ln), ("ln_before", to_lp), ("lp_end", end)):
-        path = os.path.join(directory, f"mode_change_{name}.txt")
-        print(f"reading {os.path.basename(path)}")
+        file_name = f"mode_change_{name}.txt"
         try:
-            gains[name] = window_gain(path, stop - WINDOW, stop)
-        except (PostError, WaveformError, MeasurementError) as error:
-            print(f"{os.path.basename(path)}: no figure")
+            gains[name] = measure_file(window_gain, directory, file_name, stop - WINDOW, stop)
+        except MEASUREMENT_ERRORS as error:
+            print(f"{file_name}: no figure")
             failures.append(str(error))
 
     # each figure whose parts were measured

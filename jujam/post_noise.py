@@ -7,9 +7,11 @@ import sys
 from jujam.noise import (STANDARD_TEMPERATURE, NoiseError, conversion_factor, device_densities,
                          group_densities, noise_figure, noise_folding, noise_gain, referred_to_source,
                          source_temperature, switching_time)
+from jujam.post_common import PostError, run
 from jujam.waveform import WaveformError, read_plot, read_wrdata
 
 LO_FREQUENCY = 900e6
+MODES = ("lp", "ln")
 NOISE_PLOT = "Noise Spectral Density Curves"
 CORE = "xdut.xopen.xcore."
 NODES = {"lp": ("sa", "sb"), "ln": ("sa", "sb", "sas", "sbs")}
@@ -17,15 +19,13 @@ SEGMENT = ("sas", "sbs")
 GATES = ("v(xdut.xopen.gp)", "v(xdut.xopen.gn)")
 OUTPUTS = ("v(outp)", "v(outn)")
 TEMPERATURE_TOLERANCE = 0.01
+NOTE = ("NF figures are estimates from .noise with the LO held, weighted by alpha and c; "
+        "ngspice has no periodic noise analysis")
 
 # instances by group
 SOURCE = {("rsp",), ("rsn",)}
 INPUT_NETWORK = {"xcc_p", "xcc_n", "xrb_p", "xrb_n", "xcvb", "xbias"}
 BLOCKS = {"xcore", "xload", "xbuffer_a", "xbuffer_b"}
-
-
-class PostError(Exception):
-    pass
 
 
 def in_mixer(path):
@@ -110,7 +110,8 @@ def estimate(directory, mode, vdd, temperature):
     return tau, alpha, n_in, figure
 
 
-def main():
+def read_noise_environment():
+    """(SIGNOFF_DIR, SIGNOFF_VDD, SIGNOFF_TEMP in kelvin); PostError if any is unset or no finite number."""
     directory = os.environ.get("SIGNOFF_DIR")
     try:
         vdd = float(os.environ["SIGNOFF_VDD"])
@@ -118,26 +119,27 @@ def main():
         if not directory or not math.isfinite(vdd) or not vdd > 0 or not math.isfinite(temperature):
             raise ValueError
     except (KeyError, ValueError):
-        print("error: SIGNOFF_DIR, SIGNOFF_VDD and SIGNOFF_TEMP must be set", file=sys.stderr)
-        return 2
+        raise PostError("SIGNOFF_DIR, SIGNOFF_VDD and SIGNOFF_TEMP must be set") from None
+    return directory, vdd, temperature
 
-    # estimate both modes before printing any figure
-    print("NF figures are estimates from .noise with the LO held, weighted by alpha and c; "
-          "ngspice has no periodic noise analysis")
-    results = {}
-    try:
-        for mode in ("lp", "ln"):
-            results[mode] = estimate(directory, mode, vdd, temperature)
-    except (PostError, NoiseError, WaveformError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
 
+def estimate_mode(settings, mode):
+    """(tau_sw, alpha, N_in, noise figure) of one mode."""
+    directory, vdd, temperature = settings
+    return estimate(directory, mode, vdd, temperature)
+
+
+def report(results):
+    """Print the figures of each mode."""
     for mode, (tau, alpha, n_in, figure) in results.items():
         print(f"nf_{mode}_db = {figure.db:.3f}")
         print(f"alpha_{mode} = {alpha:.4f}")
         print(f"n_in_{mode} = {n_in:.4f}")
         print(f"tau_sw_{mode}_ps = {tau * 1e12:.2f}")
-    return 0
+
+
+def main():
+    return run(read_noise_environment, estimate_mode, MODES, report, (PostError, NoiseError, WaveformError), NOTE)
 
 
 if __name__ == "__main__":

@@ -1,11 +1,10 @@
 # IIP3 from the two-tone transients
 
-import os
 import sys
 
-from jujam.spectrum import MeasurementError
+from jujam.post_common import measure_file, read_directory, run
 from jujam.two_tone import iip3_dbm, im3_slope, tones
-from jujam.waveform import WaveformError, check_sampling, read_wrdata
+from jujam.waveform import check_sampling, read_wrdata
 
 RF = (905e6, 906e6)
 LO = 900e6
@@ -13,12 +12,8 @@ WINDOW = 1e-6
 WINDOW_TOLERANCE = 0.01
 LONGEST_STEP = 50e-12
 VECTORS = ("time", "v(outp)", "v(outn)", "v(rfp_source)", "v(rfn_source)")
-MODES = (("lp", "0"), ("ln", "1"))
+MODES = {"lp": "0", "ln": "1"}
 LEVELS = ("25m", "50m")
-
-
-class PostError(Exception):
-    pass
 
 
 def read(path):
@@ -36,32 +31,22 @@ def read(path):
     return tones(time, source, output, RF, intermediate)
 
 
+def measure_mode(directory, mode):
+    """(IIP3 at the lower level, IIP3 at the higher level, IM3 slope) of one mode, in dBm and dB per dB."""
+    low, high = [measure_file(read, directory, f"two_tone_{MODES[mode]}_{level}.txt") for level in LEVELS]
+    return iip3_dbm(low), iip3_dbm(high), im3_slope(low, high)
+
+
+def report(results):
+    """Print the figures of each mode."""
+    for mode, (iip3, iip3_high, slope) in results.items():
+        print(f"iip3_{mode}_dbm = {iip3:.4f}")
+        print(f"iip3_{mode}_high_dbm = {iip3_high:.4f}")
+        print(f"im3_slope_{mode} = {slope:.4f}")
+
+
 def main():
-    directory = os.environ.get("SIGNOFF_DIR")
-    if not directory:
-        print("error: SIGNOFF_DIR must be set", file=sys.stderr)
-        return 2
-
-    # read every run before printing any figure
-    figures = {}
-    try:
-        for mode, number in MODES:
-            runs = []
-            for level in LEVELS:
-                name = f"two_tone_{number}_{level}.txt"
-                print(f"reading {name}")
-                runs.append(read(os.path.join(directory, name)))
-            low, high = runs
-            figures[f"iip3_{mode}_dbm"] = iip3_dbm(low)
-            figures[f"iip3_{mode}_high_dbm"] = iip3_dbm(high)
-            figures[f"im3_slope_{mode}"] = im3_slope(low, high)
-    except (PostError, WaveformError, MeasurementError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-
-    for name, value in figures.items():
-        print(f"{name} = {value:.4f}")
-    return 0
+    return run(read_directory, measure_mode, MODES, report)
 
 
 if __name__ == "__main__":

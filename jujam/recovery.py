@@ -4,7 +4,7 @@ import math
 
 import numpy as np
 
-from jujam.spectrum import MeasurementError, check_scale, gain_db, mean, phasor
+from jujam.spectrum import MeasurementError, check_scale, gain_db, mean, phasor, span_points
 
 
 def cut(time, values, start, stop):
@@ -14,8 +14,7 @@ def cut(time, values, start, stop):
     if not time[0] <= start < stop <= time[-1]:
         raise MeasurementError(f"span {start * 1e9:.2f} to {stop * 1e9:.2f} ns lies outside "
                                f"{time[0] * 1e9:.2f} to {time[-1] * 1e9:.2f} ns")
-    inside = (time > start) & (time < stop)
-    span_time = np.concatenate(([start], time[inside], [stop]))
+    span_time = span_points(time, start, stop)
     return span_time, np.interp(span_time, time, values)
 
 

@@ -27,6 +27,14 @@ def integral(time, values):
     return np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(time))
 
 
+def span_points(time, start, stop):
+    """start, the time points strictly between start and stop, and stop."""
+    if not start < stop:
+        raise MeasurementError(f"span {start:.4g} to {stop:.4g} s has no length")
+    inside = (time > start) & (time < stop)
+    return np.concatenate(([start], time[inside], [stop]))
+
+
 def mean(time, values, start=None, stop=None):
     """Time average over [start, stop], interpolating the two ends."""
     time = check_scale(time)
@@ -35,8 +43,7 @@ def mean(time, values, start=None, stop=None):
     stop = time[-1] if stop is None else stop
     if not time[0] <= start < stop <= time[-1]:
         raise MeasurementError(f"span {start:.4g} to {stop:.4g} s lies outside the window")
-    inside = (time > start) & (time < stop)
-    span_time = np.concatenate(([start], time[inside], [stop]))
+    span_time = span_points(time, start, stop)
     span_values = np.interp(span_time, time, values)
     return integral(span_time, span_values) / (stop - start)
 

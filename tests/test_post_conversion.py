@@ -5,7 +5,8 @@ import math
 import numpy as np
 import pytest
 
-from jujam.post_conversion import PostError, read_environment, settled_gain, span_gain
+from jujam.post_common import PostError
+from jujam.post_conversion import settled_gain, span_gain
 from jujam.waveform import WaveformError
 from tests.test_spectrum import uneven_time
 
@@ -16,20 +17,6 @@ def tones(time, rf_frequency, gain, drift_volts=0.0):
     output = 0.01 * 10 ** (gain / 20) * np.sin(2 * math.pi * 10e6 * time + 1.0)
     common = 0.65 + drift_volts * (time - time[0]) / (time[-1] - time[0])
     return common + output / 2, common - output / 2, source
-
-
-def test_read_environment(monkeypatch):
-    print("reading a folder and a supply, then rejecting a missing and a garbled supply")
-    monkeypatch.setenv("SIGNOFF_DIR", "/runs/tt")
-    monkeypatch.setenv("SIGNOFF_VDD", "1.35")
-    assert read_environment() == ("/runs/tt", 1.35)
-    monkeypatch.delenv("SIGNOFF_VDD")
-    with pytest.raises(PostError, match="must be set"):
-        read_environment()
-    for garbled in ("1.3x5", "nan", "inf", "-1.35", "0"):
-        monkeypatch.setenv("SIGNOFF_VDD", garbled)
-        with pytest.raises(PostError, match="not a supply voltage"):
-            read_environment()
 
 
 def test_settled_gain_at_another_frequency():

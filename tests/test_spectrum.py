@@ -5,7 +5,7 @@ import math
 import numpy as np
 import pytest
 
-from jujam.spectrum import MeasurementError, drift, gain_db, mean, phasor, supply_power
+from jujam.spectrum import MeasurementError, drift, gain_db, mean, phasor, span_points, supply_power
 from tests.post_runner import run_post_script
 
 HEADER = "time v(outp) v(outn) v(rfp) v(rfn) i(vdd)"
@@ -51,6 +51,18 @@ def test_mean_drift_and_power():
     assert supply_power(time, current, 1.35) == pytest.approx(1.35e-3, rel=1e-3)
     with pytest.raises(MeasurementError, match="wrong sign"):
         supply_power(time, -current, 1.35)
+
+
+def test_span_points_add_both_ends():
+    print("taking the points of 1.5 to 3 ns from a 1 ns grid, then rejecting an empty and a garbled span")
+    time = np.array([0.0, 1e-9, 2e-9, 3e-9, 4e-9])
+    assert list(span_points(time, 1.5e-9, 3e-9)) == [1.5e-9, 2e-9, 3e-9]
+    assert list(span_points(time, 0.0, 4e-9)) == list(time)
+
+    # reject an empty, a reversed and a garbled span
+    for start, stop in ((2e-9, 2e-9), (3e-9, 1e-9), (math.nan, 3e-9)):
+        with pytest.raises(MeasurementError, match="has no length"):
+            span_points(time, start, stop)
 
 
 def test_rejects_time_running_backwards():
