@@ -62,12 +62,12 @@ The first LVS of the drawn core (``signoff run signoff/jujam_core.toml --only lv
 Source-node edge slowed by the drawn wiring
 -------------------------------------------
 
-The noise bench at tt gives tau_sw of 50 ps on the schematic, which no longer holds wire estimates, and 78 ps on the first drawn core (``signoff sim signoff/jujam.toml noise --corner tt``, with and without ``--schematic``). With the extracted capacitors moved off the nets one group at a time (scratch extractions run through the same bench), those on SA, SB, SAS and SBS alone add 18 ps, and those on the switch gates NA to NBS alone add 11 ps. Each source node carries about 28 fF of wiring, spread over VSS, VDD, the other source buses, the outputs and the inputs, because its bus runs from the switch to the array centre. Narrower source buses, contact regions of 0.29 um as in the kit's area formula, and the driver-to-switch column moved into the gap between the NMOS and PMOS groups brought tau_sw only to 74 ps. These runs were on the core before the IIP3 attempts, with 14 um switches. With the present 20 um switches and 5/10 um last drivers, the extracted core gives tau_sw of 62 ps at tt and 103 ps at ss_cold (``signoff sim signoff/jujam.toml noise --corner tt,ss_cold,ss_hot,ff_hot``), just over the 60 and 100 ps budgets. The budgets are the plan's, not rows, and the gain and NF rows are read on the extracted core, so the sizes were kept.
+The noise bench at tt gives tau_sw of 50 ps on the schematic, which no longer holds wire estimates, and 78 ps on the first drawn core (``signoff sim signoff/jujam.toml noise --corner tt``, with and without ``--schematic``). With the extracted capacitors moved off the nets one group at a time (scratch extractions run through the same bench), those on SA, SB, SAS and SBS alone add 18 ps, and those on the switch gates NA to NBS alone add 11 ps. Each source node carries about 28 fF of wiring, spread over VSS, VDD, the other source buses, the outputs and the inputs, because its bus runs from the switch to the array centre. Narrower source buses, contact regions of 0.29 um as in the kit's area formula, and the driver-to-switch column moved into the gap between the NMOS and PMOS groups brought tau_sw only to 74 ps. These runs were on the core before the IIP3 attempts, with 14 um switches. With 20 um switches and the 5/10 um last drivers of that time, the extracted core gave tau_sw of 62 ps at tt and 103 ps at ss_cold (``signoff sim signoff/jujam.toml noise --corner tt,ss_cold,ss_hot,ff_hot``), just over the 60 and 100 ps budgets. The budgets are the plan's, not rows, and the gain and NF rows are read on the extracted core, so those sizes were kept. The LO path was resized later (section LO path at 2 GHz and at an LO stop).
 
 LO path stopped at ss_cold by the drawn wiring
 ----------------------------------------------
 
-On the first drawn core, gain_lp read -35.9 dB at ss_cold (``signoff run signoff/jujam_core.toml``), while tt gave 11.7 dB. On the present layout the same run gives -31.5 dB at ss_cold, and ``signoff sim signoff/jujam.toml conversion --corner ss_cold`` gives gain_lp of -31.5 dB and gain_ln of -11.5 dB. A scratch run of the same deck with the source nodes and LO nets saved showed DA and GA switching, FA rising to only 0.40 V in each half period, and NA and SA standing still. The base path's NOR2 and first inverter have no margin at ss, 1.25 V, 0 C: on the schematic, 4 fF added on GA and FA, with 4 fF from FA to NA, stops the path in the same way (scratch run). The drawn core puts about 4 fF on GA and 5 fF on FA. Part of it was Miller coupling, because each inverter's input and output tracks lay side by side (1.6 fF from FA to GA and 2.0 fF from FA to NA). The tracks were reordered and FA now leaves by the rail side, which cut those couplings to 0.3 and 0.4 fF, but the path still stops at ss_cold. With the base NOR2 and first inverter doubled to the segment's sizes (NMOS 1 um, PMOS 4 um in two fingers; first inverter 2 and 4 um) in the schematic and the layout script, the extracted core switches fully at ss_cold in low-power mode (scratch run). In low-noise mode that is not enough: DA then peaks at 1.20 V and SAS stays low. With the LO buffer's inverter doubled as well (3 and 6 um), SA, SB and SAS all switch fully at ss_cold in low-noise mode (scratch run, 20 ns). The base NOR2 and first inverter now have twice their first sizes (NMOS 1 um, PMOS 4 um; 2 and 4 um), the segment's path keeps twice the base's, and the LO buffer's inverter is 3 and 6 um. On the extracted core gain_lp is then 10.82 dB at ss_cold (``signoff sim signoff/jujam.toml conversion --corner ss_cold``).
+On the first drawn core, gain_lp read -35.9 dB at ss_cold (``signoff run signoff/jujam_core.toml``), while tt gave 11.7 dB. On the present layout the same run gives -31.5 dB at ss_cold, and ``signoff sim signoff/jujam.toml conversion --corner ss_cold`` gives gain_lp of -31.5 dB and gain_ln of -11.5 dB. A scratch run of the same deck with the source nodes and LO nets saved showed DA and GA switching, FA rising to only 0.40 V in each half period, and NA and SA standing still. The base path's NOR2 and first inverter have no margin at ss, 1.25 V, 0 C: on the schematic, 4 fF added on GA and FA, with 4 fF from FA to NA, stops the path in the same way (scratch run). The drawn core puts about 4 fF on GA and 5 fF on FA. Part of it was Miller coupling, because each inverter's input and output tracks lay side by side (1.6 fF from FA to GA and 2.0 fF from FA to NA). The tracks were reordered and FA now leaves by the rail side, which cut those couplings to 0.3 and 0.4 fF, but the path still stops at ss_cold. With the base NOR2 and first inverter doubled to the segment's sizes (NMOS 1 um, PMOS 4 um in two fingers; first inverter 2 and 4 um) in the schematic and the layout script, the extracted core switches fully at ss_cold in low-power mode (scratch run). In low-noise mode that is not enough: DA then peaks at 1.20 V and SAS stays low. With the LO buffer's inverter doubled as well (3 and 6 um), SA, SB and SAS all switch fully at ss_cold in low-noise mode (scratch run, 20 ns). The base NOR2 and first inverter then got twice their first sizes (NMOS 1 um, PMOS 4 um; 2 and 4 um), the segment's path kept twice the base's, and the LO buffer's inverter became 3 and 6 um. On the extracted core gain_lp was then 10.82 dB at ss_cold (``signoff sim signoff/jujam.toml conversion --corner ss_cold``).
 
 Two-tone IIP3 set by the output swing
 -------------------------------------
@@ -162,3 +162,64 @@ Common mode kicked at a MODE step
 ---------------------------------
 
 With the LO running, each MODE step took the output common mode out of 0.5 to 0.8 V for 18 to 63 ns (LO frequency and mode change records). The segment's PMOS sources hang from a rail that floats near 0.69 V in low-power mode. When MODE rises, the rail switch lifts it to VDD, and the step reaches PG through the gate capacitance of the four 102/1.5 um segment sources: PG rises 74 mV for about 3 ns, every PMOS source gives less current while the core's segment already draws its own, and the common mode falls 0.29 V before the CMFB loop brings it back (scratch copy of the mode_change deck at tt with current probes). Holding the rail at VDD and switching the segment sources at their gates would remove it. That is not done, because MODE is static during reception and the common mode settles within 0.19 us; the datasheet asks for 0.2 us after a MODE change.
+
+LO path at 2 GHz and at an LO stop
+----------------------------------
+
+Two records outside CI fail on the LO path. At ss_cold with a 2 GHz LO the mixer does not convert (LO frequency and mode change records), and when the LO stops, the common mode dips to 0.380 V at ss_cold in low-noise mode for up to 40 ns (Abnormal-condition records). Both come from the PMOS of the LO path, which at ss, 0 C and 1.25 V has little overdrive and sets every slow edge.
+
+At 2 GHz each stage shortens the pulses of one phase. In a scratch run of the lo_sweep deck at ss_cold (low-power mode, 40 ns with 2 ps steps, nodes saved), DA is high for 40 % of each period, FA peaks at 0.73 V, and NA and SA do not move, so both base pairs stay on.
+
+At 900 MHz a pair conducts only while its source node is within about 0.1 V of VSS, and each source node spends part of each period in its edges. The two base source nodes are both above 0.1 V for 16 % of each period at ss_cold in low-noise mode (18 % for the segment's). The core therefore draws less current with the LO running than stopped, and the PMOS sources, set by the CMFB loop for the running mixer, can't follow a stop. That is the dip.
+
+Five LO paths were tried in scratch copies at ss_cold, and one of them through the records at every locked corner:
+
+.. list-table::
+   :header-rows: 1
+
+   * - LO path
+     - 2 GHz, LP
+     - Time with a base / segment pair on, 900 MHz, LN
+     - Lowest common mode at an LO stop, LN
+     - Two-tone IIP3, LP / LN
+     - gain_lp at ss_hot
+   * - the design
+     - stalls
+     - 84 / 82 %
+     - 0.380 V
+     - -4.92 / -3.46 dBm (run a8)
+     - 9.42 dB
+   * - 1: every PMOS ahead of the source switches doubled, in the core and in the LO buffer
+     - converts, 12.57 dB
+     - 93 / 90 %
+     - 0.476 V
+     - -5.84 / -5.27 dBm
+     - not run
+   * - 2: as 1, with the last drivers' NMOS at 4 and 8 um instead of 5 and 10 um
+     - converts at every corner, lowest gain of the sweep 9.57 dB (ss_hot)
+     - 98 / 94 %
+     - 0.518 V, and at least 0.518 V at every corner
+     - -5.87 / -5.10 dBm (run a9)
+     - 9.59 dB
+   * - 3: as 1, with those NMOS at 3 and 6 um
+     - stalls
+     - 104 / 102 %
+     - 0.570 V
+     - not run
+     - not run
+   * - 4: as 1, with the last drivers' PMOS at 30 and 60 um instead of 20 and 40 um
+     - stalls
+     - 102 / 100 %
+     - not run
+     - not run
+     - not run
+   * - 5: as 2, with the V_B replica's finger 1.16 um wide, so each unit carries 14 % less
+     - converts, 11.68 dB
+     - not run
+     - 0.538 V
+     - -4.98 / -4.21 dBm
+     - 9.09 dB
+
+Every figure is from the schematic at ss_cold, except the last column (ss_hot). The time with a pair on is the sum over both pairs of the time that each source node sits below 0.1 V, read over the last 20 ns of a 60 ns scratch run of the lo_sweep deck at 900 MHz, so 100 % means no gap between the pairs. The gain at 2 GHz is from the lo_sweep deck cut to its 2 GHz point, the common mode from the lo_stopped deck, the IIP3 from the two-tone bench and the gain from the conversion bench, each run once with ``ngbehavior=hsa``. Path 2 also ran through the lo_sweep bench of ``records/lo_and_mode.toml``, the three benches of ``records/abnormal.toml`` and the two-tone of ``records/crossings.toml`` at the four locked corners (``--out build/records/two_tone_a9``). Its mode_change run was stopped unread. A weaker NMOS in the last driver delays the edge that turns a pair off, so each source node falls before the other rises, but a stronger skew stalls the path at 2 GHz again.
+
+No path was kept. Each one that switches at 2 GHz or holds the common mode at a stop leaves less time between the pairs, so the core draws more current while the LO runs. The PMOS sources then carry 14 % more at ss_cold with path 1 and 18 % more with path 2 (111.1 and 115.2 mV across each source's degeneration resistor in a scratch run of the conversion deck, against 97.8 mV for the design), with PG 30 to 40 mV lower, and the two-tone IIP3 at ss_cold falls below the project's -5 dBm (Two-tone records). The input 1 dB compression point at ss_cold falls with it, from -16.99 to -17.72 dBm with path 2. Path 5 takes the current back and restores the IIP3, but it costs 0.33 dB of gain at ss_hot, and the low-power conversion with wiring resistance has only 0.06 dB over the specification's 8 dB there (section Contact resistance of the drawn core). Path 2 also adds 0.19 mW in low-power mode and 0.47 mW in low-noise mode at tt on the extracted core (``signoff sim signoff/jujam.toml conversion --corner tt``: 1.459 and 3.781 mW). With the gain at ss_hot and the two-tone IIP3 at ss_cold both at their edges, neither record can be met by the LO path alone, so lo_sweep_ss_cold_2ghz and lo_stopped_vcm stay in ``signoff/pending`` with these attempts.

@@ -388,8 +388,36 @@ Failures
 
 lo_stopped_vcm is missed at ss_cold and ss_hot. When the LO stops, the common mode falls to 0.380 V at ss_cold and 0.440 V at ss_hot in low-noise mode, and to 0.469 V at ss_cold in low-power mode, against the specification's 0.5 V. It is a dip below 0.5 V of at most 40 ns at each stop, not a new steady state: the common mode then holds within 4 mV of its running value until the restart, and the gain after the restart is unchanged.
 
-A scratch copy of the ss_cold deck in low-noise mode, with 0 V sources in the core's output leads and a 20 ps step to 100 ns after the first stop, shows why. While the LO runs, the source nodes spend part of each period in their edges and sit at 0.66 V on average, and the core draws 556 uA. Held with pair A on, it draws 734 uA within 1 ns. The PMOS sources still give what PG set for the running mixer, so the outputs lose about 180 uA until the CMFB loop lowers PG from 0.296 to 0.233 V. The common mode falls to 0.387 V in 5 ns and climbs back at the loop's rate, to 0.504 V 40 ns after the stop. At the restart the core's current falls again by the same amount, which is the rise to 0.851 V. A faster CMFB loop or sharper source-node edges would shrink both; neither is tried, and the row stays missed. A hand estimate bounds the first. The outputs hold about 1.2 pF of common-mode capacitance, so the 180 uA step spends the 0.11 V of margin at ss_cold in under 1 ns, while the CMFB loop drives about 7 pF of PMOS gate area on PG and crosses near 5 MHz there. Holding the dip with capacitance alone would take tens of pF. So the dip can be removed only in the core, by keeping its current the same with the LO running and stopped.
+A scratch copy of the ss_cold deck in low-noise mode, with 0 V sources in the core's output leads and a 20 ps step to 100 ns after the first stop, shows why. While the LO runs, the source nodes spend part of each period in their edges and sit at 0.66 V on average, and the core draws 556 uA. Held with pair A on, it draws 734 uA within 1 ns. The PMOS sources still give what PG set for the running mixer, so the outputs lose about 180 uA until the CMFB loop lowers PG from 0.296 to 0.233 V. The common mode falls to 0.387 V in 5 ns and climbs back at the loop's rate, to 0.504 V 40 ns after the stop. At the restart the core's current falls again by the same amount, which is the rise to 0.851 V. A faster CMFB loop or sharper source-node edges would shrink both. A hand estimate bounds the first. The outputs hold about 1.2 pF of common-mode capacitance, so the 180 uA step spends the 0.11 V of margin at ss_cold in under 1 ns, while the CMFB loop drives about 7 pF of PMOS gate area on PG and crosses near 5 MHz there. Holding the dip with capacitance alone would take tens of pF. So the dip can be removed only in the core, by keeping its current the same with the LO running and stopped. Five LO paths that do that were tried (Design notes, section LO path at 2 GHz and at an LO stop). The best, with every PMOS ahead of the source switches doubled and the last drivers' NMOS at 4 and 8 um, holds the common mode at 0.518 V or more at every locked corner through this record, but the core then draws more current while the LO runs, and the two-tone IIP3 at ss_cold falls to -5.87 dBm, below the project's -5 dBm. Taking the units' current back restores the IIP3 and costs the 0.33 dB of gain at ss_hot that the conversion with wiring resistance needs. The row stays missed, with these attempts named in ``signoff/pending``.
 
 p1db is missed at tt and ss_cold: -15.94 dBm at tt in low-power mode, -16.99 and -16.75 dBm at ss_cold, against -15.6 dBm. The limit is what the specification's IIP3 implies for a cubic, and the mixer compresses earlier than a cubic, as the Large RF input section shows. The specification itself sets no compression point.
+
+A scratch copy of the compression deck at ss_cold in low-power mode, with the internal nodes saved, shows where it compresses. At -16 dBm each output swings from 0.265 to 0.948 V. At the bottom the units' drains sit 0.25 V above their sources while their gates peak at 0.90 V, and at the top the PMOS sources keep only 0.205 V from source to drain, so both ends are near the edge of saturation. Three attempts each freed one end, in scratch copies of the compression deck at ss_cold with one change each, run once:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Small-signal gain, LP (dB)
+     - p1db, LP (dBm)
+     - p1db plus gain (dBm)
+   * - none (reads as this record)
+     - 12.30
+     - -16.99
+     - -4.69
+   * - 1: the PMOS sources' degeneration halved, to about 0.25 kohm
+     - 12.28
+     - -16.80
+     - -4.52
+   * - 2: PMOS sources of 153/1.5 um in place of 102/1.5 um
+     - 12.25
+     - -16.74
+     - -4.49
+   * - 3: units of 18 fingers of 1 um at 120 uA, with a 1.5 um replica finger
+     - 13.38
+     - -17.64
+     - -4.26
+
+Each change gains 0.2 to 0.4 dB at the output, and the swing at the other end then sets the compression. Meeting -15.6 dBm at 12.3 dB of gain would take about 1.4 dB more output swing from the 1.25 V supply, or 1.4 dB less gain at ss_cold. The gain at ss_hot is 2.9 dB lower on the schematic and has 0.79 dB over the specification's 8 dB on the extracted core (0.06 dB with wiring resistance), so it can't give 1.4 dB. The row stays missed, with these attempts named in ``signoff/pending``. An LO path that switches faster lowers p1db further (-17.72 dBm at ss_cold with path 2 of the Design notes' section LO path at 2 GHz and at an LO stop).
 
 No row holds the common mode after an LO restart, during the recovery from IREF absent or during the compression sweep, and there it leaves 0.5 to 0.8 V: up to 0.851 V after a restart at ss_cold in low-noise mode, down to 13 mV as IREF returns, and up to 1.229 V after the drop from 0 dBm. It is recorded in the tables above.

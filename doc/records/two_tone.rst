@@ -142,8 +142,13 @@ Attempts
      - -2.95 / -4.92 / -3.73 / -2.13
      - -2.94 / -3.46 / -3.15 / -1.02
      - 1.267, 3.318 on the extracted core
+   * - a9
+     - a8 with every PMOS ahead of the source switches doubled and the last drivers' NMOS at 4 and 8 um, for the LO at 2 GHz and at a stop (Design notes, section LO path at 2 GHz and at an LO stop); not kept
+     - -3.39 / -5.87 / -4.16 / -1.91
+     - -3.06 / -5.10 / -3.65 / -0.03
+     - 1.459, 3.781 on the extracted core
 
-Run a8 is the design. Its slopes lie between 3.14 and 3.72, and at ss_cold, the corner that sets the IIP3, its IIP3 at -28 dBm a tone is -6.13 dBm in LP, because higher orders add there. Run a7 differs from a6 only in the IF load's branch switch. Runs a5 and a6 came after the core was drawn: on the extracted core, the NF estimate from ``.noise`` read 19.94 dB in low-power mode at ss_hot against the limit of 20 dB, and degeneration of the PMOS sources brought it to 19.40 dB with 0.5 kohm (Design notes). Attempt 2 lowered the sources' gm for noise and lost about 1 dB of IIP3, because the sources came nearer the edge of saturation at the IF swing; 1 kohm of degeneration in run a5 did the same through its 0.12 V drop. Attempt 1 cost about 1.1 dB of gain. The gain and NF of the design on the extracted core are in the README.
+Run a8 is the design. Its slopes lie between 3.14 and 3.72, and at ss_cold, the corner that sets the IIP3, its IIP3 at -28 dBm a tone is -6.13 dBm in LP, because higher orders add there. Run a9 (``--out build/records/two_tone_a9``) lost about 0.9 dB in LP and 1.6 dB in LN at ss_cold, which puts it below the project's -5 dBm. With less time between the pairs, the core draws more current while the LO runs, so the PMOS sources carry more and lose headroom. Run a7 differs from a6 only in the IF load's branch switch. Runs a5 and a6 came after the core was drawn: on the extracted core, the NF estimate from ``.noise`` read 19.94 dB in low-power mode at ss_hot against the limit of 20 dB, and degeneration of the PMOS sources brought it to 19.40 dB with 0.5 kohm (Design notes). Attempt 2 lowered the sources' gm for noise and lost about 1 dB of IIP3, because the sources came nearer the edge of saturation at the IF swing; 1 kohm of degeneration in run a5 did the same through its 0.12 V drop. Attempt 1 cost about 1.1 dB of gain. The gain and NF of the design on the extracted core are in the README.
 
 On the extracted core
 ---------------------

@@ -82,7 +82,7 @@ The planted faults were caught in the same run: the CMFB amplifier's inputs swap
 
 The transistors' IIP3 comes from a two-tone run outside CI on the schematic (`make two-tone`, Two-tone records): the worst is -4.92 dBm in low-power mode at ss_cold (run a8), at -34 dBm a tone, against the project's target of -5 dBm. The gain over mismatch, where the gain is lowest, was read outside CI as well: 8.41 to 9.08 dB over 30 samples at ss_hot on the schematic before the PMOS degeneration (design review R20). Every locked row of the conversion, cmfb, noise and start-up benches is also met at the crossings, on the schematic (`make crossings`, Crossing records).
 
-What is open stands in `signoff/pending`, each with its best figure: the gap between the model's IIP3 and the two-tone (three attempts recorded), and three findings of the records outside CI (no conversion at ss_cold with a 2 GHz LO, the common mode's dip below 0.5 V for up to 40 ns when the LO stops, and the 1 dB compression point), for which three attempts are not yet recorded. The datasheet is `doc/datasheet.rst`.
+What is open stands in `signoff/pending`, each with its best figure: the gap between the model's IIP3 and the two-tone (three attempts recorded), and three findings of the records outside CI (no conversion at ss_cold with a 2 GHz LO, the common mode's dip below 0.5 V for up to 40 ns when the LO stops, and the 1 dB compression point). Each has three recorded attempts that show it out of reach without losing the two-tone IIP3 at ss_cold or the gain at ss_hot (Design notes, section LO path at 2 GHz and at an LO stop; Abnormal-condition records, section Failures). The datasheet is `doc/datasheet.rst`.
 
 JUJAM has no logic: MODE and the LO drive transistors directly, and nothing is clocked or stored. So it has no logic bench, no synthesis or place-and-route flow, and no logic fault.
 
