@@ -145,7 +145,7 @@ At tt and ff_hot the gain falls smoothly, by 0.47 dB in LP and 0.46 dB in LN at 
 - At ss_cold and 2 GHz, neither mode gives a figure: the common mode moves 11.92 mV (LP) and 10.60 mV (LN) across the window. Read from the run's LP file, the common mode sits near 0.42 V and the IF amplitude is 0.3 mV, so the mixer does not convert. Scratch copies of the ss_cold deck of this run, in LP over 40 ns with a 2 ps step and the LO path's nodes saved, show why: at 2 GHz the base source nodes SA and SB stay at 0 V, so both pairs stay on. At 1.7 GHz they swing only from 0 to 0.53 V, against the full supply at 1.4 GHz, so the LP figure of 12.10 dB there, 0.29 dB above the one at 1.4 GHz, is not that of a fully switching mixer.
 - At ss_hot the gain turns up again at 2 GHz. The same scratch copies of the ss_hot deck show SA and SB swinging fully, but both below half the supply, both pairs on, for 16 % of each LO period at 2 GHz, against none at 1.7 GHz.
 
-The lowest gain at ss_hot is 8.89 dB in LP at 1.7 GHz, 0.89 dB above the 8 dB row. The rows gain_lp_worst and gain_ln_worst are not measured, because ss_cold has no figure at 2 GHz; tt, ss_hot and ff_hot meet them. Five LO paths were tried for it (Design notes, section LO path at 2 GHz and at an LO stop). Two of them convert at 2 GHz at ss_cold, and one of those met both rows at every locked corner through this record, with a lowest gain of 9.57 dB (ss_hot, LP, 300 MHz; ``make lo-sweep`` on that path). Neither was kept, because the core then draws more current while the LO runs and the two-tone IIP3 at ss_cold falls below the project's -5 dBm. The rows stay open in ``signoff/pending``.
+The lowest gain at ss_hot is 8.89 dB in LP at 1.7 GHz, 0.89 dB above the 8 dB row. The rows gain_lp_worst and gain_ln_worst are not measured, because ss_cold has no figure at 2 GHz; tt, ss_hot and ff_hot meet them. Five LO paths were tried for it (Design notes, section LO path at 2 GHz and at an LO stop). Three of them convert at 2 GHz at ss_cold, and one of those met both rows at every locked corner through this record, with a lowest gain of 9.57 dB (ss_hot, LP, 300 MHz; ``make lo-sweep`` on that path). None was kept. With those paths the core draws more current while the LO runs, which takes the two-tone IIP3 at ss_cold below the project's -5 dBm, and taking the current back costs 0.33 dB of the gain at ss_hot, which the conversion with wiring resistance needs. The rows stay open in ``signoff/pending``.
 
 Mode change
 -----------
