@@ -392,7 +392,7 @@ A scratch copy of the ss_cold deck in low-noise mode, with 0 V sources in the co
 
 p1db is missed at tt and ss_cold: -15.94 dBm at tt in low-power mode, -16.99 and -16.75 dBm at ss_cold, against -15.6 dBm. The limit is what the specification's IIP3 implies for a cubic, and the mixer compresses earlier than a cubic, as the Large RF input section shows. The specification itself sets no compression point.
 
-A scratch copy of the compression deck at ss_cold in low-power mode, with the internal nodes saved, shows where it compresses. At -16 dBm each output swings from 0.265 to 0.948 V. At the bottom the units' drains sit 0.25 V above their sources while their gates peak at 0.90 V, and at the top the PMOS sources keep only 0.205 V from source to drain, so both ends are near the edge of saturation. Three attempts each freed one end, in scratch copies of the compression deck at ss_cold with one change each, run once:
+A scratch copy of the compression deck at ss_cold in low-power mode, with the internal nodes saved, shows where it compresses. At -16 dBm each output swings from 0.265 to 0.948 V. At the bottom the units' drains sit 0.25 V above their sources while their gates peak at 0.90 V, and at the top the PMOS sources keep only 0.205 V from source to drain, so both ends are near the edge of saturation. Three attempts each freed one end, in scratch copies of the compression deck at ss_cold with one change each, run once, and a fourth combined them:
 
 .. list-table::
    :header-rows: 1
@@ -417,7 +417,11 @@ A scratch copy of the compression deck at ss_cold in low-power mode, with the in
      - 13.38
      - -17.64
      - -4.26
+   * - 1, 2 and 3 together, with the load units at 5.04 um in place of 5.7 um to give back gain
+     - 12.59
+     - -16.63
+     - -4.04
 
-Each change gains 0.2 to 0.4 dB at the output, and the swing at the other end then sets the compression. Meeting -15.6 dBm at 12.3 dB of gain would take about 1.4 dB more output swing from the 1.25 V supply, or 1.4 dB less gain at ss_cold. The gain at ss_hot is 2.9 dB lower on the schematic and has 0.79 dB over the specification's 8 dB on the extracted core (0.06 dB with wiring resistance), so it can't give 1.4 dB. The row stays missed, with these attempts named in ``signoff/pending``. An LO path that switches faster lowers p1db further (-17.72 dBm at ss_cold with path 2 of the Design notes' section LO path at 2 GHz and at an LO stop).
+Each change gains 0.2 to 0.4 dB at the output, and the swing at the other end then sets the compression. All three together gain 0.65 dB there, which at the design's 12.30 dB of gain would still put p1db near -16.3 dBm. Meeting -15.6 dBm at 12.3 dB of gain would take about 1.4 dB more output swing from the 1.25 V supply, or 1.4 dB less gain at ss_cold. The gain at ss_hot is 2.9 dB lower on the schematic and has 0.79 dB over the specification's 8 dB on the extracted core (0.06 dB with wiring resistance), so it can't give 1.4 dB. The row stays missed, with these attempts named in ``signoff/pending``. An LO path that switches faster lowers p1db further (-17.72 dBm at ss_cold with path 2 of the Design notes' section LO path at 2 GHz and at an LO stop).
 
 No row holds the common mode after an LO restart, during the recovery from IREF absent or during the compression sweep, and there it leaves 0.5 to 0.8 V: up to 0.851 V after a restart at ss_cold in low-noise mode, down to 13 mV as IREF returns, and up to 1.229 V after the drop from 0 dBm. It is recorded in the tables above.
