@@ -148,8 +148,8 @@ Low-power mode:
      - 1.04
      - -1.14
      - -2.95
-     - -3.20
-     - 2.06
+     - -3.18
+     - 2.04
    * - ss_cold
      - 0.59
      - -1.98
@@ -160,14 +160,14 @@ Low-power mode:
      - 1.22
      - -1.09
      - -3.73
-     - -3.22
-     - 2.13
+     - -3.23
+     - 2.14
    * - ff_hot
      - 1.36
      - -0.40
      - -2.13
-     - -0.79
-     - 0.39
+     - -0.76
+     - 0.36
 
 Low-noise mode:
 
@@ -184,28 +184,28 @@ Low-noise mode:
      - 1.16
      - -1.16
      - -2.94
-     - -2.80
-     - 1.64
+     - -2.63
+     - 1.47
    * - ss_cold
      - 0.72
      - -2.07
      - -3.46
-     - -4.20
-     - 2.13
+     - -4.18
+     - 2.11
    * - ss_hot
      - 1.33
      - -1.11
      - -3.15
-     - -2.29
-     - 1.18
+     - -2.25
+     - 1.14
    * - ff_hot
      - 1.49
      - -0.36
      - -1.02
-     - -1.87
-     - 1.51
+     - -1.61
+     - 1.25
 
-Against the extracted core the gap is 0.39 to 2.80 dB, and more than 1 dB at seven of the eight corners and modes (all but ff_hot in LP), so it stands in ``signoff/pending`` as ``model_iip3_gap``. Three attempts to explain it are recorded:
+Against the extracted core the gap is 0.36 to 2.80 dB, and more than 1 dB at seven of the eight corners and modes (all but ff_hot in LP), so it stands in ``signoff/pending`` as ``model_iip3_gap``. Three attempts to explain it are recorded:
 
 1. Eq. 14 alone (CI run 3) read 2.5 to 5.5 dB above the two-tone on the schematic.
 2. Weighting g1 and a3 through the source nodes' edges, as the conversion gain is weighted: a scratch version of the model bench held each source switch's input at each step of its edge (a source on ``xcore.na``), fitted the pair's differential g1 and a3 there, and weighted both by the LO's fundamental along the source nodes of the 20 ns transient. It read 0.44 dB (ff_hot, 51 ps edges) to 2.73 dB (ss_cold, 109 ps edges) below eq. 14. It was not kept, because the transistors do not follow it: with ideal source switches, 20 and 100 ps edges gave two-tone figures 0.04 dB apart (Two-tone records, section What sets the IIP3), and a scratch copy of run a8's ss_cold deck with a 100 MHz LO and tones at 105 and 106 MHz read -6.54 dBm in LP, 1.6 dB lower than at 900 MHz with the IF tones 0.2 dB larger, where edges nine times rarer would lift the weighted figure by about 2.4 dB. The quasi-static weighting lets the source node follow the g2^2 R_sw term through each edge, which its capacitance does not allow.

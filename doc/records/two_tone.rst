@@ -159,7 +159,7 @@ The same bench ran on the core extracted as in CI, with capacitance only, and th
 
    make two-tone-extracted
 
-which runs ``signoff sim records/extracted.toml two_tone --corner tt,ss_cold,ss_hot,ff_hot -j 4 --out build/records/two_tone_extracted``. The figures below came from that configuration one or two corners at a time, for memory: each run holds about 8 GB and takes 60 to 70 minutes of one core, about five times the schematic. ss_cold ran with ``--out build/records/two_tone_extracted_ss_cold``, tt and ss_hot with ``--corner tt,ss_hot -j 2 --out build/records/two_tone_extracted_rest``, and ff_hot with ``--out build/records/two_tone_extracted_ff_hot`` (a first ff_hot run was ended by the machine running out of memory beside CI, and gave no figure). The design is run a8's. These runs came before the supply columns' via arrays and the wider VDD line of the final layout (Design notes, section Contact resistance of the drawn core). Those change the supply wiring and move the MODE_B column, so with capacitance only they touch little of any signal net, and the conversion bench read gain_lp 8.79 dB at ss_hot on both layouts. The ss_cold run was repeated on the final layout (``signoff sim records/extracted.toml two_tone --corner ss_cold --out build/records/two_tone_extracted_final_ss_cold``): -4.78 dBm in LP with a slope of 3.08, and -4.18 dBm in LN with a slope of 3.19, within 0.02 dB of the table.
+which runs ``signoff sim records/extracted.toml two_tone --corner tt,ss_cold,ss_hot,ff_hot -j 4 --out build/records/two_tone_extracted``. Each run holds about 8 GB and takes 40 to 70 minutes of one core, about five times the schematic, so the figures below came from that configuration one or two corners at a time, on the final layout and the design of run a8: ss_cold with ``--corner ss_cold --out build/records/two_tone_extracted_final_ss_cold``, tt and ss_hot with ``--corner tt,ss_hot,ff_hot -j 2 --out build/records/two_tone_extracted_final_rest`` (its ff_hot run was stopped unread), and ff_hot with ``--corner ff_hot --out build/records/two_tone_extracted_final_ff_hot``. The earlier layout, before the supply columns' via arrays and the wider VDD line (Design notes, section Contact resistance of the drawn core), read within 0.26 dB of these at every corner and mode.
 
 .. list-table::
    :header-rows: 1
@@ -171,28 +171,28 @@ which runs ``signoff sim records/extracted.toml two_tone --corner tt,ss_cold,ss_
      - Slope LN
      - Schematic, run a8, LP / LN (dBm)
    * - tt
-     - -3.20
+     - -3.18
      - 3.18
-     - -2.80
-     - 3.03
+     - -2.63
+     - 3.08
      - -2.95 / -2.94
    * - ss_cold
      - -4.78
-     - 3.09
-     - -4.20
+     - 3.08
+     - -4.18
      - 3.19
      - -4.92 / -3.46
    * - ss_hot
-     - -3.22
+     - -3.23
      - 3.12
-     - -2.29
-     - 3.30
+     - -2.25
+     - 3.32
      - -3.73 / -3.15
    * - ff_hot
-     - -0.79
+     - -0.76
      - 3.46
-     - -1.87
-     - 2.72
+     - -1.61
+     - 2.79
      - -2.13 / -1.02
 
-Every figure meets the project's target of -5 dBm and the specification's -6 dBm, and the worst is LP at ss_cold, as on the schematic. The extracted core reads from 0.85 dB below the schematic (ff_hot, LN) to 1.34 dB above it (ff_hot, LP). At ff_hot in LN the slope of 2.72 and the higher reading at -28 dBm (-1.05 dBm) show higher orders working against the third, so that reading is the least certain of the table. The model's figures at the same corners are in the Model records, section IIP3 against the two-tone.
+Every figure meets the project's target of -5 dBm and the specification's -6 dBm, and the worst is LP at ss_cold, as on the schematic. The extracted core reads from 0.72 dB below the schematic (ss_cold, LN) to 1.37 dB above it (ff_hot, LP). At ff_hot in LN the slope of 2.79 and the higher reading at -28 dBm (-1.00 dBm) show higher orders working against the third, so that reading is the least certain of the table. The model's figures at the same corners are in the Model records, section IIP3 against the two-tone.
