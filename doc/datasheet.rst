@@ -83,7 +83,7 @@ Operating conditions
 Results by corner
 -----------------
 
-The corners are tt (1.35 V, 27 C), ss_cold (1.25 V, 0 C, res high, cap low), ss_hot (1.25 V, 70 C, res and cap low) and ff_hot (1.45 V, 70 C, res and cap low). Figures marked "extracted" come from CI run 5 (``.ci/run`` on a clean clone on 2026-12-25, ``signoff run signoff/jujam.toml``), with the core extracted and the other blocks as schematics. The two-tone figures come from the schematic (run a8 of the Two-tone records).
+The corners are tt (1.35 V, 27 C), ss_cold (1.25 V, 0 C, res high, cap low), ss_hot (1.25 V, 70 C, res and cap low) and ff_hot (1.45 V, 70 C, res and cap low). Figures marked "extracted" come from CI run 6 (``.ci/run`` on a clean clone on 2026-12-25, ``signoff run signoff/jujam.toml``), with the core extracted and the other blocks as schematics. The two-tone figures come from the schematic (run a8 of the Two-tone records).
 
 .. list-table::
    :header-rows: 1
@@ -194,7 +194,7 @@ The corners are tt (1.35 V, 27 C), ss_cold (1.25 V, 0 C, res high, cap low), ss_
      -
      - extracted
 
-Over 30 fixed-seed mismatch samples the CMFB phase margin is at least 65.8 degrees (LP) at ff, 1.45 V, 0 C, and the common mode stays within 0.645 to 0.672 V at tt (CI run 5). The two-tone on the extracted core (``make two-tone-extracted``, Two-tone records, section On the extracted core) gives, at tt, ss_cold, ss_hot and ff_hot, -3.18, -4.78, -3.23 and -0.76 dBm in LP, and -2.63, -4.18, -2.25 and -1.61 dBm in LN.
+Over 30 fixed-seed mismatch samples the CMFB phase margin is at least 65.8 degrees (LP) at ff, 1.45 V, 0 C, and the common mode stays within 0.645 to 0.672 V at tt (CI run 6). The two-tone on the extracted core (``make two-tone-extracted``, Two-tone records, section On the extracted core) gives, at tt, ss_cold, ss_hot and ff_hot, -3.18, -4.78, -3.23 and -0.76 dBm in LP, and -2.63, -4.18, -2.25 and -1.61 dBm in LN.
 
 CI extracts the core with capacitance only. Extracted with resistance too, the core reads gain_lp 8.06 dB at ss_hot in the conversion bench's low-power deck (``make resistance-conversion``), 0.06 dB above the specification's 8 dB, against 8.79 dB with capacitance only. In low-noise mode a scratch copy of the deck with MODE high reads 8.43 dB with resistance against 9.28 dB. If your design has no gain to spare at the slow, hot, low-supply end, allow 0.75 dB less than the table's gain_lp and 0.85 dB less than its gain_ln at ss_hot.
 

@@ -41,7 +41,7 @@ The core (`jujam_core`) is drawn with a klayout.db script, passes DRC and LVS, a
 
 ## Results
 
-The extracted column is run 5: `.ci/run` on a clean clone on 2026-12-25, in which `signoff run` ended SIGNOFF PASS on both `signoff/jujam.toml` and `signoff/jujam_core.toml`. There the core is simulated from its layout, extracted by Magic with capacitance only, and the other blocks from their SPICE schematics. The schematic column is `signoff sim signoff/jujam.toml conversion noise cmfb startup --corner tt,ss_cold,ss_hot,ff_hot --schematic --samples 0 -j 4` on the same design and day, where every block is a schematic. The model rows come from the model on the extracted core. The corners are tt (1.35 V, 27 C), ss_cold (1.25 V, 0 C, res high, cap low), ss_hot (1.25 V, 70 C, res and cap low) and ff_hot (1.45 V, 70 C, res and cap low). The worst value is the one nearest its limit over the corners that the row names, or over its 30 fixed-seed mismatch samples. Noise figures are estimates from `.noise`, weighted by alpha = 1 - (4/3) tau_sw f_LO.
+The extracted column is run 6: `.ci/run` on a clean clone on 2026-12-25, in which `signoff run` ended SIGNOFF PASS on both `signoff/jujam.toml` and `signoff/jujam_core.toml`. Its figures equal those of run 5, on the same circuits. There the core is simulated from its layout, extracted by Magic with capacitance only, and the other blocks from their SPICE schematics. The schematic column is `signoff sim signoff/jujam.toml conversion noise cmfb startup --corner tt,ss_cold,ss_hot,ff_hot --schematic --samples 0 -j 4` on the same design and day, where every block is a schematic. The model rows come from the model on the extracted core. The corners are tt (1.35 V, 27 C), ss_cold (1.25 V, 0 C, res high, cap low), ss_hot (1.25 V, 70 C, res and cap low) and ff_hot (1.45 V, 70 C, res and cap low). The worst value is the one nearest its limit over the corners that the row names, or over its 30 fixed-seed mismatch samples. Noise figures are estimates from `.noise`, weighted by alpha = 1 - (4/3) tau_sw f_LO.
 
 | Row | Limit | Schematic, tt | Schematic, worst | Extracted core, tt | Extracted core, worst | Status |
 |---|---|---|---|---|---|---|
@@ -125,7 +125,7 @@ You need these tools on the PATH:
 | `make lo-sweep` | Runs gain against LO frequency and a MODE change at the locked corners on the schematic, outside CI (LO frequency and mode change records) |
 | `make abnormal` | Runs the LO stopped, IREF absent and the compression sweep at the locked corners on the schematic, outside CI (Abnormal-condition records) |
 
-CI runs `.ci/run`, which installs the Python packages and calls `make test`. In run 5 it took 18 minutes of wall time and 79 CPU-minutes on 8 cores, with one single-core simulation running beside it: 731 s for `signoff/jujam.toml` and 170 s for `signoff/jujam_core.toml`. The model check repeats the two conversion transients at every corner, at 20 ps steps.
+CI runs `.ci/run`, which installs the Python packages and calls `make test`. In run 6 it took 12 minutes of wall time and 63 CPU-minutes on 8 cores, with nothing running beside it: 500 s for `signoff/jujam.toml` and 117 s for `signoff/jujam_core.toml`. The model check repeats the two conversion transients at every corner, at 20 ps steps.
 
 ## Benches
 
