@@ -159,7 +159,7 @@ The same bench ran on the core extracted as in CI, with capacitance only, and th
 
    make two-tone-extracted
 
-which runs ``signoff sim records/extracted.toml two_tone --corner tt,ss_cold,ss_hot,ff_hot -j 2 --out build/records/two_tone_extracted``. Each run holds about 8 GB and takes 40 to 70 minutes of one core, about five times the schematic, so the figures below came from that configuration one or two corners at a time, on the final layout and the design of run a8: ss_cold with ``--corner ss_cold --out build/records/two_tone_extracted_final_ss_cold``, tt and ss_hot with ``--corner tt,ss_hot,ff_hot -j 2 --out build/records/two_tone_extracted_final_rest`` (its ff_hot run was stopped unread), and ff_hot with ``--corner ff_hot --out build/records/two_tone_extracted_final_ff_hot``. The earlier layout, before the supply columns' via arrays and the wider VDD line (Design notes, section Contact resistance of the drawn core), read within 0.26 dB of these at every corner and mode.
+which runs ``signoff sim records/extracted.toml two_tone --corner tt,ss_cold,ss_hot,ff_hot -j 2 --out build/records/two_tone_extracted``. Each run holds about 8 GB and takes 35 to 70 minutes of one core, about five times the schematic, so the figures below came from that configuration one or two corners at a time, on the final layout and the design of run a8: ss_cold with ``--corner ss_cold --out build/records/two_tone_extracted_final_ss_cold``, tt and ss_hot with ``--corner tt,ss_hot,ff_hot -j 2 --out build/records/two_tone_extracted_final_rest`` (its ff_hot run was stopped unread), and ff_hot with ``--corner ff_hot --out build/records/two_tone_extracted_final_ff_hot``. The earlier layout, before the supply columns' via arrays and the wider VDD line (Design notes, section Contact resistance of the drawn core), read within 0.26 dB of these at every corner and mode.
 
 .. list-table::
    :header-rows: 1
