@@ -33,7 +33,7 @@ Pins
      - supply
      - 1.25 to 1.45 V
 
-Stop the LO with LOP and LON complementary. With both low, every pair is off and the core carries no current. When the LO stops, the core draws more current at once, and the outputs' common mode dips for up to 40 ns before the CMFB loop catches up, to 0.380 V at the slow corner at 1.25 V and 0 C in low-noise mode. It rises by as much when the LO restarts, and settles within 2 mV in at most 124 ns (Abnormal-condition records).
+Stop the LO with LOP and LON complementary. With both low, every pair is off and the core carries no current. When the LO stops, the core draws more current at once, and the outputs' common mode dips for up to 40 ns before the CMFB loop catches up, to 0.380 V at the slow corner at 1.25 V and 0 C in low-noise mode. It rises by as much when the LO restarts, and settles within 2 mV in at most 124 ns (schematic, Abnormal-condition records).
 
 Modes
 -----
@@ -70,7 +70,7 @@ Operating conditions
    * - Temperature
      - 0 to 70 C
    * - LO
-     - 900 MHz nominal. The LO path switches fully up to 1.4 GHz at every locked corner, and stalls at 2 GHz at the slow corner at 1.25 V and 0 C (LO frequency and mode change records).
+     - 900 MHz nominal. From 300 MHz to 1.7 GHz the gain is at least 8.89 dB at every locked corner, and at 2 GHz the LO path stalls at the slow corner at 1.25 V and 0 C, from the schematic (LO frequency and mode change records).
    * - RF level
      - Input 1 dB compression at -16.99 dBm available power at worst (slow corner, 1.25 V, 0 C, LP), from the schematic (Abnormal-condition records)
    * - IF
