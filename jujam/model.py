@@ -14,6 +14,9 @@ TAYLOR_DEGREE = 5
 TAYLOR_MINIMUM_POINTS = 15
 DRAIN_WINDOW = 0.15
 DRAIN_MINIMUM_POINTS = 60
+CYCLE_MINIMUM_POINTS = 64
+LOAD_WINDOW = 0.2
+LOAD_MINIMUM_POINTS = 15
 
 
 class ModelError(ValueError):
@@ -84,9 +87,9 @@ def cubic_coefficient(g1, g2, g3, r_switch):
 
 # Drain terms
 
-def drain_coefficients(vgs, vds, current, bias):
-    """k21 and k12, the coefficients of x^2 y and x y^2 in I_d(x, y), with x and y the offsets
-    of Vgs and Vds from the bias (Vgs0, Vds0)."""
+def _drain_fit(vgs, vds, current, bias):
+    """Every term of I_d(x, y) up to fourth order, by its powers (i, j) of x and y, the offsets of
+    Vgs and Vds from the bias (Vgs0, Vds0)."""
     vgs, vds, current = (np.asarray(values, dtype=float) for values in (vgs, vds, current))
     if vgs.ndim != 1 or vgs.shape != vds.shape or vgs.shape != current.shape:
         raise ModelError("the Vgs, Vds and current arrays differ in shape")
@@ -108,10 +111,20 @@ def drain_coefficients(vgs, vds, current, bias):
     coefficients, _, rank, _ = np.linalg.lstsq(terms, current[inside], rcond=None)
     if rank < len(powers):
         raise ModelError("the drain sweep does not span both Vgs and Vds")
-    by_power = dict(zip(powers, coefficients))
-    k21 = by_power[(2, 1)] / (TAYLOR_WINDOW ** 2 * DRAIN_WINDOW)
-    k12 = by_power[(1, 2)] / (TAYLOR_WINDOW * DRAIN_WINDOW ** 2)
-    return float(k21), float(k12)
+    return {(i, j): float(value) / (TAYLOR_WINDOW ** i * DRAIN_WINDOW ** j)
+            for (i, j), value in zip(powers, coefficients)}
+
+
+def drain_coefficients(vgs, vds, current, bias):
+    """k21 and k12, the coefficients of x^2 y and x y^2 in I_d(x, y), with x and y the offsets
+    of Vgs and Vds from the bias (Vgs0, Vds0)."""
+    terms = _drain_fit(vgs, vds, current, bias)
+    return terms[(2, 1)], terms[(1, 2)]
+
+
+def output_coefficient(vgs, vds, current, bias):
+    """k03, the coefficient of y^3 in I_d(x, y): the unit's own cubic in its drain voltage."""
+    return _drain_fit(vgs, vds, current, bias)[(0, 3)]
 
 
 # Eq. 14 holds the drains still. With the IF output v_o = G v on them, each pair's differential
@@ -120,6 +133,74 @@ def drain_coefficients(vgs, vds, current, bias):
 def drain_cubic(k21, k12, gate_gain):
     """What the IF swing on the drains adds to a3, at a gate-to-output conversion gain G."""
     return k12 / 6.0 * gate_gain ** 2 - math.pi / 12.0 * k21 * gate_gain
+
+
+# Coefficients through the LO cycle
+
+def cycle_coefficients(offsets, currents):
+    """c0(t), g1(t), g2(t) and a3(t) of the differential output current against the differential
+    gate offset, fitted to third order at each time point. currents has one row for each offset."""
+    offsets = np.asarray(offsets, dtype=float)
+    currents = np.asarray(currents, dtype=float)
+    if offsets.ndim != 1 or currents.ndim != 2 or currents.shape[0] != offsets.size:
+        raise ModelError("the currents need one row for each gate offset")
+    if not (np.all(np.isfinite(offsets)) and np.all(np.isfinite(currents))):
+        raise ModelError("the cycle runs hold a non-finite value")
+    if np.unique(offsets).size < 4 or np.max(offsets) <= 0 or np.min(offsets) >= 0:
+        raise ModelError(f"gate offsets {offsets.tolist()} do not give four distinct points on both sides of zero")
+    if currents.shape[1] < CYCLE_MINIMUM_POINTS:
+        raise ModelError(f"only {currents.shape[1]} time points in the LO period")
+
+    # Fit every time point at once, on offsets scaled to the largest
+    scale = float(np.max(np.abs(offsets)))
+    terms = np.column_stack([(offsets / scale) ** k for k in range(4)])
+    coefficients = np.linalg.lstsq(terms, currents, rcond=None)[0]
+    return coefficients / scale ** np.arange(4)[:, None]
+
+
+def fundamental(samples):
+    """Complex Fourier coefficient at f_LO of samples spread evenly over one LO period."""
+    samples = np.asarray(samples, dtype=float)
+    if samples.ndim != 1 or samples.size < CYCLE_MINIMUM_POINTS or not np.all(np.isfinite(samples)):
+        raise ModelError(f"need at least {CYCLE_MINIMUM_POINTS} finite samples over the LO period")
+    return complex(np.mean(samples * np.exp(-2j * math.pi * np.arange(samples.size) / samples.size)))
+
+
+# The IF tone is g1(t) v converted through the LO's fundamental, and the IM3 tone (3/4) a3(t) v^3
+# through the same. A static pair with eq. 14's g1 converts both by the same factor, so this is the
+# a3 it would need to give the same IM3; its phase against g1 counts when other terms add to it.
+def cycle_cubic(g1_cycle, a3_cycle, g1):
+    """a3 of a static pair of the same g1 that converts as a3(t) does against g1(t), as a phasor."""
+    conversion = fundamental(g1_cycle)
+    if abs(conversion) == 0 or not math.isfinite(g1):
+        raise ModelError("g1(t) has no component at f_LO")
+    return g1 * fundamental(a3_cycle) / conversion
+
+
+# IF load
+
+def load_coefficients(voltage, current):
+    """b1 and b3 of the load's differential current against its differential voltage, to fifth order."""
+    voltage = np.asarray(voltage, dtype=float)
+    current = np.asarray(current, dtype=float)
+    _check_sweep(voltage, current)
+
+    # Take the points near zero, scaled to the window
+    inside = np.abs(voltage) <= LOAD_WINDOW * (1 + 1e-9)
+    if np.count_nonzero(inside) < LOAD_MINIMUM_POINTS:
+        raise ModelError(f"only {np.count_nonzero(inside)} points within {LOAD_WINDOW * 1e3:.0f} mV of zero")
+    coefficients = np.polynomial.polynomial.polyfit(voltage[inside] / LOAD_WINDOW, current[inside], 5)
+    b1, b3 = coefficients[1] / LOAD_WINDOW, coefficients[3] / LOAD_WINDOW ** 3
+    if not b1 > 0:
+        raise ModelError(f"the load's conductance of {b1:.3g} S is not positive")
+    return float(b1), float(b3)
+
+
+# An output current i into an output node that draws V/Z + b3 V^3 gives V = Z i - b3 Z^4 i^3. With
+# V = G v at the gates' gain G = c g1 Z/2, the cubic is that of an a3 of -b3 Z g1 G^2 converted with g1.
+def load_cubic(b3, load_ohm, g1, gate_gain):
+    """What a cubic b3 V^3 in the output node's differential current adds to a3."""
+    return -b3 * load_ohm * g1 * gate_gain ** 2
 
 
 # Intercept
@@ -153,6 +234,20 @@ def iip3_dbm(sections, divider, drain=None):
     if not (math.isfinite(divider) and divider > 0):
         raise ModelError(f"divider of {divider} is not a positive gain")
     emf = _intercept_amplitude(sections, drain) / divider
+    return 10.0 * math.log10(emf ** 2 / (8.0 * SOURCE_RESISTANCE) / MILLIWATT)
+
+
+def intercept_dbm(g1, cubic_terms, divider):
+    """Input IP3 as source power from g1 and the a3 terms that add as phasors at the IF."""
+    if not (math.isfinite(divider) and divider > 0):
+        raise ModelError(f"divider of {divider} is not a positive gain")
+    terms = [complex(term) for term in cubic_terms]
+    if not terms or not all(math.isfinite(term.real) and math.isfinite(term.imag) for term in terms):
+        raise ModelError("the cubic terms must be finite numbers")
+    a3 = sum(terms)
+    if a3 == 0 or not (math.isfinite(g1) and g1 != 0):
+        raise ModelError(f"g1 = {g1:.3g} and |a3| = {abs(a3):.3g} give no intercept")
+    emf = math.sqrt(4.0 / 3.0 * abs(g1) / abs(a3)) / divider
     return 10.0 * math.log10(emf ** 2 / (8.0 * SOURCE_RESISTANCE) / MILLIWATT)
 
 

@@ -1,5 +1,6 @@
 # Model parameters from block runs
 
+import cmath
 import math
 import os
 import subprocess
@@ -29,6 +30,11 @@ DRAIN_OUTPUTS = (-0.16, 0.16, 0.02)
 DRAIN_VECTORS = ("v(gp)", "v(vb)", "v(outn)", "v(xcore.sa)", "v(xcore.sas)", "i(vout_n)")
 LOAD_VECTORS = ("frequency", "v(outp)", "v(outn)")
 GATE_VECTORS = ("frequency", "v(xdut.xopen.gp)", "v(xdut.xopen.gn)", "v(rfp)", "v(rfn)")
+CYCLE_OFFSETS = (-0.06, -0.03, 0.03, 0.06)
+CYCLE_VECTORS = ("time", "i(vout_p)", "i(vout_n)")
+CYCLE_POINTS = 256
+SWING = (-0.3, 0.3, 0.005)
+SWING_VECTORS = ("v(outp)", "v(outn)", "i(vdiff)")
 
 # The core alone, pair A held on through the LO buffers, outputs held at the CMFB target.
 # The drain sweeps then move OUTN as well, over about the IF swing.
@@ -116,6 +122,75 @@ ac lin 1 10meg 10meg
 wrdata model_load_{number}.txt v(outp) v(outn)"""
 
 
+# The core alone with the LO running as in the mixer deck, the gates held apart by each differential
+# offset in turn and the outputs held at VDD/2. The first LO period settles the source nodes.
+CYCLE_DECK = """* JUJAM model cycle runs
+.include {header}
+.include {netlist}
+.param flo={flo}
+vdd vdd 0 {{vdd}}
+iref vdd iref 10u
+vmode mode 0 0
+xbias iref vb nbias vdd 0 jujam_vb_gen
+* An ideal 100 pF holds V_B still against the gates' kicks at the LO rate, as Cc does in the mixer.
+cvb vb 0 100p
+vlop lop_source 0 dc {{vdd}} pulse(0 {{vdd}} 0 60p 60p {{0.5/flo-60p}} {{1/flo}})
+vlon lon_source 0 dc 0 pulse({{vdd}} 0 0 60p 60p {{0.5/flo-60p}} {{1/flo}})
+rlop lop_source lop 50
+rlon lon_source lon 50
+xbuffer_a lop da vdd 0 jujam_lo_buffer
+xbuffer_b lon db vdd 0 jujam_lo_buffer
+vgp gp vb 0
+vgn gn vb 0
+vout_p outp 0 {{0.5*vdd}}
+vout_n outn 0 {{0.5*vdd}}
+xcore da db gp gn outp outn mode vdd 0 jujam_core
+.control
+set wr_singlescale
+set wr_vecnames
+save i(vout_p) i(vout_n)
+{runs}
+.endc
+.end
+"""
+
+# One mode at one gate offset
+CYCLE_RUN = """alter vmode dc = {mode_voltage}
+alter vgp dc = {half}
+alter vgn dc = {minus_half}
+tran 5p {stop} {start} 5p
+wrdata model_cycle_{number}_{index}.txt i(vout_p) i(vout_n)
+destroy all"""
+
+# The IF load alone with its CMFB loop closed, sinking the core's mean current at each output,
+# its outputs forced apart and free in common mode
+LOAD_DECK = """* JUJAM model load sweep
+.include {header}
+.include {netlist}
+vdd vdd 0 {{vdd}}
+iref vdd iref 10u
+vmode mode 0 0
+xbias iref vb nbias vdd 0 jujam_vb_gen
+xload outp outn pg pg nbias mode vdd 0 jujam_if_load
+isink_p outp 0 0
+isink_n outn 0 0
+vdiff outp outn 0
+.control
+set wr_singlescale
+set wr_vecnames
+{runs}
+.endc
+.end
+"""
+
+# One mode at its sink current
+LOAD_RUN = """alter vmode dc = {mode_voltage}
+alter isink_p dc = {current}
+alter isink_n dc = {current}
+dc vdiff {start} {stop} {step}
+wrdata model_swing_{number}.txt {vectors}"""
+
+
 class BenchError(Exception):
     pass
 
@@ -161,6 +236,25 @@ def write_decks(env, root):
     return sweep, mixer
 
 
+def cycle_deck(env):
+    """The cycle runs for this corner: each mode at each gate offset."""
+    period = 1.0 / LO_FREQUENCY
+    runs = [CYCLE_RUN.format(mode_voltage=f"{number * env['vdd']:.6g}", half=offset / 2, minus_half=-offset / 2,
+                             stop=f"{2 * period:.6g}", start=f"{period:.6g}", number=number, index=index)
+            for _, number in MODES for index, offset in enumerate(CYCLE_OFFSETS)]
+    return CYCLE_DECK.format(header=env["header"], netlist=env["netlist"], flo=f"{LO_FREQUENCY:.6g}",
+                             runs="\n".join(runs))
+
+
+def load_deck(env, sink_currents):
+    """The load sweeps for this corner, each mode sinking its mean current at each output."""
+    start, stop, step = SWING
+    runs = [LOAD_RUN.format(mode_voltage=f"{number * env['vdd']:.6g}", current=f"{sink_currents[mode]:.6g}", start=start,
+                            stop=stop, step=step, number=number, vectors=" ".join(SWING_VECTORS))
+            for mode, number in MODES]
+    return LOAD_DECK.format(header=env["header"], netlist=env["netlist"], runs="\n".join(runs))
+
+
 def sections(directory):
     """(g1, g2, g3, R_sw,on) of each section that is on, by mode, from the DC sweeps."""
     sweeps = {}
@@ -194,8 +288,8 @@ def sections(directory):
     return {"lp": [base + (base_switch,)], "ln": [base + (base_switch,), segment + (segment_switch,)]}
 
 
-def drain_sections(directory, vdd):
-    """(k21, k12) of each section that is on, by mode, from the drain sweeps."""
+def _drain_sweeps(directory, vdd):
+    """Both modes' drain sweeps and the index of their bias point."""
     sweeps = {mode: read_wrdata(os.path.join(directory, f"model_drain_{mode}.txt"), DRAIN_VECTORS)
               for mode, _ in MODES}
     lp, ln = sweeps["lp"], sweeps["ln"]
@@ -208,15 +302,77 @@ def drain_sections(directory, vdd):
     centre = int(np.argmin(distance))
     if distance[centre] > 1e-6:
         raise BenchError(f"the drain sweep has no point at the bias, {distance[centre]:.3g} V off")
+    return lp, ln, centre
+
+
+def _drain_fits(directory, vdd, coefficients):
+    """One drain fit of each section that is on, by mode."""
+    lp, ln, centre = _drain_sweeps(directory, vdd)
 
     # Fit each section against its own source: OUTN carries the GP devices, which the core sinks
     def fit(current, source):
         vgs, vds = lp["v(gp)"] - source, lp["v(outn)"] - source
-        return model.drain_coefficients(vgs, vds, current, (vgs[centre], vds[centre]))
+        return coefficients(vgs, vds, current, (vgs[centre], vds[centre]))
 
     base = fit(-lp["i(vout_n)"], lp["v(xcore.sa)"])
     segment = fit(-(ln["i(vout_n)"] - lp["i(vout_n)"]), ln["v(xcore.sas)"])
     return {"lp": [base], "ln": [base, segment]}
+
+
+def drain_sections(directory, vdd):
+    """(k21, k12) of each section that is on, by mode, from the drain sweeps."""
+    return _drain_fits(directory, vdd, model.drain_coefficients)
+
+
+def output_sections(directory, vdd):
+    """k03 of each section that is on, by mode, from the drain sweeps."""
+    return _drain_fits(directory, vdd, model.output_coefficient)
+
+
+def _last_period(path):
+    """OUTP and OUTN pin currents over the file's last LO period, on an even grid."""
+    run = read_wrdata(path, CYCLE_VECTORS)
+    time = run["time"]
+    period = 1.0 / LO_FREQUENCY
+    if np.any(np.diff(time) <= 0) or time[-1] - time[0] < period * (1 - 1e-3):
+        raise BenchError(f"{path} does not hold one LO period of increasing time")
+    grid = time[-1] - period + period * np.arange(CYCLE_POINTS) / CYCLE_POINTS
+    return np.interp(grid, time, run["i(vout_p)"]), np.interp(grid, time, run["i(vout_n)"])
+
+
+def cycle_sections(directory):
+    """g1(t) and a3(t) of the whole core, and the mean current it sinks at each output, by mode."""
+    results = {}
+    for mode, number in MODES:
+        runs = [_last_period(os.path.join(directory, f"model_cycle_{number}_{index}.txt"))
+                for index in range(len(CYCLE_OFFSETS))]
+
+        # Read the pins as the core sinks: OUTN carries pair A's GP device
+        differential = np.array([outp - outn for outp, outn in runs])
+        common = np.array([-(outp + outn) for outp, outn in runs])
+        _, g1, _, a3 = model.cycle_coefficients(CYCLE_OFFSETS, differential)
+        sink = float(np.mean(model.cycle_coefficients(CYCLE_OFFSETS, common)[0])) / 2.0
+        if not sink > 0:
+            raise BenchError(f"{mode}: the core sinks {sink:.3g} A at each output")
+        results[mode] = {"g1": g1, "a3": a3, "sink": sink}
+    return results
+
+
+def swing_coefficients(directory, vdd):
+    """(b1, b3) of the IF load's differential current against its differential voltage, by mode."""
+    results = {}
+    for mode, number in MODES:
+        path = os.path.join(directory, f"model_swing_{number}.txt")
+        sweep = read_wrdata(path, SWING_VECTORS)
+        voltage = sweep["v(outp)"] - sweep["v(outn)"]
+
+        # Check that the CMFB held the common mode, then read the current forced into OUTP
+        centre = int(np.argmin(np.abs(voltage)))
+        common = 0.5 * (sweep["v(outp)"][centre] + sweep["v(outn)"][centre])
+        if not 0.3 * vdd < common < 0.7 * vdd:
+            raise BenchError(f"{mode}: the load's common mode of {common:.3f} V is off its loop's target")
+        results[mode] = model.load_coefficients(voltage, -sweep["i(vdiff)"])
+    return results
 
 
 def small_signal(directory, mode, number, vdd, temperature):
@@ -244,7 +400,8 @@ def small_signal(directory, mode, number, vdd, temperature):
 
 def figures(parameters, temperature):
     """Model gain, NF and IIP3 of one mode from its parameters."""
-    tau, divider, pin_divider, impedance, transconductor_noise, section_list, drain_list = parameters
+    (tau, divider, pin_divider, impedance, transconductor_noise, section_list, drain_list, output_list, cycle,
+     load_b3) = parameters
     gm0 = sum(section[0] for section in section_list)
 
     # Two devices are on, one at each output: S = 2 x 4kT gamma g1 (Z/2)^2
@@ -253,12 +410,23 @@ def figures(parameters, temperature):
     # Swing the drains at the gate-to-output gain
     gate_gain = model.conversion_gain(gm0, impedance, LO_FREQUENCY, tau)
     drain = (sum(k21 for k21, _ in drain_list), sum(k12 for _, k12 in drain_list), gate_gain)
+
+    # Take a3 through the LO cycle, and the output node's cubic: the load's and each on unit's k03/8
+    cycle_a3 = model.cycle_cubic(cycle["g1"], cycle["a3"], gm0)
+    drain_a3 = model.drain_cubic(*drain)
+    output_b3 = load_b3 + sum(output_list) / 8.0
+    load_a3 = model.load_cubic(load_b3, impedance, gm0, gate_gain)
+    output_a3 = model.load_cubic(output_b3, impedance, gm0, gate_gain)
     return {
         "gain_db": model.gain_db(gm0, impedance, LO_FREQUENCY, tau, pin_divider),
         "nf_db": model.noise_figure_db(gm0, impedance, LO_FREQUENCY, tau, gamma, divider),
-        "iip3_dbm": model.iip3_dbm(section_list, divider, drain),
         "iip3_eq14_dbm": model.iip3_dbm(section_list, divider),
-        "gm0": gm0, "gamma": gamma, "drain": drain,
+        "iip3_static_dbm": model.iip3_dbm(section_list, divider, drain),
+        "iip3_cycle_dbm": model.intercept_dbm(gm0, [cycle_a3, drain_a3], divider),
+        "iip3_load_dbm": model.intercept_dbm(gm0, [cycle_a3, drain_a3, load_a3], divider),
+        "iip3_dbm": model.intercept_dbm(gm0, [cycle_a3, drain_a3, output_a3], divider),
+        "gm0": gm0, "gamma": gamma, "drain": drain, "cycle_a3": cycle_a3, "load_b3": load_b3,
+        "output_b3": output_b3, "output_a3": output_a3,
     }
 
 
@@ -267,18 +435,27 @@ def measure(env, root):
     directory = env["dir"]
     sweep, mixer = write_decks(env, root)
     run_deck(directory, "model_sweep.sp", sweep)
+    run_deck(directory, "model_cycle.sp", cycle_deck(env))
+
+    # Sink the core's mean current from the load
+    cycle_by_mode = cycle_sections(directory)
+    run_deck(directory, "model_swing.sp", load_deck(env, {mode: cycle_by_mode[mode]["sink"] for mode, _ in MODES}))
     run_deck(directory, "model_mixer.sp", mixer)
 
     # Fit the sections, then read the small-signal runs
     temperature = env["temp"] + 273.15
     by_mode = sections(directory)
     drain_by_mode = drain_sections(directory, env["vdd"])
+    output_by_mode = output_sections(directory, env["vdd"])
+    swing_by_mode = swing_coefficients(directory, env["vdd"])
     results = {}
     for mode, number in MODES:
         tau, divider, pin_divider, impedance, noise = small_signal(directory, mode, number, env["vdd"], temperature)
         results[mode] = {"tau": tau, "divider": divider, "pin_divider": pin_divider, "load": impedance,
-                         "sections": by_mode[mode]}
-        parameters = (tau, divider, pin_divider, impedance, noise, by_mode[mode], drain_by_mode[mode])
+                         "sections": by_mode[mode], "sink": cycle_by_mode[mode]["sink"],
+                         "load_b1": swing_by_mode[mode][0]}
+        parameters = (tau, divider, pin_divider, impedance, noise, by_mode[mode], drain_by_mode[mode],
+                      output_by_mode[mode], cycle_by_mode[mode], swing_by_mode[mode][1])
         results[mode].update(figures(parameters, temperature))
     return results
 
@@ -292,6 +469,11 @@ def report(results):
         k21, k12, gate_gain = result["drain"]
         print(f"{mode} drains: k21 {k21 * 1e3:.4f} mA/V3, k12 {k12 * 1e3:.4f} mA/V3, "
               f"gates to outputs {gate_gain:.3f}")
+        cycle_a3 = result["cycle_a3"]
+        print(f"{mode} cycle: a3 {abs(cycle_a3) * 1e3:.4f} mA/V3 at {math.degrees(cmath.phase(cycle_a3)):.1f} deg "
+              f"against g1, {result['sink'] * 1e6:.1f} uA sunk at each output")
+        print(f"{mode} output node: load {1 / result['load_b1']:.0f} ohm alone, b3 {result['load_b3'] * 1e6:.4f} uA/V3, "
+              f"with the units' k03/8 {result['output_b3'] * 1e6:.4f} uA/V3, a3 {result['output_a3'] * 1e3:.4f} mA/V3")
         print(f"{mode}: tau_sw {result['tau'] * 1e12:.1f} ps, gates over EMF {result['divider']:.4f}, "
               f"gates over pins {result['pin_divider']:.4f}, "
               f"load {result['load']:.0f} ohm, gm0 {result['gm0'] * 1e3:.4f} mS, gamma {result['gamma']:.3f}")
@@ -299,7 +481,11 @@ def report(results):
         base = result["sections"][0]
         print(f"iip3_{mode}_dbm = {result['iip3_dbm']:.3f}")
         print(f"iip3_eq14_{mode}_dbm = {result['iip3_eq14_dbm']:.3f}")
-        print(f"drain_loss_{mode}_db = {result['iip3_eq14_dbm'] - result['iip3_dbm']:.3f}")
+        print(f"drain_loss_{mode}_db = {result['iip3_eq14_dbm'] - result['iip3_static_dbm']:.3f}")
+        print(f"iip3_static_{mode}_dbm = {result['iip3_static_dbm']:.3f}")
+        print(f"cycle_loss_{mode}_db = {result['iip3_static_dbm'] - result['iip3_cycle_dbm']:.3f}")
+        print(f"load_loss_{mode}_db = {result['iip3_cycle_dbm'] - result['iip3_load_dbm']:.3f}")
+        print(f"output_loss_{mode}_db = {result['iip3_load_dbm'] - result['iip3_dbm']:.3f}")
         print(f"model_gain_{mode}_db = {result['gain_db']:.3f}")
         print(f"model_nf_{mode}_db = {result['nf_db']:.3f}")
         print(f"r_switch_{mode}_ohm = {base[3]:.2f}")

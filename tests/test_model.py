@@ -5,8 +5,10 @@ import math
 import numpy as np
 import pytest
 
-from jujam.model import (ModelError, alpha, conversion_gain, cubic_coefficient, drain_coefficients, drain_cubic,
-                         gain_db, iip3_dbm, noise_figure_db, pin_iip3_dbm, sinc_factor, taylor)
+from jujam.model import (ModelError, alpha, conversion_gain, cubic_coefficient, cycle_coefficients, cycle_cubic,
+                         drain_coefficients, drain_cubic, fundamental, gain_db, iip3_dbm, intercept_dbm,
+                         load_coefficients, load_cubic, noise_figure_db, output_coefficient, pin_iip3_dbm,
+                         sinc_factor, taylor)
 
 F_LO = 900e6
 BIAS = 0.7
@@ -236,3 +238,183 @@ def test_noise_figure_divider_and_switching():
                                                                            abs=1e-9)
     with pytest.raises(ModelError):
         noise_figure_db(20e-3, 2e3, F_LO, 0.0, 1.0, divider=0.0)
+
+
+# Output cubic
+
+def test_output_coefficient_on_a_known_surface():
+    print("fitting k03 = 3 uA/V3 beside k21, k12 and every other term up to fourth order")
+    x, y = swung_grid()
+    current = (1e-4 + 2e-3 * x - 4e-3 * x ** 3 + 2e-5 * y - 1e-5 * y ** 2 + 4e-4 * x ** 2 * y - 2e-4 * x * y ** 2
+               + 3e-6 * y ** 3 + 2e-6 * y ** 4)
+    assert output_coefficient(0.5 + x, 0.6 + y, current, (0.5, 0.6)) == pytest.approx(3e-6, rel=1e-6)
+    assert output_coefficient(0.5 + x, 0.6 + y, -current, (0.5, 0.6)) == pytest.approx(-3e-6, rel=1e-6)
+
+
+def test_output_coefficient_rejects():
+    print("rejecting a sweep that holds Vds still and one with a NaN")
+    x, y = swung_grid()
+    with pytest.raises(ModelError):
+        output_coefficient(x, 0 * y, x, (0.0, 0.0))
+    current = y ** 3
+    current[3] = np.nan
+    with pytest.raises(ModelError):
+        output_coefficient(x, y, current, (0.0, 0.0))
+
+
+# Coefficients through the LO cycle
+
+CYCLE_POINTS = 256
+PHASE = 2 * math.pi * np.arange(CYCLE_POINTS) / CYCLE_POINTS
+SQUARE = np.where(np.sin(PHASE) >= 0, 1.0, -1.0)
+
+
+def test_cycle_coefficients_recover_known_terms():
+    print("fitting c0, g1, g2 and a3 that vary through the cycle, at offsets of +-30 and +-60 mV")
+    offsets = np.array([-0.06, -0.03, 0.03, 0.06])
+    c0, g1, g2, a3 = 2e-4 + 1e-5 * np.cos(PHASE), 1e-3 * SQUARE, 3e-4 * np.sin(PHASE), -1e-3 * SQUARE * (1 + np.cos(PHASE))
+    currents = np.array([c0 + g1 * v + g2 * v ** 2 + a3 * v ** 3 for v in offsets])
+    found = cycle_coefficients(offsets, currents)
+    for value, expected in zip(found, (c0, g1, g2, a3)):
+        assert np.allclose(value, expected, rtol=0, atol=1e-9)
+
+    # Swap the offsets' order with their rows
+    assert np.allclose(cycle_coefficients(offsets[::-1], currents[::-1]), found, rtol=0, atol=1e-12)
+
+
+def test_cycle_coefficients_reject():
+    print("rejecting three offsets, offsets on one side, a NaN, unequal rows and a short period")
+    currents = np.ones((4, CYCLE_POINTS))
+    with pytest.raises(ModelError):
+        cycle_coefficients([-0.06, 0.03, 0.06], currents[:3])
+    with pytest.raises(ModelError):
+        cycle_coefficients([0.01, 0.02, 0.03, 0.06], currents)
+    with pytest.raises(ModelError):
+        cycle_coefficients([-0.06, -0.06, 0.03, 0.06], currents)
+    spoiled = currents.copy()
+    spoiled[2, 7] = np.nan
+    with pytest.raises(ModelError):
+        cycle_coefficients([-0.06, -0.03, 0.03, 0.06], spoiled)
+    with pytest.raises(ModelError):
+        cycle_coefficients([-0.06, -0.03, 0.03, 0.06], currents[:3])
+    with pytest.raises(ModelError):
+        cycle_coefficients([-0.06, -0.03, 0.03, 0.06], currents[:, :32])
+
+
+def test_fundamental_known_waves():
+    print("checking cos, sin and a square wave at f_LO, and a second harmonic")
+    assert fundamental(np.cos(PHASE)) == pytest.approx(0.5, abs=1e-12)
+    assert fundamental(np.sin(PHASE)) == pytest.approx(-0.5j, abs=1e-12)
+    assert abs(fundamental(np.cos(2 * PHASE))) < 1e-12
+    assert abs(fundamental(SQUARE)) == pytest.approx(2 / math.pi, rel=1e-3)
+    with pytest.raises(ModelError):
+        fundamental(np.cos(PHASE[:32]))
+    with pytest.raises(ModelError):
+        fundamental(np.where(PHASE > 1, np.nan, 1.0))
+
+
+def test_cycle_cubic_known_cases():
+    print("converting a3(t) against g1(t): in step, twice as large, reversed, and a quarter period off")
+    g1 = 1e-3 * SQUARE
+    assert cycle_cubic(g1, -1e-3 * SQUARE, 2e-3) == pytest.approx(-2e-3, rel=1e-9)
+    assert cycle_cubic(g1, -2e-3 * SQUARE, 2e-3) == pytest.approx(-4e-3, rel=1e-9)
+    assert cycle_cubic(g1, 1e-3 * SQUARE, 2e-3) == pytest.approx(2e-3, rel=1e-9)
+
+    # Move a3(t) a quarter period ahead of g1(t), then behind it
+    assert cycle_cubic(np.sin(PHASE), np.sin(PHASE + math.pi / 2), 1.0) == pytest.approx(1j, abs=1e-12)
+    assert cycle_cubic(np.sin(PHASE), np.sin(PHASE - math.pi / 2), 1.0) == pytest.approx(-1j, abs=1e-12)
+
+    # Keep a3 only on the edges, where g1 changes sign
+    edges = np.where(np.abs(np.cos(PHASE)) > 0.99, -1.0, 0.0)
+    assert abs(cycle_cubic(np.sin(PHASE), edges, 1.0)) < 1e-12
+    with pytest.raises(ModelError):
+        cycle_cubic(np.zeros(CYCLE_POINTS), SQUARE, 1e-3)
+    with pytest.raises(ModelError):
+        cycle_cubic(g1, SQUARE, np.nan)
+
+
+# IF load
+
+def test_load_coefficients_known_load():
+    print("fitting 13 kohm with b3 = 2 uA/V3 beside even and fifth-order terms")
+    voltage = np.linspace(-0.3, 0.3, 121)
+    current = voltage / 13e3 + 1e-7 * voltage ** 2 + 2e-6 * voltage ** 3 - 3e-6 * voltage ** 5
+    b1, b3 = load_coefficients(voltage, current)
+    assert b1 == pytest.approx(1 / 13e3, rel=1e-9)
+    assert b3 == pytest.approx(2e-6, rel=1e-6)
+    _, softening = load_coefficients(voltage, voltage / 13e3 - 2e-6 * voltage ** 3)
+    assert softening == pytest.approx(-2e-6, rel=1e-6)
+
+
+def test_load_coefficients_reject():
+    print("rejecting a sparse sweep, a reversed one, a NaN and a negative conductance")
+    sparse = np.linspace(-0.3, 0.3, 13)
+    with pytest.raises(ModelError):
+        load_coefficients(sparse, sparse / 13e3)
+    voltage = np.linspace(-0.3, 0.3, 121)
+    with pytest.raises(ModelError):
+        load_coefficients(voltage[::-1], voltage / 13e3)
+    current = voltage / 13e3
+    current[60] = np.nan
+    with pytest.raises(ModelError):
+        load_coefficients(voltage, current)
+    with pytest.raises(ModelError):
+        load_coefficients(voltage, -voltage / 13e3)
+
+
+def test_load_cubic_known_value():
+    print("checking -b3 Z g1 G^2 for 2 uA/V3, 10 kohm, 1 mS and G = 4, and its sign")
+    assert load_cubic(2e-6, 1e4, 1e-3, 4.0) == pytest.approx(-3.2e-4, rel=1e-12)
+    assert load_cubic(-2e-6, 1e4, 1e-3, 4.0) == pytest.approx(3.2e-4, rel=1e-12)
+    assert load_cubic(2e-6, 1e4, 1e-3, 8.0) == pytest.approx(-12.8e-4, rel=1e-12)
+
+
+def test_load_cubic_against_the_node():
+    print("solving i = V/Z + b3 V^3 for V at a small and a larger input, against the cubic it predicts")
+    z, b3, g1, gain = 1e4, 5e-6, 1e-3, 4.0
+
+    # Drive the node with the output current that gives V = G v when b3 = 0
+    def node_voltage(v):
+        current = gain * v / z
+        voltage = gain * v
+        for _ in range(60):
+            voltage = voltage - (voltage / z + b3 * voltage ** 3 - current) / (1 / z + 3 * b3 * voltage ** 2)
+        return voltage
+
+    # Refer the node's cubic to the gates through G / g1
+    v = 0.02
+    a3 = (node_voltage(v) - gain * v) / (gain / g1) / v ** 3
+    assert a3 == pytest.approx(load_cubic(b3, z, g1, gain), rel=1e-3)
+
+
+# Intercept from phasors
+
+def test_intercept_dbm_against_iip3():
+    print("checking the phasor intercept against iip3_dbm with and without drain terms")
+    a3 = cubic_coefficient(*CUBIC_SECTION)
+    assert intercept_dbm(1e-3, [a3], 1.0) == pytest.approx(iip3_dbm([CUBIC_SECTION], 1.0), abs=1e-12)
+    drain = (0.0, -0.25e-3 * 6 / 9, 3.0)
+    assert intercept_dbm(1e-3, [a3, drain_cubic(*drain)], 0.5) == pytest.approx(
+        iip3_dbm([CUBIC_SECTION], 0.5, drain), abs=1e-12)
+
+
+def test_intercept_dbm_adds_phasors():
+    print("adding equal terms in step (-3.01 dB), in quadrature (-1.51 dB) and reversed (no intercept)")
+    single = intercept_dbm(1e-3, [-0.25e-3], 1.0)
+    assert intercept_dbm(1e-3, [-0.25e-3, -0.25e-3], 1.0) == pytest.approx(single - 3.010, abs=1e-3)
+    assert intercept_dbm(1e-3, [-0.25e-3, 0.25e-3j], 1.0) == pytest.approx(single - 1.505, abs=1e-3)
+    assert intercept_dbm(1e-3, [0.25e-3j, -0.25e-3], 1.0) == pytest.approx(single - 1.505, abs=1e-3)
+    with pytest.raises(ModelError):
+        intercept_dbm(1e-3, [-0.25e-3, 0.25e-3], 1.0)
+
+
+def test_intercept_dbm_rejects():
+    print("rejecting no terms, a NaN term, a zero g1 and a zero divider")
+    with pytest.raises(ModelError):
+        intercept_dbm(1e-3, [], 1.0)
+    with pytest.raises(ModelError):
+        intercept_dbm(1e-3, [complex(np.nan, 0)], 1.0)
+    with pytest.raises(ModelError):
+        intercept_dbm(0.0, [-1e-3], 1.0)
+    with pytest.raises(ModelError):
+        intercept_dbm(1e-3, [-1e-3], 0.0)
