@@ -14,6 +14,7 @@ TAYLOR_DEGREE = 5
 TAYLOR_MINIMUM_POINTS = 15
 DRAIN_WINDOW = 0.15
 DRAIN_MINIMUM_POINTS = 60
+OUTPUT_MINIMUM_POINTS = 11
 CYCLE_MINIMUM_POINTS = 64
 LOAD_WINDOW = 0.2
 LOAD_MINIMUM_POINTS = 15
@@ -50,11 +51,11 @@ def gain_db(gm0, load_ohm, f_lo, tau_sw, divider=1.0):
 def _check_sweep(vgs, current):
     """Reject a sweep that is garbled or misaligned."""
     if vgs.ndim != 1 or vgs.shape != current.shape:
-        raise ModelError("the Vgs and current arrays differ in shape")
+        raise ModelError("the swept voltage and current arrays differ in shape")
     if not (np.all(np.isfinite(vgs)) and np.all(np.isfinite(current))):
         raise ModelError("the sweep holds a non-finite value")
     if np.any(np.diff(vgs) <= 0):
-        raise ModelError("Vgs is not strictly increasing")
+        raise ModelError("the swept voltage is not strictly increasing")
 
 
 def taylor(vgs, current, bias):
@@ -87,9 +88,9 @@ def cubic_coefficient(g1, g2, g3, r_switch):
 
 # Drain terms
 
-def _drain_fit(vgs, vds, current, bias):
-    """Every term of I_d(x, y) up to fourth order, by its powers (i, j) of x and y, the offsets of
-    Vgs and Vds from the bias (Vgs0, Vds0)."""
+def drain_coefficients(vgs, vds, current, bias):
+    """k21 and k12, the coefficients of x^2 y and x y^2 in I_d(x, y), with x and y the offsets
+    of Vgs and Vds from the bias (Vgs0, Vds0)."""
     vgs, vds, current = (np.asarray(values, dtype=float) for values in (vgs, vds, current))
     if vgs.ndim != 1 or vgs.shape != vds.shape or vgs.shape != current.shape:
         raise ModelError("the Vgs, Vds and current arrays differ in shape")
@@ -111,20 +112,29 @@ def _drain_fit(vgs, vds, current, bias):
     coefficients, _, rank, _ = np.linalg.lstsq(terms, current[inside], rcond=None)
     if rank < len(powers):
         raise ModelError("the drain sweep does not span both Vgs and Vds")
-    return {(i, j): float(value) / (TAYLOR_WINDOW ** i * DRAIN_WINDOW ** j)
-            for (i, j), value in zip(powers, coefficients)}
+    by_power = dict(zip(powers, coefficients))
+    k21 = by_power[(2, 1)] / (TAYLOR_WINDOW ** 2 * DRAIN_WINDOW)
+    k12 = by_power[(1, 2)] / (TAYLOR_WINDOW * DRAIN_WINDOW ** 2)
+    return float(k21), float(k12)
 
 
-def drain_coefficients(vgs, vds, current, bias):
-    """k21 and k12, the coefficients of x^2 y and x y^2 in I_d(x, y), with x and y the offsets
-    of Vgs and Vds from the bias (Vgs0, Vds0)."""
-    terms = _drain_fit(vgs, vds, current, bias)
-    return terms[(2, 1)], terms[(1, 2)]
+# The two-variable fit above leaves out terms such as x^2 y^3, which would fold into its y^3 term, so
+# k03 comes from the drain sweep alone, at the bias gate voltage.
+def output_coefficient(vds, current, bias):
+    """k03, the coefficient of y^3 in I_d(y) at Vgs0: the unit's own cubic in its drain voltage."""
+    vds = np.asarray(vds, dtype=float)
+    current = np.asarray(current, dtype=float)
+    _check_sweep(vds, current)
+    if not math.isfinite(bias):
+        raise ModelError("the bias is not finite")
 
-
-def output_coefficient(vgs, vds, current, bias):
-    """k03, the coefficient of y^3 in I_d(x, y): the unit's own cubic in its drain voltage."""
-    return _drain_fit(vgs, vds, current, bias)[(0, 3)]
+    # Fit to fifth order near Vds0, on offsets scaled to the window
+    offset = vds - bias
+    inside = np.abs(offset) <= DRAIN_WINDOW * (1 + 1e-9)
+    if np.count_nonzero(inside) < OUTPUT_MINIMUM_POINTS:
+        raise ModelError(f"only {np.count_nonzero(inside)} points within {DRAIN_WINDOW * 1e3:.0f} mV of Vds0")
+    coefficients = np.polynomial.polynomial.polyfit(offset[inside] / DRAIN_WINDOW, current[inside], 5)
+    return float(coefficients[3] / DRAIN_WINDOW ** 3)
 
 
 # Eq. 14 holds the drains still. With the IF output v_o = G v on them, each pair's differential

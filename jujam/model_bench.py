@@ -305,28 +305,33 @@ def _drain_sweeps(directory, vdd):
     return lp, ln, centre
 
 
-def _drain_fits(directory, vdd, coefficients):
-    """One drain fit of each section that is on, by mode."""
+def drain_sections(directory, vdd):
+    """(k21, k12) of each section that is on, by mode, from the drain sweeps."""
     lp, ln, centre = _drain_sweeps(directory, vdd)
 
     # Fit each section against its own source: OUTN carries the GP devices, which the core sinks
     def fit(current, source):
         vgs, vds = lp["v(gp)"] - source, lp["v(outn)"] - source
-        return coefficients(vgs, vds, current, (vgs[centre], vds[centre]))
+        return model.drain_coefficients(vgs, vds, current, (vgs[centre], vds[centre]))
 
     base = fit(-lp["i(vout_n)"], lp["v(xcore.sa)"])
     segment = fit(-(ln["i(vout_n)"] - lp["i(vout_n)"]), ln["v(xcore.sas)"])
     return {"lp": [base], "ln": [base, segment]}
 
 
-def drain_sections(directory, vdd):
-    """(k21, k12) of each section that is on, by mode, from the drain sweeps."""
-    return _drain_fits(directory, vdd, model.drain_coefficients)
-
-
 def output_sections(directory, vdd):
-    """k03 of each section that is on, by mode, from the drain sweeps."""
-    return _drain_fits(directory, vdd, model.output_coefficient)
+    """k03 of each section that is on, by mode, from the drain sweeps at the bias gate voltage."""
+    lp, ln, centre = _drain_sweeps(directory, vdd)
+    gate = np.abs(lp["v(gp)"] - lp["v(gp)"][centre]) <= 1e-6
+
+    # Fit each section against its own source along OUTN
+    def fit(current, source):
+        vds = (lp["v(outn)"] - source)[gate]
+        return model.output_coefficient(vds, current[gate], vds[np.flatnonzero(gate) == centre][0])
+
+    base = fit(-lp["i(vout_n)"], lp["v(xcore.sa)"])
+    segment = fit(-(ln["i(vout_n)"] - lp["i(vout_n)"]), ln["v(xcore.sas)"])
+    return {"lp": [base], "ln": [base, segment]}
 
 
 def _last_period(path):

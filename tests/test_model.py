@@ -242,24 +242,33 @@ def test_noise_figure_divider_and_switching():
 
 # Output cubic
 
-def test_output_coefficient_on_a_known_surface():
-    print("fitting k03 = 3 uA/V3 beside k21, k12 and every other term up to fourth order")
-    x, y = swung_grid()
-    current = (1e-4 + 2e-3 * x - 4e-3 * x ** 3 + 2e-5 * y - 1e-5 * y ** 2 + 4e-4 * x ** 2 * y - 2e-4 * x * y ** 2
-               + 3e-6 * y ** 3 + 2e-6 * y ** 4)
-    assert output_coefficient(0.5 + x, 0.6 + y, current, (0.5, 0.6)) == pytest.approx(3e-6, rel=1e-6)
-    assert output_coefficient(0.5 + x, 0.6 + y, -current, (0.5, 0.6)) == pytest.approx(-3e-6, rel=1e-6)
+def test_output_coefficient_on_a_known_curve():
+    print("fitting k03 = 15 uA/V3 beside linear, square, fourth and fifth-order terms, and its sign")
+    vds = 0.6 + np.arange(-0.16, 0.1601, 0.02)
+    y = vds - 0.6
+    current = 1e-4 + 1.4e-5 * y - 9e-6 * y ** 2 + 1.5e-5 * y ** 3 + 2e-5 * y ** 4 - 3e-5 * y ** 5
+    assert output_coefficient(vds, current, 0.6) == pytest.approx(1.5e-5, rel=1e-6)
+    assert output_coefficient(vds, -current, 0.6) == pytest.approx(-1.5e-5, rel=1e-6)
+
+    # Move the bias: the same curve about 0.62 V has k03 unchanged but k02 moved
+    shifted = 1e-4 + 1.5e-5 * (vds - 0.62) ** 3 + 1e-5 * (vds - 0.62) ** 2
+    assert output_coefficient(vds, shifted, 0.62) == pytest.approx(1.5e-5, rel=1e-6)
 
 
 def test_output_coefficient_rejects():
-    print("rejecting a sweep that holds Vds still and one with a NaN")
-    x, y = swung_grid()
+    print("rejecting a sparse sweep, a reversed one, a NaN and a NaN bias")
+    sparse = 0.6 + np.arange(-0.16, 0.1601, 0.04)
     with pytest.raises(ModelError):
-        output_coefficient(x, 0 * y, x, (0.0, 0.0))
-    current = y ** 3
+        output_coefficient(sparse, sparse ** 3, 0.6)
+    vds = 0.6 + np.arange(-0.16, 0.1601, 0.02)
+    with pytest.raises(ModelError):
+        output_coefficient(vds[::-1], vds ** 3, 0.6)
+    current = vds ** 3
     current[3] = np.nan
     with pytest.raises(ModelError):
-        output_coefficient(x, y, current, (0.0, 0.0))
+        output_coefficient(vds, current, 0.6)
+    with pytest.raises(ModelError):
+        output_coefficient(vds, vds ** 3, np.nan)
 
 
 # Coefficients through the LO cycle
