@@ -195,7 +195,9 @@ def load_coefficients(voltage, current):
     current = np.asarray(current, dtype=float)
     _check_sweep(voltage, current)
 
-    # Take the points near zero, scaled to the window
+    # Take the points near zero, scaled to the window. The window spans the IF swing of two tones of
+    # -34 dBm, because the low-noise branch's split switch is not smooth at zero and its cubic
+    # depends on the window.
     inside = np.abs(voltage) <= LOAD_WINDOW * (1 + 1e-9)
     if np.count_nonzero(inside) < LOAD_MINIMUM_POINTS:
         raise ModelError(f"only {np.count_nonzero(inside)} points within {LOAD_WINDOW * 1e3:.0f} mV of zero")
