@@ -28,9 +28,9 @@ two-tone:
 	signoff sim records/crossings.toml two_tone --corner tt,ss_cold,ss_hot,ff_hot -j 4
 
 # run the two-tone on the core extracted as in CI, at the locked corners, outside CI
-# Each corner holds about 8 GB, so run two at a time.
+# Saving only the four nodes it writes keeps a corner near 0.3 GB, so all four corners run at once.
 two-tone-extracted: layout
-	signoff sim records/extracted.toml two_tone --corner tt,ss_cold,ss_hot,ff_hot -j 2 --out build/records/two_tone_extracted
+	signoff sim records/extracted.toml two_tone --corner tt,ss_cold,ss_hot,ff_hot -j 4 --out build/records/two_tone_extracted
 
 # run the benches at the crossings, outside CI
 CROSSINGS := ff_cold_high,ff_cold_low,ff_low_hot,ss_high_supply,ss_high_passives,tt_low_supply,tt_high_supply

@@ -28,20 +28,28 @@ con outn 0 0.5p
 
 .include ../spice/jujam_mixer.spice
 
+* resolve IM3 near -60 dBc
+* At the default reltol of 1e-3 the two IM3 products disagree and the IIP3 moves with the step.
+* At 1e-5 a 10 ps step reads as 5 ps does.
+.options reltol=1e-5
+
 .control
 set wr_singlescale
 set wr_vecnames
-save v(outp) v(outn) v(rfp_source) v(rfn_source)
 
 * each mode at two levels
 * The 1 us window holds whole periods of every tone, and of the IF products at 4 to 7 MHz.
+* A reset after alterparam reloads the circuit and forgets every save, so each run saves after it
+* and drops its vectors once written. Saving every node held about 6.5 GB on the extracted core.
 foreach mode 0 1
   foreach level 25m 50m
     alterparam mode = $mode
     alterparam level = $level
     reset
-    tran 5p 1.3u 300n 5p
+    save v(outp) v(outn) v(rfp_source) v(rfn_source)
+    tran 10p 1.3u 300n 10p
     wrdata two_tone_{$mode}_{$level}.txt v(outp) v(outn) v(rfp_source) v(rfn_source)
+    destroy all
   end
 end
 .endc

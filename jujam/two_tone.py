@@ -5,6 +5,7 @@ import math
 from jujam.spectrum import MeasurementError, phasor
 
 SOURCE_RESISTANCE = 200.0
+PRODUCT_AGREEMENT_DB = 1.0
 
 
 def available_dbm(emf_peak):
@@ -29,6 +30,27 @@ def tones(time, source, output, rf, intermediate):
         "fundamental": tuple(abs(phasor(time, output, frequency)) for frequency in intermediate),
         "im3": tuple(abs(phasor(time, output, frequency)) for frequency in products),
     }
+
+
+def im3_dbc(amplitudes):
+    """(lower, upper) IM3 product in dB relative to the mean of the two IF tones."""
+    fundamental = 0.5 * sum(amplitudes["fundamental"])
+    if not fundamental > 0 or not min(amplitudes["im3"]) > 0:
+        raise MeasurementError("a zero output tone, so no IM3 ratio")
+    return tuple(20.0 * math.log10(product / fundamental) for product in amplitudes["im3"])
+
+
+def check_products(amplitudes, limit=PRODUCT_AGREEMENT_DB):
+    """(lower, upper) IM3 products in dBc, failing where they differ by more than limit dB.
+
+    A weak cubic gives two equal products; products far apart mean a
+    tolerance or step too coarse to resolve them.
+    """
+    lower, upper = im3_dbc(amplitudes)
+    if not abs(lower - upper) <= limit:
+        raise MeasurementError(f"IM3 products at {lower:.2f} and {upper:.2f} dBc differ by "
+                               f"{abs(lower - upper):.2f} dB, more than {limit:g} dB")
+    return lower, upper
 
 
 def iip3_dbm(amplitudes):
