@@ -14,8 +14,8 @@ xbranch_n branch_n outn vss sky130_fd_pr__res_high_po_0p69 l=5.7
 * Each half sits in an isolated p-well with its body on its own source, so it sees no body effect at the common mode.
 * The halves tie their bodies to opposite sides. With one body tie, the off switch's gate loaded one side only,
 * and in low-power mode at ff, 1.45 V, 0 C, 3.6 % of the common mode at the outputs turned differential.
-xswitch_p branch_n mode branch_p branch_p sky130_fd_pr__nfet_01v8_lvt w=30 l=0.35 nf=3 ad=5.8 as=5.8 pd=41.16 ps=41.16   $ the two halves give R_on 0.36 kohm at ss_cold
-xswitch_n branch_p mode branch_n branch_n sky130_fd_pr__nfet_01v8_lvt w=30 l=0.35 nf=3 ad=5.8 as=5.8 pd=41.16 ps=41.16
+xswitch_p branch_n mode branch_p branch_p sky130_fd_pr__nfet_01v8_lvt w=60 l=0.35 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32   $ R_on of the halves about 0.18 kohm at ss_cold; 30 um cost 0.2 dB of IIP3 there in low-noise mode
+xswitch_n branch_p mode branch_n branch_n sky130_fd_pr__nfet_01v8_lvt w=60 l=0.35 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32
 
 * base current sources
 xsource_p outp pg degenerate_p vdd sky130_fd_pr__pfet_01v8_lvt w=102 l=1.5 nf=12 ad=14.79 as=17.25 pd=105.5 ps=123.1   $ 120 uA; L 1.5 for rds, W/L kept low in Vov for IIP3
