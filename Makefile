@@ -5,7 +5,7 @@ SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCH ?= conversion
 CORNER ?= tt
 
-.PHONY: all sim unit layout picture test two-tone two-tone-extracted crossings resistance resistance-conversion lo-sweep abnormal
+.PHONY: all sim unit layout picture test two-tone two-tone-extracted gain-mismatch crossings resistance resistance-conversion lo-sweep abnormal
 
 # run the conversion bench at tt
 all: layout
@@ -31,6 +31,10 @@ two-tone:
 # Saving only the four nodes it writes keeps a corner near 0.3 GB, so all four corners run at once.
 two-tone-extracted: layout
 	signoff sim records/extracted.toml two_tone --corner tt,ss_cold,ss_hot,ff_hot -j 4 --out build/records/two_tone_extracted
+
+# run the low-power conversion and the model's gain over the 30 mismatch samples at ss_hot on the extracted core, outside CI
+gain-mismatch: layout
+	signoff sim records/extracted.toml conversion model_gain --corner ss_hot --samples 30 -j 3 --out build/records/gain_mismatch
 
 # run the benches at the crossings, outside CI
 CROSSINGS := ff_cold_high,ff_cold_low,ff_low_hot,ss_high_supply,ss_high_passives,tt_low_supply,tt_high_supply
