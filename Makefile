@@ -5,7 +5,7 @@ SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCH ?= conversion
 CORNER ?= tt
 
-.PHONY: all sim unit layout picture test two-tone two-tone-extracted gain-mismatch crossings resistance resistance-conversion lo-sweep abnormal
+.PHONY: all sim unit layout picture test two-tone two-tone-extracted gain-mismatch crossings resistance resistance-conversion resistance-conversion-ln lo-sweep abnormal
 
 # run the conversion bench at tt
 all: layout
@@ -34,7 +34,7 @@ two-tone-extracted: layout
 
 # run the low-power conversion and the model's gain over the 30 mismatch samples at ss_hot on the extracted core, outside CI
 gain-mismatch: layout
-	signoff sim records/extracted.toml conversion model_gain --corner ss_hot --samples 30 -j 3 --out build/records/gain_mismatch
+	signoff sim records/extracted.toml conversion model_gain --corner ss_hot --samples 30 -j 2 --out build/records/gain_mismatch
 
 # run the benches at the crossings, outside CI
 CROSSINGS := ff_cold_high,ff_cold_low,ff_low_hot,ss_high_supply,ss_high_passives,tt_low_supply,tt_high_supply
@@ -50,6 +50,10 @@ resistance: layout
 # run the low-power conversion on the core extracted with resistance at ss_hot, outside CI; it takes 75 to 95 minutes of one core
 resistance-conversion: layout
 	signoff sim records/resistance.toml conversion --corner ss_hot --out build/records/resistance_conversion
+
+# run the same deck with MODE high at ss_hot, outside CI; its gain_lp_db is then the low-noise gain
+resistance-conversion-ln: layout
+	signoff sim records/resistance.toml conversion --corner ss_hot --at mode=1 --out build/records/resistance_conversion_ln
 
 # run the gain against LO frequency and the MODE change at the locked corners, outside CI, and draw the gain
 # The plot runs even when a row is missed, and the sweep's status is kept.
