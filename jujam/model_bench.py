@@ -380,26 +380,34 @@ def swing_coefficients(directory, vdd):
     return results
 
 
-def small_signal(directory, mode, number, vdd, temperature):
-    """tau_sw, the input divider, the differential load and gamma of one mode."""
-    def file(kind, suffix="txt"):
-        return os.path.join(directory, f"model_{kind}_{number}.{suffix}")
+def edges_and_dividers(directory, mode, number, vdd):
+    """tau_sw, the gates over the EMF, the gates over the pins and the differential load of one mode."""
+    def file(kind):
+        return os.path.join(directory, f"model_{kind}_{number}.txt")
 
+    # Read the source-node edges
     names = [f"v({CORE}{node})" for node in EDGE_NODES[mode]]
     edges = read_wrdata(file("edges"), ["time"] + names)
     tau, _ = switching_time(edges["time"], {name: edges[name] for name in names}, 1.0 / LO_FREQUENCY, 0.5 * vdd)
-    gates = read_wrdata(file("gates"), GATE_VECTORS)
+
     # Refer IIP3 to the source EMF (1 V), and the gain to the pins as the conversion bench reads it
+    gates = read_wrdata(file("gates"), GATE_VECTORS)
     gate_swing = gates[GATE_VECTORS[1]][0] - gates[GATE_VECTORS[2]][0]
     pin_swing = gates[GATE_VECTORS[3]][0] - gates[GATE_VECTORS[4]][0]
     divider = abs(gate_swing)
     pin_divider = abs(gate_swing / pin_swing) if abs(pin_swing) > 0 else 0.0
     load = read_wrdata(file("load"), LOAD_VECTORS)
     impedance = abs(load["v(outp)"][0] - load["v(outn)"][0])
-    sums, _ = split(file("noise", "raw"))
-    if not (divider > 0 and pin_divider > 0 and impedance > 0):
-        raise BenchError(f"{mode}: dividers {divider:.3g} and {pin_divider:.3g} and load {impedance:.3g} ohm "
-                         f"are not usable")
+    if not (tau > 0 and divider > 0 and pin_divider > 0 and impedance > 0):
+        raise BenchError(f"{mode}: tau_sw {tau:.3g} s, dividers {divider:.3g} and {pin_divider:.3g} and load "
+                         f"{impedance:.3g} ohm are not usable")
+    return tau, divider, pin_divider, impedance
+
+
+def small_signal(directory, mode, number, vdd, temperature):
+    """tau_sw, the input divider, the differential load and gamma of one mode."""
+    tau, divider, pin_divider, impedance = edges_and_dividers(directory, mode, number, vdd)
+    sums, _ = split(os.path.join(directory, f"model_noise_{number}.raw"))
     return tau, divider, pin_divider, impedance, sums["transconductors"]
 
 

@@ -4,10 +4,10 @@ import os
 import sys
 
 from jujam import model
-from jujam.model_bench import (CORE, EDGE_NODES, GATE_VECTORS, LO_FREQUENCY, LOAD_VECTORS, MIXER_DECK, MODES, SWEEP,
-                               SWEEP_DECK, SWEEP_VECTORS, BenchError, environment, run_deck, sections)
-from jujam.noise import NoiseError, switching_time
-from jujam.waveform import WaveformError, read_wrdata
+from jujam.model_bench import (CORE, EDGE_NODES, LO_FREQUENCY, MIXER_DECK, MODES, SWEEP, SWEEP_DECK, SWEEP_VECTORS,
+                               BenchError, edges_and_dividers, environment, run_deck, sections)
+from jujam.noise import NoiseError
+from jujam.waveform import WaveformError
 
 # Stand in for the model bench's drain sweeps, whose lines are then dropped
 DRAIN = "drain_sweep_left_out"
@@ -58,35 +58,12 @@ def mixer_deck(env, root):
     return MIXER_DECK.format(header=env["header"], netlist=env["netlist"], root=root, modes="\n".join(runs))
 
 
-def small_signal(directory, mode, number, vdd):
-    """tau_sw, the gates over the pins and the differential load of one mode."""
-    def file(kind):
-        return os.path.join(directory, f"model_{kind}_{number}.txt")
-
-    # Read the source-node edges
-    names = [f"v({CORE}{node})" for node in EDGE_NODES[mode]]
-    edges = read_wrdata(file("edges"), ["time"] + names)
-    tau, _ = switching_time(edges["time"], {name: edges[name] for name in names}, 1.0 / LO_FREQUENCY, 0.5 * vdd)
-
-    # Refer the gain to the pins, as the conversion bench reads it
-    gates = read_wrdata(file("gates"), GATE_VECTORS)
-    gate_swing = gates[GATE_VECTORS[1]][0] - gates[GATE_VECTORS[2]][0]
-    pin_swing = gates[GATE_VECTORS[3]][0] - gates[GATE_VECTORS[4]][0]
-    pin_divider = abs(gate_swing / pin_swing) if abs(pin_swing) > 0 else 0.0
-    load = read_wrdata(file("load"), LOAD_VECTORS)
-    impedance = abs(load["v(outp)"][0] - load["v(outn)"][0])
-    if not (tau > 0 and pin_divider > 0 and impedance > 0):
-        raise BenchError(f"{mode}: tau_sw {tau:.3g} s, divider {pin_divider:.3g} and load {impedance:.3g} ohm "
-                         f"are not usable")
-    return tau, pin_divider, impedance
-
-
 def gains(directory, vdd):
     """Model gain of each mode from the runs in directory, with its parameters."""
     by_mode = sections(directory)
     results = {}
     for mode, number in MODES:
-        tau, pin_divider, impedance = small_signal(directory, mode, number, vdd)
+        tau, _, pin_divider, impedance = edges_and_dividers(directory, mode, number, vdd)
         gm0 = sum(section[0] for section in by_mode[mode])
         results[mode] = {"g1": [section[0] for section in by_mode[mode]], "gm0": gm0, "tau": tau,
                          "pin_divider": pin_divider, "load": impedance,

@@ -9,7 +9,7 @@ import pytest
 
 from jujam import model
 from jujam.model_bench import (CYCLE_OFFSETS, CYCLE_POINTS, DRAIN_GATES, DRAIN_OUTPUTS, DRAIN_VECTORS, LO_FREQUENCY,
-                               SWEEP_VECTORS, SWING_VECTORS, BenchError, conversion_deck, cycle_deck, cycle_sections,
+                               SWEEP_VECTORS, BenchError, conversion_deck, cycle_deck, cycle_sections,
                                drain_sections, environment, figures, load_deck, main, output_sections, sections,
                                swing_coefficients)
 from jujam.waveform import WaveformError
