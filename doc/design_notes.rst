@@ -153,6 +153,46 @@ What is left of the loss sits in the source path and the switches' gates, which 
 
 The conversion with resistance is now met at ss_hot with 0.06 dB to spare in low-power mode. The record's deck is the low-power half of the conversion bench, so low-noise mode ran from a scratch copy of it with MODE high: 8.43 dB and 2.621 mW with resistance at ss_hot, against 9.28 dB with capacitance only, which matches CI's gain_ln there (one run each).
 
+Gain spread from a fixed bias
+-----------------------------
+
+The V_B replica was one 1 um finger fed IREF, so every unit carried 120 uA at every corner while R_L and gm moved with the corner. The low-power gain on the extracted core then ran from 8.79 dB at ss_hot to 11.44 dB at ss_cold (2.65 dB, and 2.81 dB in low-noise mode), and one finger of 0.5 um^2 set the current of every unit, so the gain followed its mismatch (Design review, R26 and R34).
+
+A scratch sweep of IREF by 10 % either way (static gain deck, extracted core) moves the static gain by 0.30 to 0.40 dB at every locked corner, so the bias alone can't follow R_L, which falls by 15 % from tt to ss_hot. The new generator feeds the replica from a Widlar source on the IREF diode: the reference device runs in strong inversion at L = 4 um, so its overdrive grows as the mobility falls, and the tracking device's current falls with the res_high_po resistor. In scratch operating points of the generator alone its supply current moves by -12 % at ss_cold, +26 % at ss_hot and +18 % at ff_hot against tt. A reference in moderate inversion (8/4 um) gave only +23 % at ss_hot, and no resistor or width ratio that was tried took the cold side past -12 %. A 1:16 PMOS mirror feeds eight replica fingers, so each unit carries 1.5 times the replica's current, 117 uA at tt, and the mirror also feeds the CMFB tail's reference diode.
+
+On the extracted core, with the low-noise load switch of the next section but one, the low-power gain reads 11.04, 10.47, 9.21 and 10.67 dB at tt, ss_cold, ss_hot and ff_hot, a spread of 1.83 dB, and the low-noise gain 11.51, 11.14, 9.67 and 11.00 dB, a spread of 1.84 dB (``signoff sim signoff/jujam.toml conversion --corner tt,ss_cold,ss_hot,ff_hot --samples 0``). power_lp at tt is 1.353 mW against 1.267 mW before, because the bias now draws 91 uA at tt against 30 uA, and each unit carries 117 uA against 120 uA. With the core's wiring resistance the gain at ss_hot reads 8.50 dB in low-power mode and 8.84 dB in low-noise mode (``make resistance-conversion`` and ``make resistance-conversion-ln``), against 8.06 and 8.43 dB before. With the 30 um load switch the low-power figure was 8.58 dB, so the wider switch's capacitance costs 0.08 dB even in low-power mode, where it is off.
+
+Two-tone at the default tolerance
+---------------------------------
+
+The two-tone records at the default relative tolerance of 1e-3 read up to 0.7 dB high, because IM3 near -60 dBc is below what the transient resolves there: at ss_cold in low-power mode the schematic read -4.92 dBm with its two IM3 products 1.2 dB apart, and -5.59 dBm at 1e-5 with both products equal. The bench now sets ``reltol=1e-5`` with a 10 ps step, its post script fails a run whose products differ by more than 1 dB, and every record was remade (Two-tone records, section Convergence). The converged figures missed the project's -5 dBm at ss_cold on the extracted core (-5.01 dBm LP, -5.31 dBm LN), which the bias of the next section mends. A ``reset`` after ``alterparam`` also forgot the deck's ``save``, so each extracted run held 6.5 GB. The deck now saves after each reset.
+
+IIP3 at ss_cold in low-noise mode
+---------------------------------
+
+With the tracking bias the converged two-tone on the extracted core read -4.58 dBm (LP) and -5.03 dBm (LN) at ss_cold (``signoff sim`` of the two-tone deck at ss_cold on a scratch copy of ``records/extracted.toml``), so low-noise mode still missed -5 dBm. Scratch runs of the low-noise half of the deck at -34 dBm a tone on the schematic at ss_cold (``--at`` on a parameter of the scratch netlist) tried two levers against -4.99 dBm:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - IIP3 LN (dBm)
+     - IF tone
+   * - Tracking resistor 72 um instead of 65 um, about 7 % less current
+     - -4.88
+     - -0.34 dB
+   * - The same at 80 um
+     - -4.81
+     - -0.71 dB
+   * - Low-noise load switch halves 60 um instead of 30 um
+     - -4.81
+     - -0.11 dB
+   * - The same at 120 um
+     - -4.73
+     - -0.17 dB
+
+Less bias costs the gain at ss_hot for little IIP3. The load switch sits in the IF path in low-noise mode, with its gate at VDD and its source near the common mode, so at ss, 0 C and 1.25 V its on-resistance moves with the IF swing. The halves are now 60 um wide, which costs 0.1 dB of low-noise gain.
+
 A model fault that the model can't see
 --------------------------------------
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of JUJAM was reviewed before design work by reviewers who had no part in it, and again after a second reading of the plan and the specification. The first cut was then reviewed from its netlists and runs (R11 to R13), its changed plan by hand (R14 to R18), and the plan as changed for the LO path, the IIP3 and the CMFB loop by one fresh reviewer given only the specification and that plan (R19 to R25). Each case below was worked by hand from the plan. The table gives the failing case, its severity, the fix now in the design, and the run or test that covers it. A case marked pending has no covering run yet, and stands in ``signoff/pending``.
+The plan of JUJAM was reviewed before design work by reviewers who had no part in it, and again after a second reading of the plan and the specification. The first cut was then reviewed from its netlists and runs (R11 to R13), its changed plan by hand (R14 to R18), and the plan as changed for the LO path, the IIP3 and the CMFB loop by one fresh reviewer given only the specification and that plan (R19 to R25). The signed-off design was then read again from its netlists, layout and records, with its benches rerun outside CI (R26 to R31), and the plan as changed for the whole mixer drawn and the I/Q pair was reviewed by one fresh reviewer by hand (R32 to R35, and part of R31). R32, R33 and R35 belong to the drawing of the other blocks and to the I/Q pair, and are pending until that work. Each case below was worked by hand from the plan. The table gives the failing case, its severity, the fix now in the design, and the run or test that covers it. A case marked pending has no covering run yet, and stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -142,3 +142,53 @@ The plan of JUJAM was reviewed before design work by reviewers who had no part i
      - minor
      - The inner node is never driven, so it draws no supply charge. The datasheet says to stop the LO with LOP and LON complementary, as the start-up bench does.
      - start-up bench (LOP high, LON low)
+   * - R26
+     - The gain has no margin at ss_hot once the drawn wiring's resistance and mismatch are both counted. Eight fixed-seed samples of the low-power conversion on the extracted core at ss_hot read 8.64 to 9.08 dB (nominal 8.79 dB), and with resistance the nominal read 8.06 dB, so the lowest sample falls near 7.9 dB. One replica finger set every unit's current, and a fixed bias current into a corner-varying load spread the gain by 2.65 dB (LP) and 2.81 dB (LN) over the locked corners.
+     - blocks gain_lp over mismatch with the drawn wiring
+     - The V_B generator feeds eight replica fingers from a Widlar source on IREF, whose current rises where the mobility and the poly resistor fall, through a 1:16 PMOS mirror (Design notes, section Gain spread from a fixed bias). On the extracted core the low-power gain at ss_hot rises from 8.79 to 9.21 dB, and the spread falls to 1.83 dB (LP) and 1.84 dB (LN) (CI run 7). The worst of 30 samples reads 9.06 dB (LP) and 9.47 dB (LN) from the model in CI, and 8.95 dB (LP) from the transistors outside CI. With resistance the nominal reads 8.50 dB (LP) and 8.84 dB (LN).
+     - Locked rows gain_lp_mismatch and gain_ln_mismatch (the model_gain bench, 30 samples at ss_hot, in CI); ``make gain-mismatch`` and ``make resistance-conversion`` outside CI (Model records, section Gain over mismatch)
+   * - R27
+     - The two-tone IIP3 was not converged at the default relative tolerance of 1e-3: its two IM3 products differed by up to 1.2 dB, and the figure moved by up to 0.7 dB against a run at 1e-5. The project's -5 dBm target was missed at ss_cold on the extracted core once converged (-5.01 dBm LP, -5.30 dBm LN).
+     - could hide a miss of the project's IIP3 target
+     - The two-tone bench sets ``reltol=1e-5`` and a 10 ps step, and its post script fails a run whose two IM3 products differ by more than 1 dB. Every two-tone record was remade with it.
+     - Two-tone records, at the four locked corners in both modes, on the schematic and the extracted core (worst -4.85 dBm, LN at ss_cold, extracted); ``tests/test_two_tone.py``
+   * - R28
+     - The model's IIP3 read 3.0 to 3.2 dB above the converged two-tone at ss_cold on the extracted core, so the specification's IIP3 row was judged by a figure that was too high.
+     - could hide a miss of iip3_lp and iip3_ln
+     - A fourth attempt adds the pairs' coefficients through the LO cycle (from core transients at four gate offsets) and the cubic of the output node (the IF load's and the units' own, from DC sweeps) to eq. 14 and the drain terms.
+     - Model records, section IIP3 against the converged two-tone: the model reads 0.21 to 0.93 dB above the extracted core's two-tone at every locked corner in both modes
+   * - R29
+     - Drawing the core added 0.30 mW in low-power mode at tt, nearly all of it on the LO path.
+     - margin on the 0.8 mW budget
+     - power_lp at tt is held at 1.40 mW at most. The tracking bias draws 91 uA at tt against 30 uA, and power_lp reads 1.353 mW on the extracted core (CI run 7). The LO buffers are not drawn yet.
+     - power_lp at tt on the extracted core; pending for the drawn blocks
+   * - R30
+     - The four rows for which out_of_reach was asked are the project's own rows, not the lock's.
+     - minor
+     - The lock is unchanged. The rows stay listed in ``signoff/pending`` with their best figures.
+     - ``signoff/pending``
+   * - R31
+     - A planted circuit fault whose patch edits only a drawn block's schematic reaches no bench, and with a replica of several fingers one finger typed 10 um wide only halves the unit current.
+     - blocks the faults check once the blocks are drawn
+     - The model fault types the shared width of all eight replica fingers as 10 um for 1.0 um, which cuts the unit current about tenfold. Its layout part comes with the drawn V_B generator.
+     - The faults check of ``signoff/jujam.toml`` (iip3_lp); pending for the drawn blocks
+   * - R32
+     - A deck that holds the LO by holding the divider's clock leaves the latches metastable at the operating point.
+     - blocks the I/Q pair's noise and IRR rows
+     - Pending: the latch nets get ``.nodeset`` in every such deck, and its post script checks the held phases.
+     - Pending, with the I/Q pair
+   * - R33
+     - Once every leaf is drawn, the nets between blocks carry no wiring.
+     - margin; could hide a miss of lo_quadrature
+     - Pending: an assembly script draws the wires, and their extracted capacitance goes into the parent netlist.
+     - Pending, with the drawn mixer
+   * - R34
+     - A section's mean current at 2 % sigma takes about nine replica fingers at about 0.12 mW.
+     - margin on power_lp
+     - Eight replica fingers, with the gain margin from the tracking bias. The section current's sigma is 3.1 % at ss_hot (see Model records, section Gain over mismatch), above the 2 % budget, because the feed mirror and the Widlar source add their own mismatch; the gain rows over mismatch are met.
+     - power_lp at tt; the gain rows over mismatch
+   * - R35
+     - The I/Q pair's second path loads the RF pins, which costs about 0.3 dB of NF at ss_hot.
+     - margin on iq_nf_lp
+     - Pending, with the I/Q pair.
+     - Pending, with the I/Q pair

@@ -12,6 +12,17 @@ Made by ``make crossings``, which runs:
 
 Every locked row of these benches is met at every crossing. On the design before the branch switch was split, the noise bench gave no NF at ff, 1.45 V, 0 C: one off switch's gate capacitance hung on one output only, so part of the common mode turned differential and the two source resistors' noise reached the outputs unequally (Design notes, section Noise bench stopped at ff in the cold). This run is on the mended design.
 
+With the tracking bias
+----------------------
+
+The V_B generator changed after the runs below (Design notes, section Gain spread from a fixed bias), and the IF load's low-noise switch halves went from 30 to 60 um. On that design each bench of these records ran once at every crossing without mismatch, on the schematic:
+
+.. code-block:: sh
+
+   signoff sim records/crossings.toml conversion noise startup cmfb --corner CROSSINGS -j 6 --samples 0 --out build/records/crossings_bias
+
+Every locked row of these benches is met at every crossing. The lowest figures are gain_lp 11.19 dB and gain_ln 11.62 dB (tt_low_supply), nf_lp 18.81 dB and nf_ln 14.42 dB, estimates from ``.noise`` (ff_low_hot), pm_lp 71.0 degrees and a gain margin of 15.9 dB in LP (ff_cold_low), and the common mode lies within 0.612 to 0.716 V in both modes and after start-up. The 30 mismatch samples of the CMFB loop at each crossing were not rerun on this design, and the tables below are from the design before it.
+
 Conversion, noise and start-up
 ------------------------------
 

@@ -16,10 +16,10 @@ The model (``jujam/model.py``) follows the switched-transconductor mixer paper b
      - Section IV-B, eq. 13, with alpha of eq. 12
      - gamma is read from ``.noise``: the transconductors' output noise at 10 MHz over 2 kT g_m0 R_L^2, so it holds their flicker noise at 10 MHz too. The model leaves out the IF load's current sources and the input network, so it reads below the noise bench's estimate.
    * - IIP3
-     - a3 = g3/4 - g2^2 R_sw,on/(1 + 2 g1 R_sw,on), Section IV-D, eq. 14, summed over the sections, plus the drain terms (k12/6) G^2 - (pi/12) k21 G below; the intercept at the gates is sqrt((4/3) g1/a3), referred to the source EMF through the gate-over-EMF divider at 910 MHz, and quoted as V_emf^2/(8 x 200 ohm)
+     - a3 = g3/4 - g2^2 R_sw,on/(1 + 2 g1 R_sw,on), Section IV-D, eq. 14, summed over the sections, plus the drain terms (k12/6) G^2 - (pi/12) k21 G below, then taken through the LO cycle with the output node's cubic added (section IIP3 against the converged two-tone); the intercept at the gates is sqrt((4/3) g1/a3), referred to the source EMF through the gate-over-EMF divider at 910 MHz, and quoted as V_emf^2/(8 x 200 ohm)
      - g1, g2, g3 are the Taylor coefficients of the OUTN pin current (the GP device of pair A) against V(GP) - V(SA), from a DC sweep of the core with pair A held on and the outputs held at VDD/2. R_sw,on is V(SA) over the pair current. The segment's coefficients are what low-noise mode adds, against V(SAS). k21 and k12 come from a second sweep that also moves OUTN by up to 160 mV, and G is the model's gain from the gates to the outputs.
 
-The parameters are made by ``signoff sim signoff/jujam.toml model --corner tt,ss_cold,ss_hot,ff_hot -j 2`` on the final design, with the core extracted as in CI, before the drain terms were added. The IIP3 figures with the drain terms are from CI run 5.
+The tables of the sections Drain terms and Parameters are from ``signoff sim signoff/jujam.toml model --corner tt,ss_cold,ss_hot,ff_hot -j 2`` on the design before the tracking bias, with the core extracted as in CI, and were not remade on the tracking bias. The sections Gain over mismatch, IIP3 against the converged two-tone and Gain against the transistors are on the tracking-bias design.
 
 Drain terms
 -----------
@@ -128,8 +128,65 @@ The segment's coefficients are twice the base's and its R_sw,on half, to four fi
 
 g1 R_sw,on stays below 0.15 at every corner, as design review R9 asks.
 
-IIP3 against the two-tone
--------------------------
+IIP3 against the converged two-tone
+-----------------------------------
+
+The fourth attempt adds two terms that eq. 14 and the drain terms leave out (``jujam/model.py`` and ``jujam/model_bench.py``):
+
+- The pairs' coefficients through the LO cycle. The core runs with the LO on and its gates held apart by -60, -30, +30 and +60 mV. At each time point the bench fits g1(t), g2(t) and a3(t), where a3 already holds eq. 14's g2^2 R_sw,on term as the source node follows it, and the IIP3 takes their Fourier coefficients at f_LO as phasors. The figure cycle_loss says what this costs against the hard-switched eq. 14.
+- The output node's cubic. A DC sweep of the IF load with its CMFB loop closed and its outputs forced apart, sinking the core's mean current, gives the load's cubic in the output voltage over about the IF swing of the two-tone (±0.2 V). The units' own cubic in drain voltage comes from the drain sweep at the bias gate voltage. Both are referred to the gates through the gain. The figures load_loss and output_loss say what each costs.
+
+The model's figures are from the model bench on the extracted core (``signoff sim signoff/jujam.toml model --corner tt,ss_cold,ss_hot,ff_hot --samples 0``, equal to CI run 7), and the two-tone's from the Two-tone records, section On the extracted core (run c2). The gap is the model less the two-tone.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Model LP (dBm)
+     - Two-tone LP (dBm)
+     - Gap LP (dB)
+     - Model LN (dBm)
+     - Two-tone LN (dBm)
+     - Gap LN (dB)
+   * - tt
+     - -2.58
+     - -3.45
+     - 0.87
+     - -2.82
+     - -3.09
+     - 0.27
+   * - ss_cold
+     - -4.03
+     - -4.59
+     - 0.57
+     - -4.19
+     - -4.85
+     - 0.66
+   * - ss_hot
+     - -3.27
+     - -4.08
+     - 0.81
+     - -3.52
+     - -3.87
+     - 0.35
+   * - ff_hot
+     - -1.91
+     - -2.84
+     - 0.93
+     - -2.13
+     - -2.34
+     - 0.21
+
+The model reads within 1 dB of the converged two-tone at every locked corner in both modes, so ``model_iip3_gap`` is off the pending list. It still reads high everywhere, by up to 0.93 dB in low-power mode. The IM3 slopes of 2.97 to 3.12 in LP show little fifth order, so most of that is in the model. The drain and output terms are taken with the pair fully on rather than through the LO cycle, and the DC gate offsets treat the squared signal as slow, so the source node's response at twice the RF and the CMFB at the IF sum frequencies are not modelled. The cycle term grows with the source-node edge (1.6 dB at ss_cold on the extracted core, with 108 ps edges), while the ideal-switch runs of the Two-tone records showed the edge rate barely mattering, so part of it may stand in for something else.
+
+On the design of run a8, before the tracking bias, the same model read -4.40 and -4.94 dBm at ss_cold on the extracted core against -5.01 and -5.31 dBm from the converged two-tone, and within 0.14 to 0.84 dB of the converged two-tone at every locked corner on the schematic (``--out build/work/iip3/final2_ext`` and ``final2_sch``).
+
+The planted model fault (``tests/faults/replica_finger_ten_wide.patch``) types the finger width of all eight replica fingers as 10 um for 1.0 um. In CI run 7 the model then reads iip3_lp -7.66, -7.56, -4.38 and -6.25 dBm at tt, ss_cold, ss_hot and ff_hot, with a model gain of -1.5 to -3.6 dB, so the row fails and the fault is caught.
+
+IIP3 against the two-tone at the default tolerance
+--------------------------------------------------
+
+This section is kept as the record of the first three attempts. Its two-tone figures are at the default tolerance of 1e-3 and are not converged (Two-tone records, section Convergence), and its design is the one before the tracking bias. The section IIP3 against the converged two-tone replaces it.
 
 The model's figures are from CI run 5, on the extracted core, with eq. 14 alone beside them. The two-tone figures are run a8 of the Two-tone records on the schematic, and the extracted core's runs of the same records, at -34 dBm a tone. The gap is the model less the extracted core's two-tone.
 
@@ -215,10 +272,144 @@ Part of what is left is in the two-tone itself. Its IM3 slopes of 3.14 to 3.72 s
 
 The model's iip3_lp and iip3_ln rows are met at every corner, and so are the two-tone figures against the specification's -6 dBm (worst -4.92 dBm, LP at ss_cold, schematic). The stretch rows of 0 dBm are missed with the drain terms. The model still reads above the transistors, so you should read the two-tone figures where the margin matters.
 
+Gain over mismatch
+------------------
+
+The locked rows gain_lp_mismatch and gain_ln_mismatch read the model's gain over 30 fixed-seed mismatch samples at ss_hot in CI, from the model_gain bench (``python3 -m jujam.model_gain``). It runs only what the model's gain needs: the gate sweep of the core in each mode for g1, a 5 ns transient for tau_sw, the gate divider at 910 MHz and the load at 10 MHz. On the extracted core its figures equal the model bench's model_gain_lp_db and model_gain_ln_db to 0.0002 dB at tt and ss_hot, and one sample takes about 22 s.
+
+Outside CI, ``make gain-mismatch`` runs the low-power conversion bench's deck and the model_gain bench over the same 30 samples at ss_hot on the extracted core (``signoff sim records/extracted.toml conversion model_gain --corner ss_hot --samples 30 -j 2 --out build/records/gain_mismatch``, 58 minutes of wall time on a shared machine). The figures below are from that run, on the final design, and read from its ``spec/values.csv``.
+
+A sample number is a seed, and each deck draws its devices' mismatch in its own order, so sample k of the conversion deck and sample k of the model_gain decks are not the same circuit: the two columns correlate by 0.06. Compare the two columns as distributions.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Lowest (dB)
+     - Highest (dB)
+     - Mean (dB)
+     - Sigma (dB)
+   * - Conversion, LP, transistors
+     - 8.95 (sample 28)
+     - 9.55
+     - 9.21
+     - 0.127
+   * - Model gain, LP
+     - 9.06 (sample 9)
+     - 9.49
+     - 9.22
+     - 0.125
+   * - Model gain, LN
+     - 9.47
+     - 9.92
+     - 9.66
+     - 0.127
+
+The conversion with the core's wiring resistance reads 8.50 dB in low-power mode and 8.84 dB in low-noise mode at ss_hot, nominal (``make resistance-conversion`` and ``make resistance-conversion-ln``), against 9.21 and 9.67 dB with capacitance only (``signoff sim signoff/jujam.toml conversion --corner ss_hot --samples 0``). Taking the lowest capacitance-only sample's distance below the mean (0.26 dB from the transistors in LP, 0.19 dB from the model in LN) off the resistive nominal gives about 8.24 dB in LP and 8.65 dB in LN for the worst of 30 samples with resistance, above the specification's 8 dB. This is a sum of two runs, not a run of the resistive core over mismatch, which would take about 30 hours of one core.
+
+The sections' currents come from the same gate sweeps, at the bias point: the base section's mean is 283.9 uA and the segment's 567.3 uA, with a sigma of 3.1 % and 3.0 % over the 30 samples. That is above the architecture's budget of 2 %, because the Widlar source and the feed mirror add their own mismatch to the eight replica fingers (Design review, R34). The gain rows are met with the tracking bias instead, and the budget stays listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - Conversion LP, transistors (dB)
+     - Model gain LP (dB)
+   * - 1
+     - 9.19
+     - 9.07
+   * - 2
+     - 9.22
+     - 9.21
+   * - 3
+     - 9.22
+     - 9.18
+   * - 4
+     - 9.10
+     - 9.20
+   * - 5
+     - 9.03
+     - 9.09
+   * - 6
+     - 9.19
+     - 9.11
+   * - 7
+     - 9.26
+     - 9.10
+   * - 8
+     - 9.28
+     - 9.34
+   * - 9
+     - 9.32
+     - 9.06
+   * - 10
+     - 9.02
+     - 9.14
+   * - 11
+     - 9.31
+     - 9.39
+   * - 12
+     - 9.22
+     - 9.07
+   * - 13
+     - 9.09
+     - 9.15
+   * - 14
+     - 9.19
+     - 9.29
+   * - 15
+     - 9.25
+     - 9.14
+   * - 16
+     - 9.32
+     - 9.09
+   * - 17
+     - 9.10
+     - 9.27
+   * - 18
+     - 9.39
+     - 9.45
+   * - 19
+     - 9.20
+     - 9.25
+   * - 20
+     - 9.33
+     - 9.14
+   * - 21
+     - 9.25
+     - 9.45
+   * - 22
+     - 9.29
+     - 9.18
+   * - 23
+     - 9.22
+     - 9.49
+   * - 24
+     - 9.30
+     - 9.36
+   * - 25
+     - 9.26
+     - 9.13
+   * - 26
+     - 9.12
+     - 9.32
+   * - 27
+     - 9.55
+     - 9.26
+   * - 28
+     - 8.95
+     - 9.36
+   * - 29
+     - 8.97
+     - 9.27
+   * - 30
+     - 9.31
+     - 9.15
+
 Gain against the transistors
 ----------------------------
 
-The model_check bench runs the model and its own conversion transients (``python3 -m jujam.model_bench --check``), the conversion bench's deck with at most 20 ps steps. In CI run 3 the conversion bench still stepped 5 ps, and the two read the gain within 0.06 dB of each other at every locked corner in both modes, so the conversion bench now steps 20 ps as well. The table is from CI run 5 (``.ci/run`` on a clean clone on 2026-12-25), on the final design with the core extracted. CI run 3 read the same figures to 0.01 dB.
+The model_check bench runs the model and its own conversion transients (``python3 -m jujam.model_bench --check``), the conversion bench's deck with at most 20 ps steps. In CI run 3 the conversion bench still stepped 5 ps, and the two read the gain within 0.06 dB of each other at every locked corner in both modes, so the conversion bench now steps 20 ps as well. The table is from CI run 7 (``.ci/run`` on a clean clone on 2026-12-25), on the tracking-bias design with the core extracted.
 
 .. list-table::
    :header-rows: 1
@@ -231,32 +422,32 @@ The model_check bench runs the model and its own conversion transients (``python
      - Transistors LN (dB)
      - Error LN (dB)
    * - tt
-     - 11.17
-     - 11.30
-     - 0.13
-     - 11.56
-     - 11.72
-     - 0.16
+     - 10.92
+     - 11.04
+     - 0.12
+     - 11.36
+     - 11.51
+     - 0.15
    * - ss_cold
-     - 11.81
-     - 11.44
-     - 0.37
-     - 12.37
-     - 12.09
-     - 0.28
+     - 10.87
+     - 10.47
+     - 0.40
+     - 11.47
+     - 11.14
+     - 0.33
    * - ss_hot
-     - 8.84
-     - 8.79
-     - 0.05
-     - 9.33
-     - 9.28
-     - 0.05
+     - 9.21
+     - 9.21
+     - 0.00
+     - 9.65
+     - 9.67
+     - 0.02
    * - ff_hot
-     - 9.99
-     - 10.13
-     - 0.14
-     - 10.28
-     - 10.44
-     - 0.16
+     - 10.50
+     - 10.67
+     - 0.17
+     - 10.81
+     - 11.00
+     - 0.20
 
-The model agrees with the transistors within 0.37 dB at every locked corner in both modes, against the limit of 1 dB.
+The model agrees with the transistors within 0.40 dB at every locked corner in both modes, against the limit of 1 dB.
