@@ -201,7 +201,7 @@ CI extracts the core with capacitance only. Extracted with resistance too, the c
 Power by block
 --------------
 
-At tt (1.35 V, 27 C) on the extracted core, from ``signoff sim records/extracted.toml power_split --corner tt --out build/records/power_split``, on the design before the tracking bias. The tracking bias draws 91 uA at tt against 30 uA, which adds about 0.08 mW to the bias's share, and power_lp reads 1.353 mW in CI run 7. The core's share is its LO gates, its source switches and the source nodes they charge. The transconductors' DC current is drawn through the load's PMOS sources, so it counts with the load. The bias includes IREF times VDD.
+At tt (1.35 V, 27 C) on the extracted core, from ``signoff sim records/extracted.toml power_split --corner tt --out build/records/power_split``, on the tracking-bias design. The bias draws 91 uA at tt against 30 uA before it, so its share rose from 0.040 to 0.136 mW. The core's share is its LO gates, its source switches and the source nodes they charge. The transconductors' DC current is drawn through the load's PMOS sources, so it counts with the load. The bias includes IREF times VDD.
 
 .. list-table::
    :header-rows: 1
@@ -213,17 +213,17 @@ At tt (1.35 V, 27 C) on the extracted core, from ``signoff sim records/extracted
      - 0.141
      - 0.153
    * - Core: LO gates, switches, source nodes
-     - 0.798
-     - 2.263
+     - 0.799
+     - 2.265
    * - IF load and CMFB
-     - 0.288
-     - 0.862
+     - 0.277
+     - 0.828
    * - Bias and IREF
-     - 0.040
-     - 0.040
+     - 0.136
+     - 0.136
    * - Total
-     - 1.267
-     - 3.317
+     - 1.353
+     - 3.382
 
 Curves
 ------

@@ -84,7 +84,7 @@ The planted faults were caught in the same run: the CMFB amplifier's inputs swap
 
 The transistors' IIP3 comes from the two-tone outside CI, at `reltol=1e-5` with both IM3 products checked (Two-tone records). On the extracted core (`make two-tone-extracted`, run c2) the worst is -4.59 dBm in low-power mode and -4.85 dBm in low-noise mode, both at ss_cold, against the project's target of -5 dBm, and on the schematic (`make two-tone`) -4.86 dBm (LP, ss_hot) and -4.80 dBm (LN, ss_cold). The model's IIP3 reads 0.21 to 0.93 dB above the extracted two-tone at every locked corner in both modes (Model records, section IIP3 against the converged two-tone).
 
-The gain over mismatch at ss_hot was also read on transistors outside CI (`make gain-mismatch`): the low-power conversion on the extracted core reads 8.95 to 9.55 dB over 30 samples, beside the model's 9.06 to 9.49 dB. With the core's wiring resistance the nominal gain at ss_hot reads 8.50 dB (LP) and 8.84 dB (LN) (`make resistance-conversion` and `make resistance-conversion-ln`), so the worst of 30 samples with resistance comes to about 8.24 and 8.65 dB, a sum of the two runs (Model records, section Gain over mismatch). Every locked row of the conversion, cmfb, noise and start-up benches is met at the crossings on the schematic with the tracking bias, without mismatch (Crossing records). The CMFB loop's 30 samples at each crossing, the CMFB loop records, the LO frequency and mode change records, the abnormal-condition records and the power split were not rerun on the tracking bias, and their figures are from the design before it.
+The gain over mismatch at ss_hot was also read on transistors outside CI (`make gain-mismatch`): the low-power conversion on the extracted core reads 8.95 to 9.55 dB over 30 samples, beside the model's 9.06 to 9.49 dB. With the core's wiring resistance the nominal gain at ss_hot reads 8.50 dB (LP) and 8.84 dB (LN) (`make resistance-conversion` and `make resistance-conversion-ln`), so the worst of 30 samples with resistance comes to about 8.24 and 8.65 dB, a sum of the two runs (Model records, section Gain over mismatch). Every locked row of the conversion, cmfb, noise and start-up benches is met at the crossings on the schematic with the tracking bias, without mismatch (Crossing records). The CMFB loop's 30 samples at each crossing, the CMFB loop records, the LO frequency and mode change records and the abnormal-condition records were not rerun on the tracking bias, and their figures are from the design before it. The power split was remade on it (datasheet, section Power by block).
 
 What is open stands in `signoff/pending`. Three findings of the records outside CI (no conversion at ss_cold with a 2 GHz LO, the common mode's dip below 0.5 V for up to 40 ns when the LO stops, and the 1 dB compression point) each have three recorded attempts that show them out of reach without losing the two-tone IIP3 at ss_cold or the gain at ss_hot (Design notes, section LO path at 2 GHz and at an LO stop; Abnormal-condition records, section Failures). A section's mean current has a sigma of 3.1 % over mismatch against the 2 % budget, with the gain margin given by the tracking bias instead. The drawings of the other blocks, their configurations, the faults' layout parts and the I/Q pair are not built yet. The datasheet is `doc/datasheet.rst`.
 
