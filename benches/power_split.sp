@@ -27,11 +27,7 @@ rsn rfn_source rfn 100
 * blocks and input network, as in jujam_mixer
 xbuffer_a lop da vdd_buffer 0 jujam_lo_buffer
 xbuffer_b lon db vdd_buffer 0 jujam_lo_buffer
-xcc_p gp rfp sky130_fd_pr__cap_mim_m3_1 w=45 l=45
-xcc_n gn rfn sky130_fd_pr__cap_mim_m3_1 w=45 l=45
-xrb_p vb gp 0 sky130_fd_pr__res_high_po_0p35 l=21
-xrb_n vb gn 0 sky130_fd_pr__res_high_po_0p35 l=21
-xcvb vb 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xinput rfp rfn gp gn vb 0 jujam_input
 xcore da db gp gn outp outn mode vdd_core 0 jujam_core
 xbias iref vb nbias vdd_bias 0 jujam_vb_gen
 xload outp outn cmfb cmfb nbias mode vdd_load 0 jujam_if_load

@@ -24,7 +24,7 @@ NOTE = ("NF figures are estimates from .noise with the LO held, weighted by alph
 
 # instances by group
 SOURCE = {("rsp",), ("rsn",)}
-INPUT_NETWORK = {"xcc_p", "xcc_n", "xrb_p", "xrb_n", "xcvb", "xbias"}
+INPUT_NETWORK = {"xinput", "xbias"}
 BLOCKS = {"xcore", "xload", "xbuffer_a", "xbuffer_b"}
 
 

@@ -3,6 +3,7 @@
 .include jujam_core.spice
 .include jujam_vb_gen.spice
 .include jujam_if_load.spice
+.include jujam_input.spice
 
 * mixer with the CMFB loop open between CMFB and PG
 .subckt jujam_mixer_open rfp rfn lop lon iref mode outp outn cmfb pg vdd vss
@@ -12,11 +13,7 @@ xbuffer_a lop da vdd vss jujam_lo_buffer
 xbuffer_b lon db vdd vss jujam_lo_buffer
 
 * input network
-xcc_p gp rfp sky130_fd_pr__cap_mim_m3_1 w=45 l=45        $ 4 pF, top plate on the gate
-xcc_n gn rfn sky130_fd_pr__cap_mim_m3_1 w=45 l=45
-xrb_p vb gp vss sky130_fd_pr__res_high_po_0p35 l=21      $ about 20 kohm, 80 ns with Cc
-xrb_n vb gn vss sky130_fd_pr__res_high_po_0p35 l=21
-xcvb vb vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30         $ 1.8 pF VB decoupling
+xinput rfp rfn gp gn vb vss jujam_input
 
 * blocks
 xcore da db gp gn outp outn mode vdd vss jujam_core

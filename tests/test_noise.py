@@ -73,7 +73,7 @@ def test_device_densities_from_a_noise_plot():
     densities = device_densities(vectors)
     assert densities == pytest.approx({
         "m.xdut.xopen.xcore.xa1.msky130_fd_pr__nfet_01v8_lvt": 9e-16,
-        "r.xdut.xopen.xrb_p.x0.rbody": 1e-16,
+        "r.xdut.xopen.xinput.xrb_p.x0.rbody": 1e-16,
         "rlop": 1.44e-16,
         "rsp": 4e-16,
     })
@@ -203,13 +203,13 @@ def write_bench(directory, mode, edges, n_in, s_gm, s_other, gate_gain=0.95, loa
     # gate noise at 910 MHz: Rb at the ratio n_in to a 290 K source
     rb = 0.5 * n_in * 4 * BOLTZMANN * 290 * 200 * gate_gain ** 2
     gate = {"onoise_rsp": thermal * kelvin * gate_gain ** 2, "onoise_rsn": thermal * kelvin * gate_gain ** 2,
-            "onoise_r.xdut.xopen.xrb_p.x0.rbody": rb, "onoise_r.xdut.xopen.xrb_n.x0.rbody": rb,
+            "onoise_r.xdut.xopen.xinput.xrb_p.x0.rbody": rb, "onoise_r.xdut.xopen.xinput.xrb_n.x0.rbody": rb,
             "onoise.m.xdut.xopen.xcore.xa1.msky130_fd_pr__nfet_01v8_lvt": 3 * rb}
     write_noise_plot(directory / f"noise_gate_{mode}.raw", gate, gate_gain)
 
     # output noise at 10 MHz
     output = {"onoise_rsp": thermal * kelvin * output_gain ** 2, "onoise_rsn": thermal * kelvin * output_gain ** 2,
-              "onoise_r.xdut.xopen.xrb_p.x0.rbody": 5e-15, "onoise.m.xdut.xopen.xbias.xrep.msky130_fd_pr__nfet_01v8_lvt": 1e-16,
+              "onoise_r.xdut.xopen.xinput.xrb_p.x0.rbody": 5e-15, "onoise.m.xdut.xopen.xbias.xrep.msky130_fd_pr__nfet_01v8_lvt": 1e-16,
               "onoise.m.xdut.xopen.xcore.xa1.msky130_fd_pr__nfet_01v8_lvt": 0.5 * s_gm,
               "onoise.m.xdut.xopen.xcore.xa2.msky130_fd_pr__nfet_01v8_lvt": 0.5 * s_gm,
               "onoise.m.xdut.xopen.xload.xpp.msky130_fd_pr__pfet_01v8_lvt": 0.75 * s_other,
