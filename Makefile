@@ -15,9 +15,10 @@ all: layout
 sim: layout
 	signoff sim signoff/jujam.toml $(BENCH) --corner $(CORNER)
 
-# draw the core
+# draw the blocks
+BLOCKS := jujam_core jujam_vb_gen jujam_lo_buffer jujam_input
 layout:
-	python3 layout/jujam_core.py
+	@for block in $(BLOCKS); do python3 layout/$$block.py || exit 1; done
 
 # draw the layout picture for the documents
 picture: layout

@@ -263,3 +263,8 @@ Five LO paths were tried in scratch copies at ss_cold, and one of them through t
 Every figure is from the schematic at ss_cold, except the last column (ss_hot) and where a figure of path 2 names every corner. The time with a pair on is the sum over both pairs of the time that each source node sits below 0.1 V, read over the last 20 ns of a 60 ns scratch run of the lo_sweep deck at 900 MHz, so 100 % means no gap between the pairs. The gain at 2 GHz is from the lo_sweep deck cut to its top points, the common mode from the lo_stopped deck, the IIP3 from the two-tone bench and the gain at ss_hot from the conversion bench, each run once with ``ngbehavior=hsa``. Path 2 also ran through the lo_sweep bench of ``records/lo_and_mode.toml``, the three benches of ``records/abnormal.toml`` and the two-tone of ``records/crossings.toml`` at the four locked corners (``--out build/records/two_tone_a9``). Its mode_change run was stopped unread. A weaker NMOS in the last driver delays the edge that turns a pair off, so each source node falls before the other rises, but a stronger skew stalls the path at 2 GHz again.
 
 No path was kept. Each one that switches at 2 GHz or holds the common mode at a stop leaves less time between the pairs, so the core draws more current while the LO runs. The PMOS sources then carry 14 % more at ss_cold with path 1 and 18 % more with path 2 (111.1 and 115.2 mV across each source's degeneration resistor in a scratch run of the conversion deck, against 97.8 mV for the design), with PG 30 to 40 mV lower, and the two-tone IIP3 at ss_cold falls below the project's -5 dBm (Two-tone records). The input 1 dB compression point at ss_cold falls with it, from -16.99 to -17.72 dBm with path 2. Path 5 takes the current back and restores the IIP3, but it costs 0.33 dB of gain at ss_hot, and the low-power conversion with wiring resistance has only 0.06 dB over the specification's 8 dB there (section Contact resistance of the drawn core). Path 2 also adds 0.19 mW in low-power mode and 0.47 mW in low-noise mode at tt on the extracted core (``signoff sim signoff/jujam.toml conversion --corner tt``: 1.459 and 3.781 mW). With the gain at ss_hot and the two-tone IIP3 at ss_cold both at their edges, neither record can be met by the LO path alone, so lo_sweep_ss_cold_2ghz and lo_stopped_vcm stay in ``signoff/pending`` with these attempts.
+
+Folded Widlar resistor of the V_B generator
+-------------------------------------------
+
+The Widlar source's 65 um resistor was too long for the block, so the drawing folds it into two pieces joined on met1. Each piece of res_high_po carries its own head resistance in the models that signoff runs, 963 ohm plus the resistance of 0.25 um of body, not the 590 ohm of the kit's reference notes, so two drawn pieces of 32.5 um read about 1 kohm more than one schematic resistor of 65 um. The first fix drew two pieces of 32.02 um, so that the drawn resistance matched the schematic's. LVS then failed: signoff compares a resistor's length merged over its series pieces, to 1 %, and 64.04 um is 1.5 % short of 65 um (``signoff run signoff/jujam_vb_gen.toml --only drc,lvs``). The schematic now lists the resistor as it is drawn, two pieces of l = 32 um in series, each with its heads, about 66 kohm in all and 5 uA at tt. The block then passes DRC and LVS, and start-up reads 0.614 to 0.714 V over the locked corners (``signoff run signoff/jujam_vb_gen.toml``, extracted).
