@@ -268,3 +268,17 @@ Folded Widlar resistor of the V_B generator
 -------------------------------------------
 
 The Widlar source's 65 um resistor was too long for the block, so the drawing folds it into two pieces joined on met1. Each piece of res_high_po carries its own head resistance in the models that signoff runs, 963 ohm plus the resistance of 0.25 um of body, not the 590 ohm of the kit's reference notes, so two drawn pieces of 32.5 um read about 1 kohm more than one schematic resistor of 65 um. The first fix drew two pieces of 32.02 um, so that the drawn resistance matched the schematic's. LVS then failed: signoff compares a resistor's length merged over its series pieces, to 1 %, and 64.04 um is 1.5 % short of 65 um (``signoff run signoff/jujam_vb_gen.toml --only drc,lvs``). The schematic now lists the resistor as it is drawn, two pieces of l = 32 um in series, each with its heads, about 66 kohm in all and 5 uA at tt. The block then passes DRC and LVS, and start-up reads 0.614 to 0.714 V over the locked corners (``signoff run signoff/jujam_vb_gen.toml``, extracted).
+
+Drawing the IF load
+-------------------
+
+The IF load's drawing met these failures on its way to DRC and LVS (``signoff run signoff/jujam_if_load.toml --only drc,lvs``), each mended in ``layout/jujam_if_load.py``:
+
+- Both rows of PMOS source halves sat on the same x grid, so the source stubs of the two rows met in the channel between them (segment_n1 with segment_p2). Row 2 now sits one strip pitch (1.79 um) over, with its sources facing row 1's drains, and the array stays point-symmetric.
+- The rail switch's p-diffusion, centred on the channel, lay 16.3 um from the nearest n-tap, past Magic's latch-up rule LU.3. An upright n-tap now stands beside each switch half, tied to the VDD line, and the n-well grew by 0.5 um.
+- Three via1 cuts laid across an upright 0.26 um divider head broke the via and met1 rules. The cuts now run along the head.
+- The met2 patch at the VCM join was narrower than its three via1 cuts. It was widened.
+- With the switch halves over the load row, their stubs and the load's branch stubs fell on the same x. The halves now sit outboard, with the CMFB quad's p-well between them, and the branch heads reach their tracks in that gap.
+- The n-tap of the ring round the deep n-well ran along its bottom, where the switch stubs cross. It now runs along the top, where it is also the band's VDD rail.
+
+The 150 kohm divider resistors are drawn as 12 equal pieces each, and the schematic lists the pieces (12 x 11.61 um, 150.2 kohm in all, because each piece adds a head), since signoff's LVS compares a resistor's merged length to 1 %. With the block extracted, pm_lp reads 73.70, 73.47, 73.62 and 70.83 degrees at tt, ss_cold, ss_hot and ff_hot (``signoff run signoff/jujam_if_load.toml``), about 0.3 degrees below the schematic with its wire estimates.

@@ -52,8 +52,32 @@ xmirror_out cmfb mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.
 xtail tail nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ half the NBIAS diode, 4.1 uA at tt: half the OTA gm, for gain margin
 
 * VCM reference, 0.5 VDD
-xdivider_h vdd vcm vss sky130_fd_pr__res_high_po_0p35 l=150   $ 150 kohm, 4.5 uA at 1.35 V
-xdivider_l vcm vss vss sky130_fd_pr__res_high_po_0p35 l=150
+* Each resistor is drawn as 12 equal pieces in series under the decoupling plates. Every piece adds a head,
+* so 12 x 11.61 um give the 150 kohm of one 150 um piece; both resistors are identical, so VCM stays 0.5 VDD.
+xdivider_h1 vdd divider_h1 vss sky130_fd_pr__res_high_po_0p35 l=11.61   $ 150 kohm in all, 4.5 uA at 1.35 V
+xdivider_h2 divider_h1 divider_h2 vss sky130_fd_pr__res_high_po_0p35 l=11.61
+xdivider_h3 divider_h2 divider_h3 vss sky130_fd_pr__res_high_po_0p35 l=11.61
+xdivider_h4 divider_h3 divider_h4 vss sky130_fd_pr__res_high_po_0p35 l=11.61
+xdivider_h5 divider_h4 divider_h5 vss sky130_fd_pr__res_high_po_0p35 l=11.61
+xdivider_h6 divider_h5 divider_h6 vss sky130_fd_pr__res_high_po_0p35 l=11.61
+xdivider_h7 divider_h6 divider_h7 vss sky130_fd_pr__res_high_po_0p35 l=11.61
+xdivider_h8 divider_h7 divider_h8 vss sky130_fd_pr__res_high_po_0p35 l=11.61
+xdivider_h9 divider_h8 divider_h9 vss sky130_fd_pr__res_high_po_0p35 l=11.61
+xdivider_h10 divider_h9 divider_h10 vss sky130_fd_pr__res_high_po_0p35 l=11.61
+xdivider_h11 divider_h10 divider_h11 vss sky130_fd_pr__res_high_po_0p35 l=11.61
+xdivider_h12 divider_h11 vcm vss sky130_fd_pr__res_high_po_0p35 l=11.61
+xdivider_l1 vcm divider_l1 vss sky130_fd_pr__res_high_po_0p35 l=11.61
+xdivider_l2 divider_l1 divider_l2 vss sky130_fd_pr__res_high_po_0p35 l=11.61
+xdivider_l3 divider_l2 divider_l3 vss sky130_fd_pr__res_high_po_0p35 l=11.61
+xdivider_l4 divider_l3 divider_l4 vss sky130_fd_pr__res_high_po_0p35 l=11.61
+xdivider_l5 divider_l4 divider_l5 vss sky130_fd_pr__res_high_po_0p35 l=11.61
+xdivider_l6 divider_l5 divider_l6 vss sky130_fd_pr__res_high_po_0p35 l=11.61
+xdivider_l7 divider_l6 divider_l7 vss sky130_fd_pr__res_high_po_0p35 l=11.61
+xdivider_l8 divider_l7 divider_l8 vss sky130_fd_pr__res_high_po_0p35 l=11.61
+xdivider_l9 divider_l8 divider_l9 vss sky130_fd_pr__res_high_po_0p35 l=11.61
+xdivider_l10 divider_l9 divider_l10 vss sky130_fd_pr__res_high_po_0p35 l=11.61
+xdivider_l11 divider_l10 divider_l11 vss sky130_fd_pr__res_high_po_0p35 l=11.61
+xdivider_l12 divider_l11 vss vss sky130_fd_pr__res_high_po_0p35 l=11.61
 * Without decoupling, the tail moves VCM through the reference device's Cgs and the loop loses about 18 degrees of margin.
 xdecouple_l vcm vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16      $ 0.5 pF, one to each rail to keep 0.5 VDD
 xdecouple_h vdd vcm sky130_fd_pr__cap_mim_m3_1 w=16 l=16
@@ -62,10 +86,4 @@ xdecouple_h vdd vcm sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 * The load halves in parallel are the nulling resistor, which puts the zero near 50 MHz, well above the crossing.
 * A larger resistor pulls the zero down to the crossing, where |T| goes flat and the gain margin falls below 10 dB.
 xmiller ct pg sky130_fd_pr__cap_mim_m3_1 w=24 l=24   $ 1.17 pF: UGF about 6 MHz at tt, a decade below the -180 degree point
-
-* wire estimates
-cw_outp outp vss 15f
-cw_outn outn vss 15f
-cw_pg pg vss 15f
-cw_ct ct vss 5f
 .ends
