@@ -15,12 +15,12 @@ all: layout
 sim: layout
 	signoff sim signoff/jujam.toml $(BENCH) --corner $(CORNER)
 
-# draw the blocks
-BLOCKS := jujam_core jujam_vb_gen jujam_lo_buffer jujam_input
+# draw the blocks, then the assembly that reads them
+BLOCKS := jujam_core jujam_vb_gen jujam_lo_buffer jujam_input jujam_if_load jujam_mixer
 layout:
 	@for block in $(BLOCKS); do python3 layout/$$block.py || exit 1; done
 
-# draw the layout picture for the documents
+# draw the layout pictures for the documents
 picture: layout
 	python3 layout/plot_layout.py
 
@@ -43,12 +43,12 @@ crossings:
 	signoff sim records/crossings.toml cmfb --corner $(CROSSINGS) -j 4 --samples 30 --out build/records/crossings_cmfb
 	signoff sim records/crossings.toml conversion noise startup --corner $(CROSSINGS) -j 4 --samples 0 --out build/records/crossings_rest
 
-# run the core with its wiring resistance, and as CI extracts it, outside CI
+# run the whole drawn mixer with its wiring resistance, and with capacitance only, outside CI
 resistance: layout
 	signoff sim records/resistance.toml static_gain --corner ss_hot,ss_cold -j 2 --out build/records/resistance_rc
 	signoff sim records/resistance.toml static_gain -D parasitics=c --corner ss_hot,ss_cold -j 2 --out build/records/resistance_c
 
-# run the low-power conversion on the core extracted with resistance at ss_hot, outside CI; it takes 75 to 95 minutes of one core
+# run the low-power conversion on the whole mixer extracted with resistance at ss_hot, outside CI; it takes hours of one core
 resistance-conversion: layout
 	signoff sim records/resistance.toml conversion --corner ss_hot --out build/records/resistance_conversion
 

@@ -1,4 +1,4 @@
-# JUJAM core layout picture
+# JUJAM layout pictures
 
 import os
 import sys
@@ -6,18 +6,21 @@ import sys
 import klayout.lay as lay
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-GDS = os.path.join(ROOT, "build", "gds", "jujam_core.gds")
-PICTURE = os.path.join(ROOT, "doc", "jujam_core_layout.png")
-WIDTH = 1400
+# layout, picture and width in pixels
+PICTURES = [
+    ("jujam_core", "jujam_core_layout.png", 1400),
+    ("jujam_mixer", "jujam_mixer_layout.png", 700),
+]
 
 
-def main():
+def draw(name, picture, width):
     # read the layout
-    if not os.path.exists(GDS):
-        print(f"error: {GDS} is missing; run python3 layout/jujam_core.py first", file=sys.stderr)
+    gds = os.path.join(ROOT, "build", "gds", name + ".gds")
+    if not os.path.exists(gds):
+        print(f"error: {gds} is missing; run make layout first", file=sys.stderr)
         return 1
     view = lay.LayoutView()
-    view.load_layout(GDS, True)
+    view.load_layout(gds, True)
 
     # colour the layers from the kit's layer properties, where the kit is here
     properties = os.path.join(os.environ.get("PDK_ROOT", ""), "sky130A", "libs.tech", "klayout", "tech", "sky130A.lyp")
@@ -28,11 +31,19 @@ def main():
     view.max_hier()
     view.zoom_fit()
 
-    # write the picture at the core's aspect ratio
+    # write the picture at the layout's aspect ratio
     box = view.cellview(0).cell.dbbox()
-    height = max(200, int(WIDTH * box.height() / box.width()) + 40)
-    view.save_image(PICTURE, WIDTH, height)
-    print(f"wrote {PICTURE} ({os.path.getsize(PICTURE) / 1000:.0f} kB)")
+    height = max(200, int(width * box.height() / box.width()) + 40)
+    path = os.path.join(ROOT, "doc", picture)
+    view.save_image(path, width, height)
+    print(f"wrote {path} ({os.path.getsize(path) / 1000:.0f} kB)")
+    return 0
+
+
+def main():
+    for name, picture, width in PICTURES:
+        if draw(name, picture, width):
+            return 1
     return 0
 
 
