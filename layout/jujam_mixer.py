@@ -27,24 +27,29 @@ CORE_BUS_TOP = {"outp": 3130, "outn": 4030}  # met2 buses, reached by met3 betwe
 CORE_BUS_BOTTOM = {"gp": -10030, "gn": -9130}
 CORE_FREE = (3000, 79700)        # met3 is free over this span of the core
 
-# Leaf frames, in nm
-BUFFER = (2170, 13920)           # width, height
-BUFFER_IN = (200, 6960)          # met3 column 0 to 0.4 um
-BUFFER_OUT = (1970, 6210)        # met3 pad 0.4 um x 0.6 um
+# Leaf frames and the pin labels used here, in nm; the script checks them against each leaf's GDS
+SIZES = {
+    "jujam_lo_buffer": (2170, 13920),
+    "jujam_input": (129740, 48830),
+    "jujam_vb_gen": (53720, 31320),
+    "jujam_if_load": (111785, 66730),
+}
+PINS = {
+    "jujam_lo_buffer": {"in": (200, 6960), "out": (1970, 6210)},
+    "jujam_input": {"gp": (44800, 47700), "gn": (84940, 47700), "vss": (64870, 47200), "vb": (64870, 1000)},
+    "jujam_vb_gen": {"vb": (47455, 31120), "nbias": (42030, 31120), "vdd": (1000, 30320), "vss": (52720, 30320),
+                     "iref": (38450, 200)},
+    "jujam_if_load": {"outp": (51795, 400), "outn": (57795, 400), "pg": (90675, 400), "vdd": (1000, 1000),
+                      "vss": (110785, 1000), "nbias": (70110, 50950), "mode": (82000, 62315), "cmfb": (76080, 64930)},
+}
+BUFFER, BUFFER_IN, BUFFER_OUT = SIZES["jujam_lo_buffer"], PINS["jujam_lo_buffer"]["in"], PINS["jujam_lo_buffer"]["out"]
 BUFFER_SUPPLY = 2000             # met2 rails, vss at the bottom and vdd at the top
-INPUT = (129740, 48830)
-INPUT_GP, INPUT_GN = (44850, 47700), (84890, 47700)
-INPUT_VSS = (64870, 47700)
-INPUT_VB = (64870, 0)            # met3 pad 2 um wide from the bottom edge
+INPUT, INPUT_PINS = SIZES["jujam_input"], PINS["jujam_input"]
 INPUT_PLATE_VSS = 15000          # bottom of the VB capacitor's plate, on vss
-INPUT_RFP, INPUT_RFN = (0, 45400), (84340, 129740)  # coupling capacitors' bottom plates, from the bottom edge
-VB_GEN = (53720, 31320)
-VB_GEN_PINS = {"vb": 47455, "nbias": 42030, "vdd": 1000, "vss": 52720, "iref": 38450}
+VB_GEN, VB_GEN_PINS = SIZES["jujam_vb_gen"], PINS["jujam_vb_gen"]
 VB_GEN_SUPPLY = 2000             # width of its vdd and vss columns
+LOAD, LOAD_PINS = SIZES["jujam_if_load"], PINS["jujam_if_load"]
 
-LOAD = (111785, 66730)
-LOAD_PINS = {"outp": 51795, "outn": 57795, "pg": 90675, "vdd": 1000, "vss": 110785,
-             "nbias": (70110, 50950), "mode": (82000, 62315), "cmfb": (76080, 64930)}
 LOAD_COLUMN = 800                # its output and PG columns
 LOAD_MODE_X = 60000              # where the mode line is reached, clear of its other met3
 LOAD_MODE_LINE = 40000           # met4 lines into the IF load, under its capacitors' met4
@@ -82,6 +87,24 @@ class Assembly:
                 raise FileNotFoundError(f"{path} is missing: draw the leaf blocks first")
             self.layout.read(path)
             print(f"read {path}")
+        self.check_leaves()
+
+    def check_leaves(self):
+        """Check each leaf's size and the pin labels that the wires land on."""
+        for block, (width, height) in SIZES.items():
+            cell = self.layout.cell(block)
+            box = cell.bbox()
+            if (box.left, box.bottom, box.width(), box.height()) != (0, 0, width, height):
+                raise ValueError(f"{block} is {box}, not {width} x {height} nm from the origin")
+            labels = set()
+            for layer in LABEL.values():
+                for shape in cell.shapes(self.layout.layer(*layer)).each():
+                    if shape.is_text():
+                        labels.add((shape.text.string, shape.text.x, shape.text.y))
+            for net, (x, y) in PINS[block].items():
+                if (net, x, y) not in labels:
+                    raise ValueError(f"{block} has no {net} label at {x}, {y} nm")
+        print("leaf sizes and pins as expected")
 
     def place(self, block, x, y, mirror=False):
         cell = self.layout.cell(block)
@@ -170,7 +193,8 @@ def main():
     # place the input network under the core, GP and GN under the core's free span
     input_y = CORE_BOTTOM - INPUT_GAP - INPUT[1]
     a.place("jujam_input", INPUT_X, input_y)
-    for net, (x, y) in (("gp", INPUT_GP), ("gn", INPUT_GN)):
+    for net in ("gp", "gn"):
+        x, y = INPUT_PINS[net]
         x += INPUT_X
         if not CORE_FREE[0] < x < CORE_FREE[1]:
             raise ValueError(f"{net} misses the core's free span")
@@ -178,34 +202,34 @@ def main():
         a.stack(x, CORE_BUS_BOTTOM[net], MET2, MET3, 600, 600)
 
     # join the input network's vss to the core's bottom rail
-    vss_x = INPUT_X + INPUT_VSS[0]
-    a.rect(MET3, vss_x - 1500, input_y + INPUT_VSS[1], vss_x + 1500, CORE_VSS_BOTTOM[1])
+    vss_x = INPUT_X + INPUT_PINS["vss"][0]
+    a.rect(MET3, vss_x - 1500, input_y + INPUT_PINS["vss"][1], vss_x + 1500, CORE_VSS_BOTTOM[1])
     a.stack(vss_x, (CORE_VSS_BOTTOM[0] + CORE_VSS_BOTTOM[1]) // 2, MET1, MET3, 3000, 2000)
 
     # draw the RF inputs down from the coupling capacitors' plates
     # (the edge is set once the V_B generator is placed)
 
     # place the V_B generator under the input network, its VB under the input's VB pad
-    vb_x = INPUT_X + INPUT_VB[0] - VB_GEN_PINS["vb"]
+    vb_x = INPUT_X + INPUT_PINS["vb"][0] - VB_GEN_PINS["vb"][0]
     vb_top = input_y - VB_GAP
     vb_y = vb_top - VB_GEN[1]
     a.place("jujam_vb_gen", vb_x, vb_y)
     bottom = vb_y
 
     # join VB straight up, and vss up into the VB capacitor's plate
-    a.wire(MET3, vb_x + VB_GEN_PINS["vb"], vb_top - 400, vb_x + VB_GEN_PINS["vb"], input_y + 400, 400)
-    supply_x = vb_x + VB_GEN_PINS["vss"]
+    a.wire(MET3, vb_x + VB_GEN_PINS["vb"][0], vb_top - 400, vb_x + VB_GEN_PINS["vb"][0], input_y + 400, 400)
+    supply_x = vb_x + VB_GEN_PINS["vss"][0]
     a.rect(MET3, supply_x - VB_GEN_SUPPLY // 2, vb_top - 400, supply_x + VB_GEN_SUPPLY // 2,
            input_y + INPUT_PLATE_VSS + 400)
 
     # draw the vdd and nbias lines under the input network, over to their columns
     vdd_line, nbias_line = vb_top + 1200, vb_top + 2700
-    x = vb_x + VB_GEN_PINS["vdd"]
+    x = vb_x + VB_GEN_PINS["vdd"][0]
     a.rect(MET3, x - VB_GEN_SUPPLY // 2, vb_top - 400, x + VB_GEN_SUPPLY // 2, vdd_line + 400)
     a.stack(x, vdd_line, MET2, MET3, VB_GEN_SUPPLY, 800)
     a.wire(MET2, x, vdd_line, CHANNEL["vdd"], vdd_line, 800)
     a.stack(CHANNEL["vdd"], vdd_line, MET2, MET4, SUPPLY_LINE, 800)
-    x = vb_x + VB_GEN_PINS["nbias"]
+    x = vb_x + VB_GEN_PINS["nbias"][0]
     a.wire(MET3, x, vb_top - 400, x, nbias_line, 400)
     a.stack(x, nbias_line, MET2, MET3)
     a.wire(MET2, x, nbias_line, CHANNEL["nbias"], nbias_line)
@@ -217,7 +241,7 @@ def main():
         a.pin(MET3, net, x, bottom + 1000, 1000)
 
     # draw IREF down to the bottom edge
-    a.pin(MET3, "iref", vb_x + VB_GEN_PINS["iref"], bottom + 200)
+    a.pin(MET3, "iref", vb_x + VB_GEN_PINS["iref"][0], bottom + 200)
 
     # draw the mode line out of the core to its column and the edge
     x = CORE_MODE[0] + 535
@@ -240,7 +264,7 @@ def main():
     a.place("jujam_if_load", load_x, load_y)
     lines = {"outp": CORE_TOP + 1800, "outn": CORE_TOP + 3000, "pg": CORE_TOP + 4200}
     for net in ("outp", "outn"):
-        x = load_x + LOAD_PINS[net]
+        x = load_x + LOAD_PINS[net][0]
         if not CORE_FREE[0] < x < CORE_FREE[1]:
             raise ValueError(f"{net} misses the core's free span")
         a.wire(MET3, x, load_y + 400, x, CORE_BUS_TOP[net], LOAD_COLUMN)
@@ -248,7 +272,7 @@ def main():
 
     # draw the outputs and PG out to the right edge on met4, under the IF load
     for net, y in lines.items():
-        x = load_x + LOAD_PINS[net]
+        x = load_x + LOAD_PINS[net][0]
         if net == "pg":
             a.wire(MET3, x, load_y + 400, x, y, LOAD_COLUMN)
         a.stack(x, y, MET3, MET4, LOAD_COLUMN, LINE)
@@ -256,10 +280,10 @@ def main():
         a.pin(MET4, net, right_edge - 300, y)
 
     # join the IF load's supply columns to the core's rails
-    x = load_x + LOAD_PINS["vdd"]
+    x = load_x + LOAD_PINS["vdd"][0]
     a.rect(MET3, x - SUPPLY_LINE // 2, load_y + 400, x + SUPPLY_LINE // 2, CORE_VDD[0])
     a.cuts(VIA2, x - SUPPLY_LINE // 2, CORE_VDD[0], x + SUPPLY_LINE // 2, CORE_VDD[1])
-    x = load_x + LOAD_PINS["vss"]
+    x = load_x + LOAD_PINS["vss"][0]
     a.rect(MET3, x - SUPPLY_LINE // 2, load_y + 400, x + SUPPLY_LINE // 2, CORE_VSS_TOP[0])
     # Keep the met2 patch 0.5 um under the VDD rail, which the column crosses without a cut.
     patch = (x - SUPPLY_LINE // 2, CORE_VSS_TOP[0] + 100, x + SUPPLY_LINE // 2, CORE_VSS_TOP[1] - 100)
