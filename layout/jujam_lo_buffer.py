@@ -9,8 +9,8 @@ from drawing import (
 
 # Device sizes, as in spice/jujam_lo_buffer.spice: (total W in um, fingers)
 LOGIC_L = 0.15
-NMOS = (3, 2)                # fanout 1.7 into the core's gated paths
-PMOS = (6, 2)                # twice the NMOS, for equal edges
+NMOS = (2, 2)                # fanout 2.5 into the core's gated paths and the drawn wire
+PMOS = (4, 2)                # twice the NMOS, for equal edges
 
 # Output
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))

@@ -29,13 +29,13 @@ CORE_FREE = (3000, 79700)        # met3 is free over this span of the core
 
 # Leaf frames and the pin labels used here, in nm; the script checks them against each leaf's GDS
 SIZES = {
-    "jujam_lo_buffer": (2170, 13920),
+    "jujam_lo_buffer": (2170, 12420),
     "jujam_input": (129740, 48830),
     "jujam_vb_gen": (53720, 31320),
     "jujam_if_load": (111785, 66730),
 }
 PINS = {
-    "jujam_lo_buffer": {"in": (200, 6960), "out": (1970, 6210)},
+    "jujam_lo_buffer": {"in": (200, 6210), "out": (1970, 5710)},
     "jujam_input": {"gp": (44800, 47700), "gn": (84940, 47700), "vss": (64870, 47200), "vb": (64870, 1000)},
     "jujam_vb_gen": {"vb": (47455, 31120), "nbias": (42030, 31120), "vdd": (1000, 30320), "vss": (52720, 30320),
                      "iref": (38450, 200)},
