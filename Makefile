@@ -5,7 +5,7 @@ SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCH ?= conversion
 CORNER ?= tt
 
-.PHONY: all sim unit layout picture test two-tone two-tone-extracted gain-mismatch crossings resistance resistance-conversion resistance-conversion-ln lo-sweep abnormal
+.PHONY: all sim unit layout picture test two-tone two-tone-extracted gain-mismatch crossings assembly resistance resistance-conversion resistance-conversion-ln lo-sweep abnormal
 
 # run the conversion bench at tt
 all: layout
@@ -42,6 +42,10 @@ CROSSINGS := ff_cold_high,ff_cold_low,ff_low_hot,ss_high_supply,ss_high_passives
 crossings:
 	signoff sim records/crossings.toml cmfb --corner $(CROSSINGS) -j 4 --samples 30 --out build/records/crossings_cmfb
 	signoff sim records/crossings.toml conversion noise startup --corner $(CROSSINGS) -j 4 --samples 0 --out build/records/crossings_rest
+
+# run the locked rows of the conversion, noise, cmfb and start-up benches on the whole macro extracted, outside CI
+assembly: layout
+	signoff sim records/assembly.toml conversion noise cmfb startup --corner tt,ss_cold,ss_hot,ff_hot --samples 0 -j 2 --out build/records/assembly
 
 # run the whole drawn mixer with its wiring resistance, and with capacitance only, outside CI
 resistance: layout
