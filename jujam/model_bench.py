@@ -550,11 +550,14 @@ def main():
     print("model figures; NF is an estimate from .noise with the LO held, without the load's current sources")
     try:
         env = environment()
-        results = measure(env, root)
         if checking:
-            check(env, root, results)
+            # Check the model's gain from the runs that the model_gain bench makes for the mismatch rows.
+            from jujam import model_gain
+            run_deck(env["dir"], "gain_sweep.sp", model_gain.sweep_deck(env))
+            run_deck(env["dir"], "gain_mixer.sp", model_gain.mixer_deck(env, root))
+            check(env, root, model_gain.gains(env["dir"], env["vdd"]))
         else:
-            report(results)
+            report(measure(env, root))
     except (BenchError, PostError, NoiseError, WaveformError, model.ModelError, MeasurementError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
