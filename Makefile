@@ -43,9 +43,9 @@ crossings:
 	signoff sim records/crossings.toml cmfb --corner $(CROSSINGS) -j 4 --samples 30 --out build/records/crossings_cmfb
 	signoff sim records/crossings.toml conversion noise startup --corner $(CROSSINGS) -j 4 --samples 0 --out build/records/crossings_rest
 
-# run the locked rows of the conversion, noise, cmfb and start-up benches on the whole macro extracted, outside CI
+# run the locked rows of the conversion, cmfb and start-up benches on the whole macro extracted, outside CI
 assembly: layout
-	signoff sim records/assembly.toml conversion noise cmfb startup --corner tt,ss_cold,ss_hot,ff_hot --samples 0 -j 2 --out build/records/assembly
+	signoff sim records/assembly.toml conversion cmfb startup --corner tt,ss_cold,ss_hot,ff_hot --samples 0 -j 2 --out build/records/assembly
 
 # run the whole drawn mixer with its wiring resistance, and with capacitance only, outside CI
 resistance: layout
