@@ -52,7 +52,7 @@ resistance: layout
 	signoff sim records/resistance.toml static_gain --corner ss_hot,ss_cold -j 2 --out build/records/resistance_rc
 	signoff sim records/resistance.toml static_gain -D parasitics=c --corner ss_hot,ss_cold -j 2 --out build/records/resistance_c
 
-# run the low-power conversion on the whole mixer extracted with resistance at ss_hot, outside CI; it takes hours of one core
+# run the low-power conversion on the whole mixer extracted with resistance at ss_hot, outside CI; it takes about an hour of one core
 resistance-conversion: layout
 	signoff sim records/resistance.toml conversion --corner ss_hot --out build/records/resistance_conversion
 

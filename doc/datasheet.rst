@@ -3,7 +3,7 @@ JUJAM datasheet
 
 JUJAM is a double-balanced switched-transconductor downconversion mixer for a sub-GHz low-power receiver on SKY130. It takes a 910 MHz RF input from a 200 ohm differential source and a 900 MHz full-swing LO, and gives a 10 MHz differential IF into 0.5 pF a side. Each transconductor pair has its common source switched to VSS or VDD by a CMOS inverter, so the switches sit at the rails and their noise reaches the outputs as common mode. You choose between a low-power mode and a low-noise mode with one pin.
 
-The core (``jujam_core``) is drawn and every figure marked "extracted" comes from its Magic extraction with capacitance only, simulated in place with the other blocks as SPICE schematics. Noise figures are estimates from ``.noise`` with the LO held, weighted by alpha = 1 - (4/3) tau_sw f_LO, because ngspice has no periodic noise analysis.
+Every block is drawn, and the blocks are joined into one hard macro, ``jujam_mixer_open``. Every figure marked "extracted" comes from the blocks' Magic extractions with capacitance only, each simulated in place, and a figure marked "whole macro extracted" from the macro's own extraction, wires between blocks included (``signoff/jujam_mixer.toml``). Noise figures are estimates from ``.noise`` with the LO held, weighted by alpha = 1 - (4/3) tau_sw f_LO, because ngspice has no periodic noise analysis.
 
 Pins
 ----
@@ -29,9 +29,83 @@ Pins
    * - OUTP, OUTN
      - out
      - Differential IF, common mode 0.5 VDD, at most 0.5 pF a side
+   * - CMFB, PG
+     - out, in
+     - The CMFB amplifier's output and the PMOS sources' gate. Join them next to the macro. They are separate pins so that you can open the loop for a test.
    * - VDD, VSS
      - supply
      - 1.25 to 1.45 V
+
+The macro is 169.89 um x 196.31 um (33351 um2), with its origin at the lower left corner. Each pin is a label on the metal named, at the position given, on the edge named; ``python3 layout/jujam_mixer.py`` prints them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Edge
+     - Metal
+     - x (um)
+     - y (um)
+   * - RFP
+     - bottom
+     - met3, 2 um wide
+     - 31.20
+     - 1.00
+   * - IREF
+     - bottom
+     - met3
+     - 82.06
+     - 0.20
+   * - RFN
+     - bottom
+     - met3, 2 um wide
+     - 151.20
+     - 1.00
+   * - VSS
+     - left
+     - met1, 2 um wide
+     - 1.20
+     - 87.15
+   * - MODE
+     - left
+     - met3
+     - 0.40
+     - 91.25
+   * - LOP
+     - left
+     - met3
+     - 0.40
+     - 104.60
+   * - VDD
+     - left
+     - met2, 2 um wide
+     - 1.20
+     - 121.83
+   * - LON
+     - right
+     - met3
+     - 169.39
+     - 104.60
+   * - OUTP
+     - right
+     - met4
+     - 169.29
+     - 125.38
+   * - OUTN
+     - right
+     - met4
+     - 169.29
+     - 126.58
+   * - PG
+     - right
+     - met4
+     - 169.29
+     - 127.78
+   * - CMFB
+     - top
+     - met3
+     - 107.98
+     - 196.11
 
 Stop the LO with LOP and LON complementary. With both low, every pair is off and the core carries no current. When the LO stops, the core draws more current at once, and the outputs' common mode dips for up to 40 ns before the CMFB loop catches up, to 0.380 V at the slow corner at 1.25 V and 0 C in low-noise mode. It rises by as much when the LO restarts, and settles within 2 mV in at most 124 ns (schematic, on the design before the tracking bias, Abnormal-condition records).
 
@@ -83,7 +157,7 @@ Operating conditions
 Results by corner
 -----------------
 
-The corners are tt (1.35 V, 27 C), ss_cold (1.25 V, 0 C, res high, cap low), ss_hot (1.25 V, 70 C, res and cap low) and ff_hot (1.45 V, 70 C, res and cap low). Figures marked "extracted" come from CI run 7 (``.ci/run`` on a clean clone on 2026-12-25, ``signoff run signoff/jujam.toml``), with the core extracted and the other blocks as schematics. The two-tone figures come from the same netlists outside CI (run c2 of the Two-tone records, at ``reltol=1e-5``).
+The corners are tt (1.35 V, 27 C), ss_cold (1.25 V, 0 C, res high, cap low), ss_hot (1.25 V, 70 C, res and cap low) and ff_hot (1.45 V, 70 C, res and cap low). Figures marked "extracted" come from CI run 10 (``.ci/run`` on a clean clone on 2026-12-25, ``signoff run signoff/jujam.toml``), with every block extracted on its own and the wires between blocks left out. The two-tone figures come from the extracted core with the other blocks as schematics, outside CI (run c2 of the Two-tone records, at ``reltol=1e-5``), and were not rerun with every block drawn.
 
 .. list-table::
    :header-rows: 1
@@ -97,53 +171,53 @@ The corners are tt (1.35 V, 27 C), ss_cold (1.25 V, 0 C, res high, cap low), ss_
      - From
    * - Conversion gain LP (dB)
      - at least 8
-     - 11.04
-     - 10.47
-     - 9.21
-     - 10.67
+     - 10.92
+     - 10.51
+     - 9.16
+     - 10.48
      - extracted
    * - Conversion gain LN (dB)
      - at least 8
-     - 11.51
-     - 11.14
-     - 9.67
-     - 11.00
+     - 11.56
+     - 11.38
+     - 9.72
+     - 10.97
      - extracted
    * - Gain step (dB)
      - at most 1
-     - 0.47
-     - 0.67
-     - 0.46
-     - 0.34
+     - 0.64
+     - 0.87
+     - 0.56
+     - 0.49
      - extracted
    * - SSB NF LP, estimate from .noise (dB)
      - at most 20
-     - 18.07
-     - 17.85
-     - 19.00
-     - 18.58
+     - 18.09
+     - 17.79
+     - 18.97
+     - 18.67
      - extracted
    * - SSB NF LN, estimate from .noise (dB)
      - at most 16
-     - 13.73
-     - 13.52
-     - 14.62
-     - 14.23
+     - 13.75
+     - 13.46
+     - 14.59
+     - 14.31
      - extracted
    * - IIP3 LP, model (dBm)
      - at least -6
-     - -2.58
-     - -4.03
+     - -2.50
+     - -3.98
      - -3.27
-     - -1.91
-     - model, on the extracted core
+     - -1.76
+     - model, on the extracted blocks
    * - IIP3 LN, model (dBm)
      - at least -6
-     - -2.82
-     - -4.19
-     - -3.52
-     - -2.13
-     - model, on the extracted core
+     - -2.81
+     - -4.21
+     - -3.59
+     - -2.04
+     - model, on the extracted blocks
    * - IIP3 LP, two-tone (dBm)
      - none (project target -5)
      - -3.45
@@ -160,48 +234,55 @@ The corners are tt (1.35 V, 27 C), ss_cold (1.25 V, 0 C, res high, cap low), ss_
      - extracted, run c2
    * - Model gain error LP / LN (dB)
      - at most 1
-     - 0.12 / 0.15
-     - 0.40 / 0.33
-     - 0.00 / 0.02
-     - 0.17 / 0.20
+     - 0.12 / 0.20
+     - 0.34 / 0.22
+     - 0.03 / 0.00
+     - 0.17 / 0.24
      - model against extracted
    * - CMFB phase margin LP / LN (deg)
      - at least 50
-     - 74.0 / 80.6
-     - 73.5 / 80.3
      - 73.7 / 80.0
-     - 71.3 / 79.0
+     - 73.5 / 79.8
+     - 73.6 / 79.6
+     - 70.9 / 78.4
      - extracted
    * - CMFB gain margin LP / LN (dB)
      - at least 10 (project)
-     - 16.7 / 19.3
-     - 16.9 / 19.5
-     - 17.3 / 19.8
-     - 16.1 / 18.9
+     - 16.5 / 19.5
+     - 16.8 / 19.8
+     - 17.0 / 20.0
+     - 15.8 / 18.9
      - extracted
    * - IF common mode LP (V)
      - 0.5 to 0.8
      - 0.665
-     - 0.616
      - 0.615
-     - 0.713
+     - 0.615
+     - 0.714
      - extracted
+   * - Conversion gain LP, whole macro extracted (dB)
+     - at least 8
+     - 10.92
+     - 10.66
+     - 9.19
+     - 10.47
+     - whole macro extracted
    * - Power LP / LN (mW)
      - at most 1.6 / 4.0, at tt
-     - 1.35 / 3.38
+     - 1.32 / 3.36
      -
      -
      -
      - extracted
 
-Over 30 fixed-seed mismatch samples the CMFB phase margin is at least 69.3 degrees (LP) at ff, 1.45 V, 0 C, and the common mode stays within 0.656 to 0.677 V at tt (CI run 7). At ss_hot the model's gain over 30 samples is at least 9.06 dB (LP) and 9.47 dB (LN), and the low-power conversion on transistors over 30 samples reads 8.95 to 9.55 dB (``make gain-mismatch``, Model records, section Gain over mismatch). On the schematic the two-tone gives, at tt, ss_cold, ss_hot and ff_hot, -3.81, -4.82, -4.86 and -3.10 dBm in LP, and -3.46, -4.80, -4.63 and -2.72 dBm in LN (``make two-tone``).
+Over 30 fixed-seed mismatch samples the CMFB phase margin is at least 68.9 degrees (LP) at ff, 1.45 V, 0 C, and the common mode stays within 0.649 to 0.682 V at tt (CI run 10). At ss_hot the model's gain over 30 samples is at least 8.91 dB (LP) and 9.50 dB (LN) (CI run 10), and the low-power conversion on transistors over 30 samples read 8.95 to 9.55 dB when only the core was drawn (``make gain-mismatch``, Model records, section Gain over mismatch; not rerun since). On the schematic the two-tone gives, at tt, ss_cold, ss_hot and ff_hot, -3.81, -4.82, -4.86 and -3.10 dBm in LP, and -3.46, -4.80, -4.63 and -2.72 dBm in LN (``make two-tone``).
 
-CI extracts the core with capacitance only. Extracted with resistance too, the core reads 8.50 dB of conversion gain in low-power mode and 8.84 dB in low-noise mode at ss_hot (``make resistance-conversion`` and ``make resistance-conversion-ln``), against 9.21 and 9.67 dB with capacitance only. If your design has no gain to spare at the slow, hot, low-supply end, allow 0.75 dB less than the table's gain_lp and 0.85 dB less than its gain_ln at ss_hot, and 0.26 dB less again for the worst of 30 mismatch samples.
+CI extracts the blocks with capacitance only. Extracted whole with resistance, the macro reads 8.91 dB of conversion gain in low-power mode at ss_hot (``make resistance-conversion``), against 9.19 dB with capacitance only (whole macro extracted, ``signoff/jujam_mixer.toml`` in CI run 10). Low-noise mode with resistance was not rerun on the whole macro; on the core alone, drawn before the other blocks, it read 8.84 dB against 9.67 dB with capacitance only (``make resistance-conversion-ln``). If your design has no gain to spare at the slow, hot, low-supply end, allow 0.3 dB less than the table's gain_lp at ss_hot, and 0.28 dB less again for the worst of 30 mismatch samples (the model's spread at ss_hot, CI run 10).
 
 Power by block
 --------------
 
-At tt (1.35 V, 27 C) on the extracted core, from ``signoff sim records/extracted.toml power_split --corner tt --out build/records/power_split``, on the tracking-bias design. The bias draws 91 uA at tt against 30 uA before it, so its share rose from 0.040 to 0.136 mW. The core's share is its LO gates, its source switches and the source nodes they charge. The transconductors' DC current is drawn through the load's PMOS sources, so it counts with the load. The bias includes IREF times VDD.
+At tt (1.35 V, 27 C) with every block extracted, from ``signoff sim records/extracted.toml power_split --corner tt --out build/records/power_split``. The blocks are extracted one by one, so the wires between them are left out; the LO wires add 2.6 fF a side (README, section Wires between blocks). The LO buffers, at 2 um and 4 um into their drawn load, take 0.107 mW in low-power mode against 0.141 mW at 3 um and 6 um with the schematic's 10 fF wire estimate (Design notes, section LO buffer edge with its drawn load). The core's share is its LO gates, its source switches and the source nodes they charge. The transconductors' DC current is drawn through the load's PMOS sources, so it counts with the load. The bias includes IREF times VDD.
 
 .. list-table::
    :header-rows: 1
@@ -210,31 +291,35 @@ At tt (1.35 V, 27 C) on the extracted core, from ``signoff sim records/extracted
      - LP (mW)
      - LN (mW)
    * - LO buffers
-     - 0.141
-     - 0.153
+     - 0.107
+     - 0.119
    * - Core: LO gates, switches, source nodes
      - 0.799
-     - 2.265
+     - 2.263
    * - IF load and CMFB
-     - 0.277
-     - 0.828
+     - 0.279
+     - 0.847
    * - Bias and IREF
      - 0.136
      - 0.136
    * - Total
-     - 1.353
-     - 3.382
+     - 1.321
+     - 3.365
 
 Curves
 ------
 
 .. figure:: cmfb_loop_gain.png
 
-   CMFB loop gain in each mode at tt, extracted core (``python3 doc/plot_datasheet.py build/records/datasheet``, from ``signoff sim signoff/jujam.toml cmfb noise --corner tt,ss_hot -j 2 --samples 0 --out build/records/datasheet``).
+   CMFB loop gain in each mode at tt, extracted blocks (``python3 doc/plot_datasheet.py build/records/datasheet``, from ``signoff sim signoff/jujam.toml cmfb noise --corner tt,ss_hot -j 2 --samples 0 --out build/records/datasheet``).
 
 .. figure:: nf_split.png
 
-   SSB NF estimate from ``.noise``, split by source, at tt and ss_hot, extracted core (same run).
+   SSB NF estimate from ``.noise``, split by source, at tt and ss_hot, extracted blocks (same run).
+
+.. figure:: jujam_mixer_layout.png
+
+   Layout of the macro ``jujam_mixer_open``, 169.89 um x 196.31 um: the IF load at the top, the core with an LO buffer at each end, the input network and the V_B generator below (``make picture``).
 
 .. figure:: jujam_core_layout.png
 
@@ -251,7 +336,7 @@ Curves
 Model
 -----
 
-The model follows Sections IV-A, IV-B and IV-D of Klumperink et al., "A CMOS Switched Transconductor Mixer", with its parameters from block runs on the extracted core at each corner (Model records). Its gain agrees with the transistors within 0.40 dB at every locked corner in both modes. Its IIP3 follows eq. 14 with terms added for the IF swing on the units' drains, the pairs' coefficients through the LO cycle and the output node's cubic, and reads 0.21 to 0.93 dB above the converged two-tone on the extracted core. When you budget linearity, use the two-tone figures: -4.59 dBm (LP) and -4.85 dBm (LN) at worst on the extracted core, both at ss_cold.
+The model follows Sections IV-A, IV-B and IV-D of Klumperink et al., "A CMOS Switched Transconductor Mixer", with its parameters from block runs on the extracted blocks at each corner (Model records). Its gain agrees with the transistors within 0.34 dB at every locked corner in both modes (CI run 10). Its IIP3 follows eq. 14 with terms added for the IF swing on the units' drains, the pairs' coefficients through the LO cycle and the output node's cubic, and read 0.21 to 0.93 dB above the converged two-tone on the extracted core when only the core was drawn (run c2, not rerun since). When you budget linearity, use the two-tone figures: -4.59 dBm (LP) and -4.85 dBm (LN) at worst on that extracted core, both at ss_cold.
 
 Records
 -------
@@ -276,4 +361,4 @@ These runs are too long for CI and are kept with their commands, failures too:
    * - Abnormal-condition records
      - The LO stopped in either state, IREF absent and restored, and the 1 dB compression point
    * - Design notes, section Contact resistance of the drawn core
-     - The core extracted with resistance: the static gain (``make resistance``) and the conversion at ss_hot in each mode (``make resistance-conversion`` and ``make resistance-conversion-ln``)
+     - The whole macro extracted with resistance: the static gain (``make resistance``) and the conversion at ss_hot (``make resistance-conversion``)

@@ -282,3 +282,29 @@ The IF load's drawing met these failures on its way to DRC and LVS (``signoff ru
 - The n-tap of the ring round the deep n-well ran along its bottom, where the switch stubs cross. It now runs along the top, where it is also the band's VDD rail.
 
 The 150 kohm divider resistors are drawn as 12 equal pieces each, and the schematic lists the pieces (12 x 11.61 um, 150.2 kohm in all, because each piece adds a head), since signoff's LVS compares a resistor's merged length to 1 %. With the block extracted, pm_lp reads 73.70, 73.47, 73.62 and 70.83 degrees at tt, ss_cold, ss_hot and ff_hot (``signoff run signoff/jujam_if_load.toml``), about 0.3 degrees below the schematic with its wire estimates.
+
+Drawing the assembly
+--------------------
+
+The first assembly failed DRC in both decks: 144 via1 cuts under the right LO buffer's VSS strip had no met1 round them (via.4a_a in KLayout, via.5a in Magic; ``signoff run signoff/jujam_mixer.toml --only drc``). The met1 patch that joins the buffer's strip to the core's bottom VSS rail was drawn from the buffer's inner edge to the core's edge, which on the left side spans the strip and on the mirrored right side stops short of it. The patch now runs from the core's edge across the whole strip on both sides, and the assembly passes DRC and LVS as one cell.
+
+signoff's LVS refuses ideal elements anywhere under the listed cell, so the wires' capacitances could not go into ``jujam_mixer_open`` as loads while it is the assembly's schematic. They are listed in the README instead (section Wires between blocks), and the item stands in ``signoff/pending`` as jujam_mixer_wire_loads.
+
+LO buffer edge with its drawn load
+----------------------------------
+
+The LO buffer was sized at 3 um (NMOS) and 6 um (PMOS) with a 10 fF wire estimate on its output. Drawn, its output net carries its own wiring and, in the assembly, 2.6 fF of met4 to the core's gate column, and the estimate was deleted. With every block drawn, the low-power gain at ss_cold fell from 10.47 to 9.98 dB and the low-noise gain from 11.14 to 10.88 dB, so gain_step at ss_cold rose from 0.67 to 0.89 dB (``signoff sim signoff/jujam.toml conversion --corner ss_cold``, blocks extracted one by one), and to 0.97 dB on the whole macro extracted (``make assembly``), against the specification's 1 dB.
+
+Scratch configurations with only the core drawn found the cause at ss_cold with the conversion bench's low-power deck. With the estimate deleted the gain read 9.88 dB, and the supply 0.995 mW against 1.050 mW. Putting back the single Widlar resistor (9.88 dB) or the IF load's wire estimates (9.86 dB) changed nothing, and putting back the 10 fF alone gave 10.49 dB. Drawing one more block beside the core moved the gain by +0.16 dB (LO buffer, whose own drawn wiring slows its edge), +0.13 dB (V_B generator), 0.00 dB (input network) and -0.18 dB (IF load). The faster edge on DA and DB leaves a gap between the pairs, as in the section LO path at 2 GHz and at an LO stop, so the core carries less current on average and the gain falls, most in low-power mode.
+
+The buffer is now 2 um and 4 um, a fanout of 2.5, which slows its edge into the drawn load and brings the gain at ss_cold back to where the records ran it; the edge itself was not measured against the old one. With only the core drawn and no wire on the buffer, the low-power gain reads 10.44, 11.05 and 9.18 dB at ss_cold, tt and ss_hot, and 1.313 mW at tt (scratch configuration). On the whole macro extracted it reads 10.66, 10.92 and 9.19 dB, and 1.333 mW at tt (``signoff run signoff/jujam_mixer.toml``), and nf_lp is unchanged at 18.81 dB at ss_hot (``signoff run signoff/jujam_lo_buffer.toml``, estimate from ``.noise``). The smaller buffer's edge still reaches the rails at ss_cold: DA and DB swing from -0.06 to 1.30 V on the 1.25 V supply (a scratch transient of the whole macro's extraction from that run, 40 ns at 5 ps steps). At 1.5 um and 3 um, with the estimate, DA had stopped short of VDD there.
+
+CI past its CPU budget
+----------------------
+
+With every block drawn and its own configuration added, CI run 9 (``.ci/run`` on a clean clone, every configuration SIGNOFF PASS) took 166.1 CPU-minutes (user 9864 s plus sys 102 s), past the 150 CPU-minutes that CI may take. Most of it was in ``signoff/jujam.toml``: four conversion runs of about 500 s each, and four model checks of about 610 s each, which repeated the model bench's full set of runs (about 166 s a corner) before the same two conversion transients. Two changes cut it without touching a limit, a corner or a sample count. The conversion decks now solve with KLU, which gave the same figures to the last printed digit at tt and ss_cold (gain_lp 10.921 and 10.511 dB, gain_error_lp 0.119 and 0.344 dB, ``signoff sim signoff/jujam.toml model_check conversion --corner tt,ss_cold``) in about a third less time. The model check now takes the model's gain from the runs that the model_gain bench makes for the mismatch rows (a 5 ns edge transient in place of 20 ns, which held tau_sw within 0.1 ps at tt and ss_hot), so the gain rows over mismatch and the check use one model path. The noise decks keep the default solver, because ngspice refuses KLU for ``.noise``.
+
+Wiring resistance with every block drawn
+----------------------------------------
+
+``make resistance`` and ``make resistance-conversion`` now extract the whole macro with resistance. The static gain with the LO held falls by only 0.035 dB (LP) and 0.021 dB (LN) at ss_hot against the capacitance-only extraction, where the core alone lost 0.33 and 0.38 dB, and the low-power supply current moves by 0.07 %, where the core alone drew 23 uA less. The V_B replica is now drawn like the units' fingers, with the same licon contacts, so it may now see the contact resistance that the units see; no run isolated that. The low-power conversion with resistance at ss_hot reads 8.91 dB and 1.175 mW, against 9.19 dB and 1.211 mW with capacitance only (one run each, the second from ``signoff/jujam_mixer.toml``). The run took about an hour of one core. The low-noise conversion with resistance was not rerun on the whole macro.

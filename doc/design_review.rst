@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of JUJAM was reviewed before design work by reviewers who had no part in it, and again after a second reading of the plan and the specification. The first cut was then reviewed from its netlists and runs (R11 to R13), its changed plan by hand (R14 to R18), and the plan as changed for the LO path, the IIP3 and the CMFB loop by one fresh reviewer given only the specification and that plan (R19 to R25). The signed-off design was then read again from its netlists, layout and records, with its benches rerun outside CI (R26 to R31), and the plan as changed for the whole mixer drawn and the I/Q pair was reviewed by one fresh reviewer by hand (R32 to R35, and part of R31). R32, R33 and R35 belong to the drawing of the other blocks and to the I/Q pair, and are pending until that work. Each case below was worked by hand from the plan. The table gives the failing case, its severity, the fix now in the design, and the run or test that covers it. A case marked pending has no covering run yet, and stands in ``signoff/pending``.
+The plan of JUJAM was reviewed before design work by reviewers who had no part in it, and again after a second reading of the plan and the specification. The first cut was then reviewed from its netlists and runs (R11 to R13), its changed plan by hand (R14 to R18), and the plan as changed for the LO path, the IIP3 and the CMFB loop by one fresh reviewer given only the specification and that plan (R19 to R25). The signed-off design was then read again from its netlists, layout and records, with its benches rerun outside CI (R26 to R31), and the plan as changed for the whole mixer drawn and the I/Q pair was reviewed by one fresh reviewer by hand (R32 to R35, and part of R31). R32 and R35 belong to the I/Q pair and are pending until that work. R33 is covered by the drawn assembly, and the part of it that signoff can't serve stands in ``signoff/pending``. Each case below was worked by hand from the plan. The table gives the failing case, its severity, the fix now in the design, and the run or test that covers it. A case marked pending has no covering run yet, and stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -160,8 +160,8 @@ The plan of JUJAM was reviewed before design work by reviewers who had no part i
    * - R29
      - Drawing the core added 0.30 mW in low-power mode at tt, nearly all of it on the LO path.
      - margin on the 0.8 mW budget
-     - power_lp at tt is held at 1.40 mW at most. The tracking bias draws 91 uA at tt against 30 uA, and power_lp reads 1.353 mW on the extracted core (CI run 7). The LO buffers are not drawn yet.
-     - power_lp at tt on the extracted core; pending for the drawn blocks
+     - power_lp at tt is held at 1.40 mW at most. The tracking bias draws 91 uA at tt against 30 uA. The LO buffers sit beside the core's ends and drive its gate columns over 23.3 um of met4, 2.6 fF a side in the assembly's extraction.
+     - power_lp at tt with every block extracted (CI run 10: 1.321 mW), and on the whole macro extracted (1.333 mW, ``signoff/jujam_mixer.toml`` in CI run 10)
    * - R30
      - The four rows for which out_of_reach was asked are the project's own rows, not the lock's.
      - minor
@@ -170,8 +170,8 @@ The plan of JUJAM was reviewed before design work by reviewers who had no part i
    * - R31
      - A planted circuit fault whose patch edits only a drawn block's schematic reaches no bench, and with a replica of several fingers one finger typed 10 um wide only halves the unit current.
      - blocks the faults check once the blocks are drawn
-     - The model fault types the shared width of all eight replica fingers as 10 um for 1.0 um, which cuts the unit current about tenfold. Its layout part comes with the drawn V_B generator.
-     - The faults check of ``signoff/jujam.toml`` (iip3_lp); pending for the drawn blocks
+     - The model fault types the shared width of all eight replica fingers as 10 um for 1.0 um, which cuts the unit current about tenfold. Each planted circuit fault patches its block's schematic and its layout script alike, and the faults check rebuilds the drawn block before it runs.
+     - The faults check of ``signoff/jujam.toml`` on the drawn blocks (CI run 10): the CMFB fault caught by vcm_lp, the model fault by iip3_lp
    * - R32
      - A deck that holds the LO by holding the divider's clock leaves the latches metastable at the operating point.
      - blocks the I/Q pair's noise and IRR rows
@@ -180,8 +180,8 @@ The plan of JUJAM was reviewed before design work by reviewers who had no part i
    * - R33
      - Once every leaf is drawn, the nets between blocks carry no wiring.
      - margin; could hide a miss of lo_quadrature
-     - Pending: an assembly script draws the wires, and their extracted capacitance goes into the parent netlist.
-     - Pending, with the drawn mixer
+     - ``layout/jujam_mixer.py`` draws the wires, and ``signoff/jujam_mixer.toml`` simulates the whole macro extracted, wires included. Their capacitances can't go into the parent netlist, because signoff's LVS refuses ideal elements under the assembly's cell, so they are listed in the README (section Wires between blocks) and the item stays in ``signoff/pending`` with a reason that starts with 'tool:'.
+     - gain_lp on the whole macro extracted, 9.19 dB at ss_hot (``signoff/jujam_mixer.toml`` in CI run 10); the wire loads in the parent netlist are pending (jujam_mixer_wire_loads)
    * - R34
      - A section's mean current at 2 % sigma takes about nine replica fingers at about 0.12 mW.
      - margin on power_lp
