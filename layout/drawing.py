@@ -1,5 +1,7 @@
 # SKY130 drawing primitives
 
+import os
+
 import klayout.db as db
 
 # GDS layers (layer, datatype)
@@ -510,3 +512,12 @@ def draw_mim(canvas, x, y, width, length):
     top = db.Box(x - w // 2 + inset, y - l // 2 + inset, x + w // 2 - inset, y + l // 2 - inset)
     canvas.box(MET4, top)
     return bottom, top
+
+
+def write(layout, top, path, title):
+    """Write the GDS and report the cell's size."""
+    os.makedirs(os.path.dirname(path), exist_ok=True)
+    layout.write(path)
+    box = top.dbbox()
+    print(f"wrote {path}")
+    print(f"{title} {box.width():.2f} um x {box.height():.2f} um, area {box.width() * box.height():.0f} um2")

@@ -6,7 +6,7 @@ import sys
 from drawing import (
     BUS_PITCH, BUS_WIDTH, COLUMN_PITCH, COLUMN_WIDTH, Canvas, Device, Drawing, Frame, GROUP_GAP,
     LABEL, MET1, MET2, NWELL, NWELL_ENCLOSURE, RAIL_GAP, RAIL_WIDTH, Row, SD, SUPPLY_COLUMN_WIDTH,
-    TRACK_PITCH, TRACK_WIDTH, draw_device, group_width, place, rail,
+    TRACK_PITCH, TRACK_WIDTH, draw_device, group_width, place, rail, write,
 )
 
 # Device sizes, as in spice/jujam_core.spice: (total W in um, fingers).
@@ -308,11 +308,7 @@ def main():
         c.text(LABEL[MET2], name, x, channels[name].y)
 
     # write
-    os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
-    core.layout.write(OUTPUT)
-    box = core.top.dbbox()
-    print(f"wrote {OUTPUT}")
-    print(f"core {box.width():.2f} um x {box.height():.2f} um, area {box.width() * box.height():.0f} um2")
+    write(core.layout, core.top, OUTPUT, "core")
     return 0
 
 

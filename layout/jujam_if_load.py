@@ -10,7 +10,7 @@ from drawing import (
     LICON, LVTN, LVTN_ENCLOSURE, MCON, MET1, MET2, MET3, MET4, NPC, NSDM, NWELL, PSDM, RAIL_GAP, RAIL_WIDTH,
     RESISTOR_IMPLANT, RESISTOR_NPC, RPM, RPM_END, RPM_SIDE, Row, STRAP_GAP, STRAP_H, TAP, TRACK_PITCH,
     TRACK_WIDTH, VIA1, VIA2, VIA3, VIA3_SIZE, draw_device, draw_mim, draw_resistor, nm, place, rail,
-    resistor_implants, resistor_span,
+    resistor_implants, resistor_span, write,
 )
 
 # Device sizes, as in spice/jujam_if_load.spice: total W and L in um, fingers.
@@ -753,11 +753,7 @@ def main():
     # move the corner to the origin, and write
     box = block.top.bbox()
     block.top.transform(db.Trans(-box.left, -box.bottom))
-    os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
-    block.layout.write(OUTPUT)
-    box = block.top.dbbox()
-    print(f"wrote {OUTPUT}")
-    print(f"jujam_if_load {box.width():.2f} um x {box.height():.2f} um, area {box.width() * box.height():.0f} um2")
+    write(block.layout, block.top, OUTPUT, "jujam_if_load")
     return 0
 
 

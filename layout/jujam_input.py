@@ -8,7 +8,7 @@ import klayout.db as db
 from drawing import (
     CONTACT, IMPLANT_ENCLOSURE, LABEL, LI, LICON, LICON_PITCH, MCON, MCON_PITCH, MET1, MET2, MET3, MET4, PIN, PSDM,
     RPM_END, RPM_SIDE, RPM_WIDTH, TAP, VIA1, VIA2, VIA2_SIZE, VIA3, VIA3_PITCH, VIA3_SIZE, VIA_SIZE, Canvas,
-    draw_mim, draw_resistor, nm, resistor_span,
+    draw_mim, draw_resistor, nm, resistor_span, write,
 )
 
 # Device sizes, as in spice/jujam_input.spice, in um
@@ -189,11 +189,7 @@ def main():
     pin(c, MET3, "vb", axis_x, VB_EXIT // 2, VB_EXIT)
 
     # write
-    os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
-    layout.write(OUTPUT)
-    box = top.dbbox()
-    print(f"wrote {OUTPUT}")
-    print(f"input network {box.width():.2f} um x {box.height():.2f} um, area {box.width() * box.height():.0f} um2")
+    write(layout, top, OUTPUT, "input network")
     return 0
 
 

@@ -5,6 +5,7 @@ import sys
 
 from drawing import (
     COLUMN_WIDTH, MET2, NWELL, NWELL_ENCLOSURE, TRACK_WIDTH, VIA1, VIA_SIZE, VIA1_PITCH, Device, Drawing, Row, rail,
+    write,
 )
 
 # Device sizes, as in spice/jujam_lo_buffer.spice: (total W in um, fingers)
@@ -72,11 +73,7 @@ def main():
     core.canvas.rect(NWELL, x_left, low - NWELL_ENCLOSURE, x_right, vdd.y + SUPPLY_WIDTH // 2)
 
     # write
-    os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
-    core.layout.write(OUTPUT)
-    box = core.top.dbbox()
-    print(f"wrote {OUTPUT}")
-    print(f"lo buffer {box.width():.2f} um x {box.height():.2f} um, area {box.width() * box.height():.0f} um2")
+    write(core.layout, core.top, OUTPUT, "lo buffer")
     return 0
 
 

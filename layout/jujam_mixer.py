@@ -5,7 +5,7 @@ import sys
 
 import klayout.db as db
 
-from drawing import LABEL, MET1, MET2, MET3, MET4, PIN, VIA1, VIA2, VIA3, Canvas
+from drawing import LABEL, MET1, MET2, MET3, MET4, PIN, VIA1, VIA2, VIA3, Canvas, write
 
 # Inputs and output
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -319,11 +319,7 @@ def main():
     a.top.transform(db.Trans(-box.left, -box.bottom))
 
     # write
-    os.makedirs(GDS, exist_ok=True)
-    a.layout.write(OUTPUT)
-    box = a.top.dbbox()
-    print(f"wrote {OUTPUT}")
-    print(f"mixer {box.width():.2f} um x {box.height():.2f} um, area {box.width() * box.height():.0f} um2")
+    write(a.layout, a.top, OUTPUT, "mixer")
 
     # report the pins
     for layer in (MET1, MET2, MET3, MET4):

@@ -9,7 +9,7 @@ from drawing import (
     COLUMN_WIDTH, DEVICE_GAP, Device, Drawing, HEAD_LICON, LABEL, LVTN, LVTN_ENCLOSURE, MET1, MET2, MET3, NWELL,
     NWELL_ENCLOSURE, RAIL_GAP, RAIL_WIDTH, RPM_SIDE, RPM_WIDTH, Row, STRAP_GAP, STRAP_H, TAP_HEIGHT, TRACK_CLEAR,
     TRACK_PITCH, VIA1, VIA1_PITCH, VIA2, VIA2_SIZE, VIA_SIZE, draw_resistor, nm, rail, resistor_implants,
-    resistor_span,
+    resistor_span, write,
 )
 
 # Replica, drawn as the core's unit fingers: the same L, finger width, orientation and contacts.
@@ -231,13 +231,9 @@ def main():
     block.top.transform(db.Trans(-box.left, -box.bottom))
 
     # write
-    os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
-    block.layout.write(OUTPUT)
-    box = block.top.dbbox()
-    print(f"wrote {OUTPUT}")
+    write(block.layout, block.top, OUTPUT, "jujam_vb_gen")
     print(f"replica {REPLICA_FINGERS} fingers of {FINGER_WIDTH} um x {REPLICA_L} um;"
           f" Widlar resistor {TRACK_SEGMENTS} x {segment} um, filter {FILTER_RESISTOR} um")
-    print(f"jujam_vb_gen {box.width():.2f} um x {box.height():.2f} um, area {box.width() * box.height():.0f} um2")
     return 0
 
 
