@@ -34,7 +34,7 @@ Pins
      - The CMFB amplifier's output and the PMOS sources' gate. Join them next to the macro. They are separate pins so that you can open the loop for a test.
    * - VDD, VSS
      - supply
-     - 1.25 to 1.45 V
+     - 1.25 to 1.45 V. After power-up, allow 4 us from the moment VDD and IREF reach their values before you receive (start-up bench). With the LO running from the start, the outputs' common mode falls as low as 0.14 V in low-noise mode and comes within 5 mV of its final value only 2.04 us after the ramp (scratch runs of the start-up deck with VDD and IREF ramped in 5 ns and the LO running, on the whole macro extracted, at tt and ss_cold, 2026-12-26).
 
 The macro is 169.89 um x 196.31 um (33351 um2), with its origin at the lower left corner. Each pin is a label on the metal named, at the position given, on the edge named; ``python3 layout/jujam_mixer.py`` prints them.
 
@@ -144,7 +144,7 @@ Operating conditions
    * - Temperature
      - 0 to 70 C
    * - LO
-     - 900 MHz nominal. From 300 MHz to 1.7 GHz the gain is at least 8.89 dB at every locked corner, and at 2 GHz the LO path stalls at the slow corner at 1.25 V and 0 C, from the schematic on the design before the tracking bias (LO frequency and mode change records, not rerun since).
+     - 900 MHz. Only 900 MHz is specified. With the macro drawn, the mixer does not convert with a 1.3 GHz LO at the slow corner at 1.25 V and 0 C, nor with a 1.7 GHz LO at the slow corner at 1.25 V and 70 C: in either mode the IF tone there lies 51.5 to 58.2 dB below the RF. At 1.3 GHz at the slow corner at 70 C the low-noise gain is 7.11 dB. At 1.0 GHz both slow corners still convert, at 9.08 dB or more (scratch runs of the lo_sweep deck at 1.0, 1.3 and 1.7 GHz on the whole macro extracted, 2026-12-26). The LO sweep in the records ran on the schematic.
    * - RF level
      - Input 1 dB compression at -16.99 dBm available power at worst (slow corner, 1.25 V, 0 C, LP), from the schematic on the design before the tracking bias (Abnormal-condition records, not rerun since)
    * - IF
@@ -327,7 +327,7 @@ Curves
 
 .. figure:: gain_vs_lo.png
 
-   Conversion gain against LO frequency at the four locked corners, schematic, on the design before the tracking bias (``make lo-sweep``, LO frequency and mode change records).
+   Conversion gain against LO frequency at the four locked corners, schematic only, on the design before the tracking bias; the drawn macro stops converting at lower LO frequencies at the slow corners (section Operating conditions). From ``make lo-sweep``, LO frequency and mode change records.
 
 .. figure:: if_output_time.png
 

@@ -192,3 +192,8 @@ The plan of JUJAM was reviewed before design work by reviewers who had no part i
      - margin on iq_nf_lp
      - Pending, with the I/Q pair.
      - Pending, with the I/Q pair
+   * - R36
+     - The LO range came from the schematic; the drawn macro stops converting at 1.3 GHz (ss_cold) and 1.7 GHz (ss_hot). No power-up time was given.
+     - misleads a user
+     - 900 MHz only; allow 4 us after power-up.
+     - Scratch runs; start-up bench

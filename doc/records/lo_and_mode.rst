@@ -3,7 +3,7 @@ LO frequency and mode change records
 
 JUJAM converts a 910 MHz RF input to a 10 MHz IF with a 900 MHz LO, and its MODE pin selects low power (LP, MODE low) or low noise (LN, MODE high). The specification holds the LO at 900 MHz and MODE static during reception. These two records tell you how far the conversion gain holds when the LO moves from 300 MHz to 2 GHz, and what the outputs do when MODE changes while the LO runs. Neither bench is in CI.
 
-Every figure on this page is from the schematic (the configuration has no layout key), on the design whose IF load is built of 3.26 kohm units, and comes from run ``build/records/lo_and_mode`` unless it says otherwise. On the same netlists the conversion bench gives 11.67 dB in LP and 12.01 dB in LN at tt (``signoff sim records/crossings.toml conversion --corner tt``, schematic).
+Every figure on this page is from the schematic (the configuration has no layout key), on the design whose IF load is built of 3.26 kohm units, and comes from run ``build/records/lo_and_mode`` unless it says otherwise. With the macro drawn, the mixer stops converting at lower LO frequencies at the slow corners than this page shows (datasheet, section Operating conditions). On the same netlists the conversion bench gives 11.67 dB in LP and 12.01 dB in LN at tt (``signoff sim records/crossings.toml conversion --corner tt``, schematic).
 
 Running the records
 -------------------

@@ -93,7 +93,7 @@ The transistors' IIP3 comes from the two-tone outside CI, at `reltol=1e-5` with 
 
 The gain over mismatch at ss_hot was also read on transistors outside CI (`make gain-mismatch`): the low-power conversion on the extracted core reads 8.95 to 9.55 dB over 30 samples, beside the model's 9.06 to 9.49 dB (when only the core was drawn; not rerun with every block drawn). With the whole macro's wiring resistance the nominal low-power gain at ss_hot reads 8.91 dB (`make resistance-conversion`), so with the model's worst mismatch sample 0.28 dB below its nominal gain at ss_hot (8.91 against 9.19 dB, CI run 10) the worst of 30 samples with resistance comes to about 8.63 dB, a sum of the two runs. Every locked row of the conversion, cmfb, noise and start-up benches is met at the crossings on the schematic with the tracking bias, without mismatch, on the design before every block was drawn (Crossing records). The CMFB loop's 30 samples at each crossing, the CMFB loop records, the LO frequency and mode change records and the abnormal-condition records were not rerun on the tracking bias, and their figures are from the design before it. The power split was remade with every block drawn (datasheet, section Power by block).
 
-What is open stands in `signoff/pending`. Three findings of the records outside CI (no conversion at ss_cold with a 2 GHz LO, the common mode's dip below 0.5 V for up to 40 ns when the LO stops, and the 1 dB compression point) each have three recorded attempts that show them out of reach without losing the two-tone IIP3 at ss_cold or the gain at ss_hot (Design notes, section LO path at 2 GHz and at an LO stop; Abnormal-condition records, section Failures). A section's mean current has a sigma of 3.1 % over mismatch against the 2 % budget, with the gain margin given by the tracking bias instead. The wires' capacitances can't stand in the parent netlist as loads, because signoff's LVS refuses ideal elements under the assembly's cell; that item is open with a reason that starts with 'tool:', and the whole macro's own configuration stands in. The I/Q pair is not built yet. The datasheet is `doc/datasheet.rst`.
+What is open stands in `signoff/pending`. Three findings outside CI (an LO range that ends short of 2 GHz at the slow corners, the common mode's dip below 0.5 V for up to 40 ns when the LO stops, and the 1 dB compression point) each have three recorded attempts on the schematic that show them out of reach without losing the two-tone IIP3 at ss_cold or the gain at ss_hot (Design notes, section LO path at 2 GHz and at an LO stop; Abnormal-condition records, section Failures). Only a 900 MHz LO is specified: with the macro drawn the mixer already stops converting with a 1.3 GHz LO at ss_cold and a 1.7 GHz LO at ss_hot, where the schematic failed only at 2 GHz at ss_cold (datasheet, section Operating conditions). A section's mean current has a sigma of 3.1 % over mismatch against the 2 % budget, with the gain margin given by the tracking bias instead. The wires' capacitances can't stand in the parent netlist as loads, because signoff's LVS refuses ideal elements under the assembly's cell; that item is open with a reason that starts with 'tool:', and the whole macro's own configuration stands in. The I/Q pair is not built yet. The datasheet is `doc/datasheet.rst`.
 
 JUJAM has no logic: MODE and the LO drive transistors directly, and nothing is clocked or stored. So it has no logic bench, no synthesis or place-and-route flow, and no logic fault.
 
