@@ -144,7 +144,7 @@ Operating conditions
    * - Temperature
      - 0 to 70 C
    * - LO
-     - 900 MHz. Only 900 MHz is specified. With the macro drawn, the mixer does not convert with a 1.3 GHz LO at the slow corner at 1.25 V and 0 C, nor with a 1.7 GHz LO at the slow corner at 1.25 V and 70 C: in either mode the IF tone there lies 51.5 to 58.2 dB below the RF. At 1.3 GHz at the slow corner at 70 C the low-noise gain is 7.11 dB. At 1.0 GHz both slow corners still convert, at 9.08 dB or more (scratch runs of the lo_sweep deck at 1.0, 1.3 and 1.7 GHz on the whole macro extracted, 2026-12-26). The LO sweep in the records ran on the schematic.
+     - 900 MHz. Only 900 MHz is specified. With the macro drawn, the mixer does not convert with a 1.3 GHz LO at the slow corner at 1.25 V and 0 C, nor with a 1.7 GHz LO at the slow corner at 1.25 V and 70 C: in either mode the IF tone there lies 51.5 to 58.2 dB below the RF, and in low-noise mode the common mode still drifts 7 to 8 mV across the window, more than the bench's 2 mV check allows. At 1.3 GHz at the slow corner at 70 C the low-noise gain is 7.11 dB. At 1.0 GHz both slow corners still convert, at 9.08 dB or more (scratch runs of the lo_sweep deck at 1.0, 1.3 and 1.7 GHz on the whole macro extracted, 2026-12-26). The LO sweep in the records ran on the schematic.
    * - RF level
      - Input 1 dB compression at -16.99 dBm available power at worst (slow corner, 1.25 V, 0 C, LP), from the schematic on the design before the tracking bias (Abnormal-condition records, not rerun since)
    * - IF
@@ -324,10 +324,6 @@ Curves
 .. figure:: jujam_core_layout.png
 
    Layout of the core, 149.20 um x 37.43 um (``make picture``).
-
-.. figure:: gain_vs_lo.png
-
-   Conversion gain against LO frequency at the four locked corners, schematic only, on the design before the tracking bias; the drawn macro stops converting at lower LO frequencies at the slow corners (section Operating conditions). From ``make lo-sweep``, LO frequency and mode change records.
 
 .. figure:: if_output_time.png
 
